@@ -1,0 +1,84 @@
+DACQ channel: one photon, a photon in recharge, a photon after re-arm, no bias
+.include spad.sp
+.include ../cells/dacq_channel.sp
+
+* STIMULUS
+.param t_first=20n t_second=1u ib_on=1
+vq vq 0 {vq}
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+ibias vdd ibias {20u*ib_on}
+cibias ibias 0 1p                                           $ bias pin and its pad
+xbias ibias ib0 ib1 ib2 ib3 vdd 0 dacq_bias
+xdut cath vq vdd vddd 0 ib0 dout dacq_channel
+cdout dout 0 10f                                             $ logic input and route
+xspad cath anode trig dacq_spad
+vanode anode 0 {vq-24}
+vtrig trig 0 pwl(0 0 {t_first} 0 {t_first+20p} 1 {t_first+120p} 1 {t_first+140p} 0
++ {t_second} 0 {t_second+20p} 1 {t_second+120p} 1 {t_second+140p} 0)
+
+* Armed start, because a held-off channel is also a valid operating point
+.ic v(cath)={vq} v(xdut.det_hi)={vdd} v(xdut.det)=0 v(xdut.qn)=0
+
+.control
+set num_threads=1
+let vq_v = @vq[dc]
+let vdd_v = @vdd[dc]
+let vddd_v = @vddd[dc]
+set vddd_half = "$&vddd_v"
+
+* ONE PHOTON
+tran 0.2n 60n
+meas tran t_detect when v(cath)='vq_v-0.2' fall=1 from=19n
+meas tran t_quench when v(xdut.qn)='vdd_v/2' rise=1 from=19n
+meas tran t_release when v(xdut.qn)='vdd_v/2' fall=1 from=19n
+meas tran t_keep_on when v(xdut.keep)='vdd_v+1.0' rise=1 from=19n
+meas tran t_keep_off when v(xdut.keep)='vdd_v+1.0' fall=1 from=19n
+meas tran t_m2_on when v(xdut.rch_b)='vq_v-0.6' fall=1 from=19n
+meas tran t_rearm when v(xdut.rch_b)='(vq_v+vdd_v)/2' rise=1 from=19n
+meas tran t_settled when v(cath)='vq_v-0.05' rise=last from=19n to=50n
+meas tran cath_at_m2 find v(cath) when v(xdut.rch_b)='vq_v-0.6' fall=1 from=19n
+let quench_delay_ns = (t_quench - t_detect)*1e9
+let dead_time_ns = (t_rearm - t_detect)*1e9
+let recharge_ns = (t_settled - t_release)*1e9
+let keeper_lead_ns = (t_quench - t_keep_on)*1e9
+let nonoverlap_ns = (t_m2_on - t_keep_off)*1e9
+let cath_at_m2_v = cath_at_m2
+let above = v(dout) gt vddd_v/2
+let steps = above[1,length(above)-1] - above[0,length(above)-2]
+let pulses_single = mean(steps gt 0)*length(steps)
+print quench_delay_ns dead_time_ns recharge_ns keeper_lead_ns nonoverlap_ns cath_at_m2_v pulses_single
+let second_at = t_release + 1.0n
+let third_at = t_rearm + 0.5n
+set second_at = "$&second_at"
+set third_at = "$&third_at"
+
+* PHOTON 1.0 NS INTO RECHARGE
+alterparam t_second = $second_at
+reset
+tran 0.2n 60n
+let above = v(dout) gt $vddd_half/2
+let steps = above[1,length(above)-1] - above[0,length(above)-2]
+let pulses_in_recharge = mean(steps gt 0)*length(steps)
+meas tran rearmed_after_requench find v(xdut.rch_b) at=59n
+print pulses_in_recharge rearmed_after_requench
+
+* PHOTON 0.5 NS AFTER RE-ARM
+alterparam t_second = $third_at
+reset
+tran 0.2n 50n
+let above = v(dout) gt $vddd_half/2
+let steps = above[1,length(above)-1] - above[0,length(above)-2]
+let pulses_after_rearm = mean(steps gt 0)*length(steps)
+print pulses_after_rearm
+
+* NO BIAS
+alterparam t_second = 1u
+alterparam ib_on = 0
+reset
+tran 0.2n 50n
+meas tran no_bias_qn find v(xdut.qn) at=49n
+meas tran no_bias_cath find v(cath) at=49n
+print no_bias_qn no_bias_cath
+.endc
+.end

@@ -1,0 +1,20 @@
+.subckt dacq_channel CATH VQ VDD VDDD VSS IB DOUT
+
+* BLOCKS
+xmidrail VQ VSS vmid dacq_midrail
+xstack CATH VQ VDD VSS vmid vmid qn pre keep rch_b dacq_stack
+xcomparator CATH VQ VDD VSS vmid IB rch_b qp det_hi det keep dacq_comparator
+xshift_dn det_hi det VQ VDD VSS vmid dacq_shift_dn
+xshift_up rch qn rch_b qp VQ VDD VSS vmid dacq_shift_up
+xholdoff det IB VDD VSS VDDD qn pre rch DOUT dacq_holdoff
+
+* WIRE LOAD ESTIMATES
+* Estimates for the drawn channel, to be removed once it is extracted
+cw_cath CATH VSS 60f
+cw_qn qn VSS 15f
+cw_rch_b rch_b VSS 20f
+cw_keep keep VSS 10f
+cw_det_hi det_hi VSS 5f
+cw_det det VSS 5f
+cw_vmid vmid VSS 30f
+.ends
