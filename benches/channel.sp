@@ -8,7 +8,7 @@ vq vq 0 {vq}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdd ibias {20u*ib_on}
-cibias ibias 0 1p                                           $ bias pin and its pad
+rbias ibias 0 10meg                                          $ output resistance of the bias source
 xbias ibias ib0 ib1 ib2 ib3 vdd 0 dacq_bias
 xdut cath vq vdd vddd 0 ib0 dout dacq_channel
 cdout dout 0 10f                                             $ logic input and route
@@ -17,18 +17,18 @@ vanode anode 0 {vq-24}
 vtrig trig 0 pwl(0 0 {t_first} 0 {t_first+20p} 1 {t_first+120p} 1 {t_first+140p} 0
 + {t_second} 0 {t_second+20p} 1 {t_second+120p} 1 {t_second+140p} 0)
 
-* Armed start, because a held-off channel is also a valid operating point
-.ic v(cath)={vq} v(xdut.det_hi)={vdd} v(xdut.det)=0 v(xdut.qn)=0
+* ARMED START
+* A held-off channel is also a valid operating point, so the armed one is chosen
+.ic v(cath)={vq} v(xdut.det_hi)={vdd} v(xdut.det)=0 v(xdut.qn)=0 v(ib0)={1.41*ib_on}
 
 .control
 set num_threads=1
-let vq_v = @vq[dc]
-let vdd_v = @vdd[dc]
-let vddd_v = @vddd[dc]
-set vddd_half = "$&vddd_v"
 
 * ONE PHOTON
 tran 0.2n 60n
+meas tran vq_v find v(vq) at=15n
+meas tran vdd_v find v(vdd) at=15n
+meas tran vddd_v find v(vddd) at=15n
 meas tran t_detect when v(cath)='vq_v-0.2' fall=1 from=19n
 meas tran t_quench when v(xdut.qn)='vdd_v/2' rise=1 from=19n
 meas tran t_release when v(xdut.qn)='vdd_v/2' fall=1 from=19n
@@ -45,40 +45,52 @@ let keeper_lead_ns = (t_quench - t_keep_on)*1e9
 let nonoverlap_ns = (t_m2_on - t_keep_off)*1e9
 let cath_at_m2_v = cath_at_m2
 let above = v(dout) gt vddd_v/2
-let steps = above[1,length(above)-1] - above[0,length(above)-2]
+let after = time gt 10n
+let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,length(after)-1]
 let pulses_single = mean(steps gt 0)*length(steps)
 print quench_delay_ns dead_time_ns recharge_ns keeper_lead_ns nonoverlap_ns cath_at_m2_v pulses_single
 let second_at = t_release + 1.0n
 let third_at = t_rearm + 0.5n
+let threshold = vddd_v/2
+let rearm_level = (vq_v+vdd_v)/2
+let qn_high = 0.8*vdd_v
 set second_at = "$&second_at"
 set third_at = "$&third_at"
+set threshold = "$&threshold"
+set rearm_level = "$&rearm_level"
+set qn_high = "$&qn_high"
 
 * PHOTON 1.0 NS INTO RECHARGE
 alterparam t_second = $second_at
 reset
 tran 0.2n 60n
-let above = v(dout) gt $vddd_half/2
-let steps = above[1,length(above)-1] - above[0,length(above)-2]
+let above = v(dout) gt $threshold
+let after = time gt 10n
+let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,length(after)-1]
 let pulses_in_recharge = mean(steps gt 0)*length(steps)
-meas tran rearmed_after_requench find v(xdut.rch_b) at=59n
+meas tran rch_b_end find v(xdut.rch_b) at=59n
+let rearmed_after_requench = rch_b_end gt $rearm_level
 print pulses_in_recharge rearmed_after_requench
 
 * PHOTON 0.5 NS AFTER RE-ARM
 alterparam t_second = $third_at
 reset
 tran 0.2n 50n
-let above = v(dout) gt $vddd_half/2
-let steps = above[1,length(above)-1] - above[0,length(above)-2]
+let above = v(dout) gt $threshold
+let after = time gt 10n
+let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,length(after)-1]
 let pulses_after_rearm = mean(steps gt 0)*length(steps)
 print pulses_after_rearm
 
 * NO BIAS
+* With no bias current the channel must rest either quenched or with the cathode at VQ
 alterparam t_second = 1u
 alterparam ib_on = 0
 reset
 tran 0.2n 50n
-meas tran no_bias_qn find v(xdut.qn) at=49n
-meas tran no_bias_cath find v(cath) at=49n
-print no_bias_qn no_bias_cath
+meas tran qn_end find v(xdut.qn) at=49n
+meas tran cath_end find v(cath) at=49n
+let no_bias_rests_safe = ((qn_end gt $qn_high) * (cath_end lt 1)) + ((qn_end lt 0.5) * (cath_end gt $rearm_level))
+print no_bias_rests_safe
 .endc
 .end

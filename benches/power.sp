@@ -8,7 +8,7 @@ vq vq 0 {vq}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdd ibias 20u
-cibias ibias 0 1p                                           $ bias pin and its pad
+rbias ibias 0 10meg                                          $ output resistance of the bias source
 xbias ibias ib0 ib1 ib2 ib3 vdd 0 dacq_bias
 xdut cath vq vdd vddd 0 ib0 dout dacq_channel
 cdout dout 0 10f
@@ -19,15 +19,16 @@ vanode anode 0 {vq-24}
 * One photon every 50 ns from 100 ns, so exactly 20 are detected in the window
 vtrig trig 0 pulse(0 1 100n 20p 20p 100p 50n)
 
-* Armed start, because a held-off channel is also a valid operating point
+* ARMED START
+* A held-off channel is also a valid operating point, so the armed one is chosen
 .ic v(cath)={vq} v(xdut.det_hi)={vdd} v(xdut.det)=0 v(xdut.qn)=0
 
 .control
 set num_threads=1
-let vq_v = @vq[dc]
-let vdd_v = @vdd[dc]
-let vddd_v = @vddd[dc]
-tran 0.1n 1.1u
+tran 0.2n 1.1u
+meas tran vq_v find v(vq) at=15n
+meas tran vdd_v find v(vdd) at=15n
+meas tran vddd_v find v(vddd) at=15n
 meas tran vq_current avg i(vq) from=90n to=1.09u
 meas tran vdd_current avg i(vdd) from=90n to=1.09u
 meas tran vddd_current avg i(vddd) from=90n to=1.09u

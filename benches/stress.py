@@ -33,6 +33,7 @@ ANALYSIS_CARDS = {
 SETTLE = 80e-9     # s simulated after the last arrival
 MAX_STEP = 500e-12  # s
 WINDOW = re.compile(r"(?i)^\*\s*stress:\s*window\s+(\S+)")
+START = re.compile(r"(?i)^\*\s*stress:\s*from\s+(\S+)")
 NGSPICE_ERROR = re.compile(
     r"(?im)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted|no such vector|"
     r"is not available|no writable vector|unable to open|could not find|unknown subckt|too (few|many) parameters|"
@@ -64,6 +65,7 @@ class Netlist:
     elements: list = dataclasses.field(default_factory=list)
     globals: set = dataclasses.field(default_factory=set)
     window: str = ""
+    start: float = 0.0
 
 
 @dataclasses.dataclass
@@ -156,6 +158,8 @@ def read_spice(paths, root=".", netlist=None, title=False):
             for line in Path(path).read_text(errors="replace").split("\n")[1:]:
                 if match := WINDOW.match(line.strip()):
                     netlist.window = match[1].lower()
+                if match := START.match(line.strip()):
+                    netlist.start = seconds_of(match[1], path)
         inside = None
         for line, where in logical_lines(path, root, title):
             words = words_of(line, where)
@@ -335,6 +339,23 @@ def worst(devices, times, volts):
     return gate, drain
 
 
+def seconds_of(word, where):
+    """A time such as 45n or 4.5e-8, in seconds."""
+    match = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(ns|n|ps|p|us|u)?(s)?", word)
+    if not match:
+        raise StressError(f"{where}: '{word}' is not a time")
+    scale = {None: 1.0, "n": 1e-9, "ns": 1e-9, "p": 1e-12, "ps": 1e-12, "u": 1e-6, "us": 1e-6}[(match[2] or None) and match[2].lower()]
+    return float(match[1]) * scale
+
+
+def judged(times, volts, start):
+    """The samples from start on, so that the power-up before the first arrival is not judged."""
+    keep = times >= start
+    if not np.any(keep):
+        raise StressError(f"no time point at or after {start * 1e9:g} ns")
+    return times[keep], {node: values[keep] for node, values in volts.items()}
+
+
 def in_recharge(times, window, arrival):
     """Arrivals at which the window node stands above half of its peak."""
     peak = float(np.max(window))
@@ -461,7 +482,7 @@ def measure(template, count=arrivals.COUNT):
     missing = [node for node in nodes if node not in volts]
     if missing:
         raise StressError(f"the raw file lacks the node {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
-    gate, drain = worst(devices, simulated, volts)
+    gate, drain = worst(devices, *judged(simulated, volts, netlist.start))
     lines = [
         f"gate_v = {gate[0]:.4f}",
         f"drain_v = {drain[0]:.4f}",
@@ -470,6 +491,8 @@ def measure(template, count=arrivals.COUNT):
     ]
     if netlist.window:
         lines.append(f"in_recharge = {in_recharge(simulated, volts[netlist.window], times)}")
+    if netlist.start:
+        lines.append(f"judged from {netlist.start * 1e9:g} ns, after the power-up")
     if "Transient op started" in log:
         lines.append("note: the operating point converged only by ngspice's transient fallback, so a latch may start undefined")
     lines.append(f"{len(devices)} MOS devices, {len(times)} arrivals, {simulated.size} time points, ngspice took {seconds:.1f} s")

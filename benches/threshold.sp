@@ -7,23 +7,24 @@ vq vq 0 {vq}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdd ibias 20u
-cibias ibias 0 1p                                           $ bias pin and its pad
+rbias ibias 0 10meg                                          $ output resistance of the bias source
 xbias ibias ib0 ib1 ib2 ib3 vdd 0 dacq_bias
 xdut cath vq vdd vddd 0 ib0 dout dacq_channel
 cdout dout 0 10f
-vramp source 0 pwl(0 {vq} 5n {vq} 10n {vq-0.1} 70n {vq-0.34})
+vramp source 0 pwl(0 {vq} 20n {vq} 25n {vq-0.1} 85n {vq-0.34})
 rsource source cath 1k
 cpad cath 0 0.5p
 
-* Armed start, because a held-off channel is also a valid operating point
+* ARMED START
+* A held-off channel is also a valid operating point, so the armed one is chosen
 .ic v(cath)={vq} v(xdut.det_hi)={vdd} v(xdut.det)=0 v(xdut.qn)=0
 
 .control
 set num_threads=1
-let vq_v = @vq[dc]
-let vdd_v = @vdd[dc]
-tran 0.5n 72n
-meas tran cath_trip find v(cath) when v(xdut.det_hi)='(vq_v+vdd_v)/2' rise=1 from=10n
+tran 0.5n 87n
+meas tran vq_v find v(vq) at=15n
+meas tran vdd_v find v(vdd) at=15n
+meas tran cath_trip find v(cath) when v(xdut.det_hi)='(vq_v+vdd_v)/2' rise=1 from=22n
 let vth_mv = (vq_v - cath_trip)*1000
 print vth_mv
 .endc

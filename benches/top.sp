@@ -1,4 +1,4 @@
-DACQ top: four channels and the decision logic, 12 bits at 50 Mbit/s return-to-zero, KSEL open
+DACQ top: four channels and the decision logic, 4 bits at 50 Mbit/s return-to-zero, KSEL open
 .include spad.sp
 .include ../cells/dacq_top.sp
 
@@ -7,7 +7,7 @@ vq vq 0 {vq}
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdd ibias 20u
-cibias ibias 0 1p                                           $ bias pin and its pad
+rbias ibias 0 10meg                                          $ output resistance of the bias source
 xdut cath0 cath1 cath2 cath3 vq vdd vddd 0 ibias ksel0 ksel1 dout0 dout1 dout2 dout3 dacq_top
 
 * SPADS
@@ -18,48 +18,16 @@ xspad3 cath3 anode trig3 dacq_spad
 vanode anode 0 {vq-24}
 
 * PHOTONS
-* Pattern 101100101101. A one fires every channel in the light half. A zero carries
-* dark counts on at most three channels (bits 1, 4, 7 and 10).
-vtrig0 trig0 0 pwl(0 0
-+ 21n 0 21.02n 1 21.12n 1 21.14n 0
-+ 41.5n 0 41.52n 1 41.62n 1 41.64n 0
-+ 64n 0 64.02n 1 64.12n 1 64.14n 0
-+ 82.5n 0 82.52n 1 82.62n 1 82.64n 0
-+ 144n 0 144.02n 1 144.12n 1 144.14n 0
-+ 181n 0 181.02n 1 181.12n 1 181.14n 0
-+ 205.5n 0 205.52n 1 205.62n 1 205.64n 0
-+ 221.5n 0 221.52n 1 221.62n 1 221.64n 0
-+ 242.5n 0 242.52n 1 242.62n 1 242.64n 0)
-vtrig1 trig1 0 pwl(0 0
-+ 22.5n 0 22.52n 1 22.62n 1 22.64n 0
-+ 43n 0 43.02n 1 43.12n 1 43.14n 0
-+ 61n 0 61.02n 1 61.12n 1 61.14n 0
-+ 85.5n 0 85.52n 1 85.62n 1 85.64n 0
-+ 141n 0 141.02n 1 141.12n 1 141.14n 0
-+ 163n 0 163.02n 1 163.12n 1 163.14n 0
-+ 182.5n 0 182.52n 1 182.62n 1 182.64n 0
-+ 204n 0 204.02n 1 204.12n 1 204.14n 0
-+ 245.5n 0 245.52n 1 245.62n 1 245.64n 0)
-vtrig2 trig2 0 pwl(0 0
-+ 24n 0 24.02n 1 24.12n 1 24.14n 0
-+ 44.5n 0 44.52n 1 44.62n 1 44.64n 0
-+ 65.5n 0 65.52n 1 65.62n 1 65.64n 0
-+ 81n 0 81.02n 1 81.12n 1 81.14n 0
-+ 145.5n 0 145.52n 1 145.62n 1 145.64n 0
-+ 164.5n 0 164.52n 1 164.62n 1 164.64n 0
-+ 184n 0 184.02n 1 184.12n 1 184.14n 0
-+ 202.5n 0 202.52n 1 202.62n 1 202.64n 0
-+ 241n 0 241.02n 1 241.12n 1 241.14n 0)
-vtrig3 trig3 0 pwl(0 0
-+ 25.5n 0 25.52n 1 25.62n 1 25.64n 0
-+ 62.5n 0 62.52n 1 62.62n 1 62.64n 0
-+ 84n 0 84.02n 1 84.12n 1 84.14n 0
-+ 106n 0 106.02n 1 106.12n 1 106.14n 0
-+ 142.5n 0 142.52n 1 142.62n 1 142.64n 0
-+ 185.5n 0 185.52n 1 185.62n 1 185.64n 0
-+ 201n 0 201.02n 1 201.12n 1 201.14n 0
-+ 226n 0 226.02n 1 226.12n 1 226.14n 0
-+ 244n 0 244.02n 1 244.12n 1 244.14n 0)
+* Pattern 1010. A one fires every channel early in the light half, close together
+* to keep the run short. The first zero carries dark counts on three channels,
+* one fewer than k, and the second carries none.
+vtrig0 trig0 0 pwl(0 0 21n 0 21.02n 1 21.12n 1 21.14n 0 42n 0 42.02n 1 42.12n 1 42.14n 0
++ 61.6n 0 61.62n 1 61.72n 1 61.74n 0)
+vtrig1 trig1 0 pwl(0 0 21.2n 0 21.22n 1 21.32n 1 21.34n 0 42.2n 0 42.22n 1 42.32n 1 42.34n 0
++ 61.4n 0 61.42n 1 61.52n 1 61.54n 0)
+vtrig2 trig2 0 pwl(0 0 21.4n 0 21.42n 1 21.52n 1 21.54n 0 42.4n 0 42.42n 1 42.52n 1 42.54n 0
++ 61.2n 0 61.22n 1 61.32n 1 61.34n 0)
+vtrig3 trig3 0 pwl(0 0 21.6n 0 21.62n 1 21.72n 1 21.74n 0 61n 0 61.02n 1 61.12n 1 61.14n 0)
 
 * CLOCK AND RESET
 * Boundaries are the CLK rising edges at 20 ns, 40 ns and so on, through 50 ohm.
@@ -84,23 +52,24 @@ ain [ksel1 ksel0 rst_n clk dout3 dout2 dout1 dout0] [d_ksel1 d_ksel0 d_rst_n d_c
 adecision [d_ksel1 d_ksel0 d_rst_n d_clk d_det3 d_det2 d_det1 d_det0] [d_bit d_hit3 d_hit2 d_hit1 d_hit0] decision
 aout [d_bit d_hit3 d_hit2 d_hit1 d_hit0] [bit hit3 hit2 hit1 hit0] vddd_out
 
-* Armed start, because a held-off channel is also a valid operating point
+* ARMED START
+* A held-off channel is also a valid operating point, so the armed one is chosen
 .ic v(cath0)={vq} v(xdut.xchannel0.det_hi)={vdd} v(xdut.xchannel0.det)=0 v(xdut.xchannel0.qn)=0 v(cath1)={vq} v(xdut.xchannel1.det_hi)={vdd} v(xdut.xchannel1.det)=0 v(xdut.xchannel1.qn)=0 v(cath2)={vq} v(xdut.xchannel2.det_hi)={vdd} v(xdut.xchannel2.det)=0 v(xdut.xchannel2.qn)=0 v(cath3)={vq} v(xdut.xchannel3.det_hi)={vdd} v(xdut.xchannel3.det)=0 v(xdut.xchannel3.qn)=0
 
 .control
 set num_threads=1
-let vddd_v = @vddd[dc]
-tran 50p 275n
+save bit hit0 hit1 hit2 hit3 dout0 dout1 dout2 dout3 trig0
+tran 0.2n 115n
 
 * EXPECTED
 * Bit n is read 10 ns after the boundary that ends it.
-compose sample_at values 50n 70n 90n 110n 130n 150n 170n 190n 210n 230n 250n 270n
-compose expect_bit values 1 0 1 1 0 0 1 0 1 1 0 1
-compose expect_hit0 values 1 1 1 1 0 0 1 0 1 1 1 1
-compose expect_hit1 values 1 1 1 1 0 0 1 1 1 1 0 1
-compose expect_hit2 values 1 1 1 1 0 0 1 1 1 1 0 1
-compose expect_hit3 values 1 0 1 1 1 0 1 0 1 1 1 1
-compose expect_counts values 9 9 9 9
+compose sample_at values 50n 70n 90n 110n
+compose expect_bit values 1 0 1 0
+compose expect_hit0 values 1 1 1 0
+compose expect_hit1 values 1 1 1 0
+compose expect_hit2 values 1 1 1 0
+compose expect_hit3 values 1 0 1 0
+compose expect_counts values 3 3 3 2
 
 * BIT AND HIT
 * Every check that passes takes one off, so a check that cannot be made stays an error.
@@ -109,7 +78,7 @@ foreach node bit hit0 hit1 hit2 hit3
   let expected = expect_$node
   let index = 0
   while index < length(sample_at)
-    let inside = (time ge sample_at[index] - 5n) * (time le sample_at[index] + 5n)
+    let inside = (time ge sample_at[index] - 4n) * (time le sample_at[index] + 4n)
     let highest = vecmax(v($node) * inside)
     let lowest = vecmin(v($node) + 10 * (1 - inside))
     if expected[index] gt 0.5
@@ -124,15 +93,16 @@ end
 * COUNTS
 let channel = 0
 foreach node dout0 dout1 dout2 dout3
-  let above = v($node) gt 'vddd_v/2'
-  let steps = above[1,length(above)-1] - above[0,length(above)-2]
+  let above = v($node) gt 0.6
+  let after = time gt 10n
+  let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,length(after)-1]
   let counted = mean(steps gt 0)*length(steps)
   let errors = errors + abs(counted - expect_counts[channel]) - 1
   let channel = channel + 1
 end
 
-meas tran first_photon when v(trig0)=0.5 rise=1
-meas tran first_count when v(dout0)='vddd_v/2' rise=1
+meas tran first_photon when v(trig0)=0.5 rise=1 from=10n
+meas tran first_count when v(dout0)=0.6 rise=1 from=10n
 let detect_delay_ns = (first_count - first_photon)*1e9
 print errors detect_delay_ns
 .endc

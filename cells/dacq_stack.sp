@@ -23,9 +23,9 @@ xm5d4 qn_late qn_mid VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * NQ KEEPER AND PRE-CHARGE
 xm6 nq QN VDD VDD sg13_hv_pmos w=1u l=0.8u ng=1            $ weak, holds NQ at VDD between events
-xm7 nq pre_b VDD VDD sg13_hv_pmos w=30u l=0.4u ng=3        $ lifts the cathode to VMID - Vtn through M4
-xm7d1 pre_b PRE VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1
-xm7d2 pre_b PRE VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xm7 nq pre_b VDD VDD sg13_hv_pmos w=60u l=0.4u ng=6        $ lifts the cathode to VMID - Vtn through M4 within 0.3 ns
+xm7d1 pre_b PRE VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
+xm7d2 pre_b PRE VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 
 * UPPER KEEPERS
 * Sources on VDD and bulks on the substrate, so the threshold carries 3.3 V of back bias

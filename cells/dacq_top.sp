@@ -1,3 +1,5 @@
+.include dacq_channel.sp
+
 .subckt dacq_top CATH0 CATH1 CATH2 CATH3 VQ VDD VDDD VSS IBIAS KSEL0 KSEL1 DOUT0 DOUT1 DOUT2 DOUT3
 
 * BIAS AND PINS

@@ -165,3 +165,32 @@ def test_end_to_end_with_level1_models(tmp_path):
     deck = (tmp_path / "stress.sp").read_text()
     assert ".tran 500p 5319.943826n 0 500p" in deck
     assert 'write stress.raw "nq" "trig" "vdd" "vlogic" "vq" "xdut.mid"' in deck
+
+
+# JUDGED WINDOW
+
+def test_judged_window_drops_the_power_up():
+    times = np.array([0.0, 10e-9, 50e-9, 60e-9])
+    volts = {"a": np.array([9.0, 8.0, 1.0, 2.0]), "b": np.array([0.0, 0.0, 0.0, 0.0])}
+    kept_times, kept = stress.judged(times, volts, 45e-9)
+    assert list(kept_times) == [50e-9, 60e-9]
+    assert list(kept["a"]) == [1.0, 2.0]
+    device = stress.Device("xdut.xm1", "a", "b", "b", "b")
+    gate, drain = stress.worst([device], kept_times, kept)
+    assert drain[0] == pytest.approx(2.0)
+    assert drain[3] == pytest.approx(60e-9)
+
+
+def test_judged_window_past_the_end_fails():
+    with pytest.raises(stress.StressError):
+        stress.judged(np.array([0.0, 1e-9]), {"a": np.array([1.0, 2.0])}, 5e-9)
+
+
+@pytest.mark.parametrize("word, seconds", [("45n", 45e-9), ("45ns", 45e-9), ("4.5e-8", 4.5e-8), ("200p", 200e-12)])
+def test_seconds_of_reads_spice_times(word, seconds):
+    assert stress.seconds_of(word, "test") == pytest.approx(seconds)
+
+
+def test_seconds_of_refuses_garbage():
+    with pytest.raises(stress.StressError):
+        stress.seconds_of("soon", "test")
