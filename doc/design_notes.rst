@@ -39,3 +39,62 @@ dacq_comparator) was set by QP and cleared only in recharge. Its operating point
 come up set, and the first detection after power-up then engaged the keepers only
 through QP, 0.4 ns after QN. It is now also cleared whenever DET_HI is low, which
 is true in every armed state.
+
+Comparator power
+----------------
+
+The first comparator had a current-mirror load and a second stage biased from a copy
+of the diode side. With the mirror load the pair carries half the tail on each side
+whenever the output saturates, so the copy idled at 80 uA and the second stage at
+180 uA. The channel drew 452 uA from VQ at rest and 4.5 mW at 20 Mcounts/s.
+
+The pair now has diode loads, which leave about 90 % of the tail on the sense side at
+rest, and two current copies (twice the load) drive out2. The copy that pulls out2
+down idles at a few microamps and takes twice the tail on a detection. Both copies
+have the same ratio, so out2 trips with the pair balanced. A first try with a 2:1
+ratio moved the threshold to 118 mV. Idle VQ current is now 240 uA.
+
+Slow comparator release
+-----------------------
+
+The cathode's last few hundred millivolts settle through the SPAD's own 1 kOhm and
+0.5 pF, so the comparator saw its input cross the 200 mV reference with almost no
+overdrive and released DET more than 2 ns after recharge. The hold-off decided before
+DET fell and the channel re-quenched itself every 10 ns. The reference now drops by
+another 400 mV while DET is high (40 uA more through the same rppd), so DET falls
+early in a normal recharge.
+
+Pre-charge did not lift the cathode
+-----------------------------------
+
+With the first hold-off, PRE was a 0.2 ns pulse that reached 1.8 V, so NQ never rose
+and M2 closed on a 0.1 V cathode. The stress run then showed 5.2 V across M3r, the
+case of the plan's review. PRE is now about 0.5 ns wide with a stronger driver and a
+60 um pre-charge switch, and the cathode stands at 1.9 V when M2 closes.
+
+Recharge too slow for a photon 1.0 ns into recharge
+---------------------------------------------------
+
+M2 closed 1.9 ns after QN fell: PRE waited for QN, RCH waited for PRE, and the
+up-shifter took 0.8 ns. RCH now rises with PRE, since the up-shifter's own delay is
+enough pre-charge time, the shifter's first inverter trips high on the latch node
+that the kick pulls down, and M2 and M3r are 120 um each. M2 now closes about 1.0 ns
+after QN falls at typical. A photon 1.0 ns into recharge still meets a cathode below
+breakdown, so that case stays open.
+
+Convergence
+-----------
+
+The operating point with both supplies on has a second valid solution, a channel held
+off with its cathode low, and ngspice often failed to find either. Every bench now
+starts from an armed state set by ``.ic`` on the cathode, DET_HI, DET and QN. The
+remaining failures were traced to the bench, not the cells:
+
+- an ideal 20 uA source into the bias diode. Each run stopped with a time step too
+  small at the ibias node. The source now has 10 MOhm of output resistance.
+- the three unused outputs of dacq_bias in the one-channel benches, which floated with
+  only a PMOS drain on them. The same error stopped the power run after the fourth
+  event. They are now loaded with the other channels' bias diodes.
+
+The options are ``method=gear reltol=1e-3 itl1=1000 klu rshunt=1e12``. A tighter
+reltol of 1e-4 also converged but doubled the run time.
