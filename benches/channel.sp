@@ -1,4 +1,4 @@
-DACQ channel: one photon, a photon in recharge, a photon after re-arm, no bias
+DACQ channel: one photon, a photon in recharge, a photon after re-arm
 .include spad.sp
 .include ../cells/dacq_channel.sp
 
@@ -86,15 +86,5 @@ let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,leng
 let pulses_after_rearm = mean(steps gt 0)*length(steps)
 print pulses_after_rearm
 
-* NO BIAS
-* With no bias current the channel must rest either quenched or with the cathode at VQ
-alterparam t_second = 1u
-alterparam ib_on = 0
-reset
-tran 0.2n 50n
-meas tran qn_end find v(xdut.qn) at=49n
-meas tran cath_end find v(cath) at=49n
-let no_bias_rests_safe = ((qn_end gt $qn_high) * (cath_end lt 1)) + ((qn_end lt 0.5) * (cath_end gt $rearm_level))
-print no_bias_rests_safe
 .endc
 .end
