@@ -98,3 +98,33 @@ remaining failures were traced to the bench, not the cells:
 
 The options are ``method=gear reltol=1e-3 itl1=1000 klu rshunt=1e12``. A tighter
 reltol of 1e-4 also converged but doubled the run time.
+
+Runs that stop in ngspice
+-------------------------
+
+At this landing ngspice still stops in several sign-off runs: the channel bench at
+slow_cold (a time step too small at the quench release, 5.8 ns after the detection),
+the 100-arrival stress run at typical, slow_cold and fast_cold, 90 of the 120
+threshold mismatch runs, and every mismatch run of the top bench (no operating point).
+The error names the ibias node, but decoupling that node with 0.6 pF of cap_cmim did
+not move the failure by a picosecond, so the node is a symptom. Trapezoidal integration
+cleared the slow_cold channel run but stopped the typical stress run earlier, at 129 ns,
+so it was not adopted. These rows stay open with the figures that did run.
+
+Rows still missed
+-----------------
+
+Each attempt below was run at typical with the channel bench unless stated.
+
+- recharge (slow_hot 3.12 ns against 3.0 ns). Attempts: M2 and M3r from 60 to 120 um,
+  which took typical from 3.7 to 3.05 ns. RCH started with PRE instead of after it,
+  2.59 ns. The up-shifter's first inverter moved to the node the kick pulls down, and
+  its input buffer enlarged, 2.39 ns. Slow_hot keeps about 0.7 ns more.
+- photon_in_recharge (one pulse instead of two). The same three attempts brought M2 from
+  1.9 to 1.0 ns after QN falls, but the cathode must already be above VQ - 4 V when the
+  photon arrives, which needs M2 closed by about 0.8 ns.
+- dead_time (slow_hot 14.67 ns against 12 ns). The ramp capacitor of the second trip was
+  trimmed for typical (10.75 ns), but the dead time is about 35 % longer at slow_hot while
+  fast_cold sits at 8.04 ns, so the spread is wider than the 8 to 12 ns window and no
+  single capacitor can fit both. The CLK-referenced ramp current of the plan's fallback
+  is the next attempt.

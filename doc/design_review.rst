@@ -24,7 +24,7 @@ it. Status is at this landing, from schematic runs at the typical corner
      - Two-step recharge: PRE lifts NQ to VDD and M4 lifts the cathode to
        VMID - Vtn before the keepers release and M2 closes.
      - stress rows; channel prints ``cath_at_m2_v``
-     - see results table
+     - cathode at 1.87 V when M2 closes (typical); stress open
    * - DR-2
      - QP reaches the NA, NR and SENSE keepers 0.4 to 0.6 ns after QN, while the
        cathode is already falling, so M3a, M3r and the clamp see 4.0 to 4.5 V.
@@ -32,14 +32,15 @@ it. Status is at this landing, from schematic runs at the typical corner
      - KEEP is switched in the upper domain straight from DET_HI, gated off in
        recharge and held by QP.
      - stress rows; channel prints ``keeper_lead_ns``
-     - see results table
+     - lead 0.46 ns (typical), 0.39 to 0.59 ns at fast_cold and slow_hot
    * - DR-3
      - Quench from a high cathode: a strong M5 collapses NQ and M4 sees 4.0 to 4.8 V.
      - serious
      - M4 is twice M5, and M5 is staged: a 2 um half follows QN, the rest follows
        0.5 ns later.
      - stress bench with arrivals inside recharge
-     - see results table
+     - open: the 100-arrival run completes only at slow_hot, where the M3 and M4
+       devices stay inside their limits
    * - DR-4
      - A photon during recharge leaves DET high with no new edge, and the channel
        hangs or free-runs.
@@ -48,7 +49,8 @@ it. Status is at this landing, from schematic runs at the typical corner
        DOUT edge. M1 stays under 50 uA. The comparator reference drops to 600 mV
        while DET is high, so DET falls early in a normal recharge.
      - channel cases ``pulses_in_recharge``, ``rearmed_after_requench``; model_rate
-     - see results table
+     - no hang at any corner that ran; a photon 1.0 ns into recharge is still
+       lost before M2 lifts the cathode (open)
    * - DR-5
      - The dead-time budget does not close at the slow and fast corners.
      - serious
@@ -56,14 +58,14 @@ it. Status is at this landing, from schematic runs at the typical corner
        decision, from the exact bias current, with trip levels set by identical
        inverters, so cmim and VDD spreads partly cancel.
      - dead_time at every corner; crossing runs
-     - see results table
+     - open: 10.75 ns typical, 8.04 ns fast_cold, 14.67 ns slow_hot
    * - DR-6
      - A 50 uA comparator and nine gates give 2.6 to 3.2 ns to quench at slow_hot.
      - serious
      - 120 uA comparator with current-mirror output stage, one Schmitt trigger and a
        two-stage buffer. DET to QN through the hold-off's fast path.
      - quench_delay at every corner; power
-     - see results table
+     - 1.50 ns typical, 1.93 ns slow_hot; 3.24 mW at typical
    * - DR-7
      - VDD falls first while VQ stays up, so M4 sees over 4 V.
      - moderate
@@ -82,26 +84,26 @@ it. Status is at this landing, from schematic runs at the typical corner
      - Non-overlap measured at the device thresholds (KEEP at VDD + 1.0 V, RCH_B at
        VQ - 0.6 V).
      - channel prints ``nonoverlap_ns``
-     - see results table
+     - 0.28 ns typical, 0.24 ns fast_cold
    * - DR-10
      - VMID kick is about 1.1 pC per edge.
      - moderate
      - 10 pF of cap_cmim split between VQ and VSS.
      - stress rows
-     - see results table
+     - built; stress open
    * - DR-11
      - CI time understated.
      - moderate
      - One top run and one stress run timed, recorded in the README.
      - CI log
-     - see README
+     - top run about 4 minutes for 4 bits, stress about 10 minutes (README)
    * - DR-12
      - Shifter middle nodes rest 3.8 V from a node pulled to 0 V.
      - moderate
      - Inner nodes kept at VDD while their switch is off, and each input edge
        kicked onto the latch through cap_cmim so the middle node follows it.
      - stress rows
-     - see results table
+     - open: 4.83 V across the PMOS cascode of the recharge up-shifter at slow_hot
    * - R2-1
      - Ramp time follows C VDD, and the corners pair +10 % cmim with 3.0 V, which
        hides the spread of slow silicon at 3.3 V or fast silicon at 3.0 V.

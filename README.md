@@ -24,31 +24,38 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 
 ## Results
 
-Figures come from schematic runs (no layout is drawn yet), with estimated wire loads, by
-`signoff sim signoff/dacq.toml BENCH --corner typical` on this landing's cells. The
-limits are the specification's. The sign-off run in CI repeats every row at every corner
-and prints the open items of `signoff/pending`.
+Figures come from schematic runs (no layout is drawn yet) with estimated wire loads.
+The sign-off run (`signoff run signoff/dacq.toml`, all corners) made every figure below
+except the first threshold figure, which is `signoff sim signoff/dacq.toml threshold
+--corner typical --samples 0`. The limits are the specification's. Open rows, with
+their figures at the other corners, are in `signoff/pending`.
 
-| Row | Limit | Typical | Source |
-|---|---|---|---|
-| Detection threshold below VQ | 140 to 260 mV | 194 mV | threshold bench, schematic, no mismatch |
-| Detection to quench onset | at most 2.5 ns | 1.50 ns | channel bench, schematic |
-| Dead time | 8 to 12 ns | 10.75 ns | channel bench, schematic |
-| Recharge to within 50 mV | at most 3.0 ns | 2.39 ns | channel bench, schematic |
-| Power per channel at 20 Mcounts/s | at most 3.5 mW | see power bench | power bench, schematic |
-| Four channels and logic, typical | 0 errors | 0 errors | top bench, schematic, d_cosim |
-| MOS stress over 100 events | 3.6 V gate, 4.0 V drain | not measured (see pending) | stress bench |
+| Row | Limit | Typical | Other corners | Source |
+|---|---|---|---|---|
+| Detection threshold below VQ | 140 to 260 mV | 194 mV, no mismatch | 168 to 228 mV in the samples that ran; open | threshold bench, schematic |
+| Detection to quench onset | at most 2.5 ns | 1.50 ns | 1.25 ns fast_cold, 1.93 ns slow_hot | channel bench, schematic |
+| Dead time | 8 to 12 ns | 10.75 ns | 8.04 ns fast_cold, 14.67 ns slow_hot (missed) | channel bench, schematic |
+| Recharge to within 50 mV | at most 3.0 ns | 2.39 ns | 1.99 ns fast_cold, 3.12 ns slow_hot (missed) | channel bench, schematic |
+| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.24 mW | typical only | power bench, schematic |
+| Four channels and logic | 0 errors | 0 errors | 0 at fast_cold and slow_hot | top bench, schematic, d_cosim |
+| MOS gate voltage over 100 events | at most 3.6 V | no value | 3.45 V slow_hot | stress bench, schematic |
+| MOS drain-source voltage over 100 events | at most 4.0 V | no value | 4.83 V slow_hot (missed) | stress bench, schematic |
 
-The channel bench also prints the plan's review cases: the cathode voltage when M2
-closes (1.87 V), the keeper lead over QN (0.46 ns) and the keeper to M2 non-overlap at
-the device thresholds (0.28 ns). A photon 1.0 ns into recharge still arrives before M2
-has lifted the cathode above breakdown, so it gives no second pulse at this landing
-(listed in `signoff/pending`).
+At slow_cold, and in every mismatch sample of the top bench, ngspice stops (no operating
+point, or a time step too small), so those figures are missing rather than met. The
+stress run completes only at slow_hot.
 
-Power counts VDD as zero when its mean current is negative, because the upper domain
-returns its current into VDD and an ordinary regulator cannot sink it. The power bench
-prints the returned current (`vdd_return_ua`). The system must either sink that current
-on VDD or load VDD with at least as much.
+The channel bench also prints the review cases of the plan: the cathode voltage when
+M2 closes (1.87 V), the keeper lead over QN (0.46 ns) and the keeper to M2
+non-overlap at the device thresholds (0.28 ns). A photon 1.0 ns into recharge still
+arrives before M2 has lifted the cathode above breakdown, so it gives no second pulse.
+
+Power counts VDD as zero whenever its mean current flows back into the supply, because
+the upper domain returns its current into VDD and an ordinary regulator cannot sink it.
+In the power run at typical (one channel at 20 Mcounts/s, with the bias block on VDD)
+VDD still supplies a net 105 uA (`vdd_return_ua` prints -105), so it did not have to
+sink current there. The current returned into VDD by four idle channels has not been
+measured yet, and the datasheet figure for it is still open.
 
 ## Supplies
 
@@ -87,5 +94,7 @@ on the pending list.
 ## Run times
 
 Measured on this machine, one thread a run: the top bench takes about 4 minutes for its
-four bits, and the channel bench about 30 s for its four passes. The top bench was
-shortened from 12 bits to 4 (1010) because 12 bits took over 25 minutes a run.
+four bits, the stress bench about 10 minutes for 100 arrivals (581 s of ngspice at
+slow_hot, 33,000 time points), and the channel bench about 30 s for its three passes.
+The top bench was shortened from 12 bits to 4 (1010) because 12 bits took over 25
+minutes a run. The whole sign-off run takes about 30 minutes on 8 cores.
