@@ -121,7 +121,7 @@ xdn2 hold2 hold1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum stage of T2
 xdp2 hold2 hold1 VDD VDD sg13_hv_pmos w=1u l=0.6u ng=1 $ slow stage of T2, sets the PRE width
 xdn3 hold3 hold2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ stage of T2, ends PRE
 xdp3 hold3 hold2 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ stage of T2, ends PRE
-* arm3 keeps late low while ready is high, so hold2 cannot raise RCH
+* arm3 keeps late low while ready is high, so phase cannot raise RCH
 * when a re-quench sets busy before the old phase has cleared.
 xla late_n phase la VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ three in series
 xlb la busy lb VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ three in series
