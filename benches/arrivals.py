@@ -8,7 +8,7 @@ import numpy as np
 COUNT = 100
 RATE = 20e6        # counts/s
 SEED = 1
-SETTLE = 50e-9     # s before the first arrival
+SETTLE = 300e-9    # s before the first arrival, once the bias has settled
 HIGH = 1.0         # V
 WIDTH = 100e-12    # s, flat top
 EDGE = 20e-12      # s

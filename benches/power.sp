@@ -4,38 +4,27 @@ DACQ power: one channel at 20 Mcounts/s for 1 us
 
 * SUPPLIES
 * The bias current comes from VDD, so it is counted
-vq vq 0 {vq}
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-ibias vdd ibias 20u
-rbias ibias 0 10meg                                          $ output resistance of the bias source
-xbias ibias ib0 ib1 ib2 ib3 vdd 0 dacq_bias
-* The other three channels' bias diodes, so no mirror output is left floating
-xload1 ib1 ib1 0 0 sg13_hv_nmos w=6u l=10u
-xload2 ib2 ib2 0 0 sg13_hv_nmos w=6u l=10u
-xload3 ib3 ib3 0 0 sg13_hv_nmos w=6u l=10u
-xdut cath vq vdd vddd 0 ib0 dout dacq_channel
-cdout dout 0 10f
+.param ib_on=1
+.include one_channel.sp
 xspad cath anode trig dacq_spad
 vanode anode 0 {vq-24}
 
 * ARRIVALS
-* One photon every 50 ns from 100 ns, so exactly 20 are detected in the window
-vtrig trig 0 pulse(0 1 100n 20p 20p 100p 50n)
-
-* ARMED START
-* A held-off channel is also a valid operating point, so the armed one is chosen
-.ic v(cath)={vq} v(xdut.det_hi)={vdd} v(xdut.det)=0 v(xdut.qn)=0
+* One photon every 50 ns from 300 ns, so exactly 20 are detected in the window
+vtrig trig 0 pulse(0 1 300n 20p 20p 100p 50n)
 
 .control
 set num_threads=1
-tran 0.2n 1.1u
-meas tran vq_v find v(vq) at=15n
-meas tran vdd_v find v(vdd) at=15n
-meas tran vddd_v find v(vddd) at=15n
-meas tran vq_current avg i(vq) from=90n to=1.09u
-meas tran vdd_current avg i(vdd) from=90n to=1.09u
-meas tran vddd_current avg i(vddd) from=90n to=1.09u
+tran 0.2n 1.3u
+meas tran vq_v find v(vq) at=290n
+meas tran vdd_v find v(vdd) at=290n
+meas tran vddd_v find v(vddd) at=290n
+meas tran rch_b_start find v(xdut.rch_b) at=299n
+meas tran qn_start find v(xdut.qn) at=299n
+let armed = (rch_b_start gt (vq_v+vdd_v)/2) * (qn_start lt vdd_v/2)
+meas tran vq_current avg i(vq) from=290n to=1.29u
+meas tran vdd_current avg i(vdd) from=290n to=1.29u
+meas tran vddd_current avg i(vddd) from=290n to=1.29u
 
 * Current returned into VDD is counted as zero power, because an ordinary
 * regulator cannot sink it.
@@ -46,8 +35,9 @@ let vdd_counted_mw = vdd_mw*(vdd_mw gt 0)
 let power_mw = vq_mw + vdd_counted_mw + vddd_mw
 let vdd_return_ua = vdd_current*1e6
 let above = v(dout) gt 'vddd_v/2'
-let steps = above[1,length(above)-1] - above[0,length(above)-2]
-let counts = mean(steps gt 0)*length(steps)
-print power_mw vq_mw vdd_mw vddd_mw vdd_return_ua counts
+let after = time gt 290n
+let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,length(after)-1]
+let counts = floor(mean(steps gt 0)*length(steps) + 0.5)
+print armed power_mw vq_mw vdd_mw vddd_mw vdd_return_ua counts
 .endc
 .end

@@ -492,7 +492,7 @@ def measure(template, count=arrivals.COUNT):
     if netlist.window:
         lines.append(f"in_recharge = {in_recharge(simulated, volts[netlist.window], times)}")
     if netlist.start:
-        lines.append(f"judged from {netlist.start * 1e9:g} ns, after the power-up")
+        lines.append(f"judged from {netlist.start * 1e9:g} ns, the end of the supply ramps")
     if "Transient op started" in log:
         lines.append("note: the operating point converged only by ngspice's transient fallback, so a latch may start undefined")
     lines.append(f"{len(devices)} MOS devices, {len(times)} arrivals, {simulated.size} time points, ngspice took {seconds:.1f} s")

@@ -2,34 +2,35 @@ DACQ threshold: slow cathode ramp through the SPAD series resistance
 .include ../cells/dacq_channel.sp
 
 * STIMULUS
-* 4 mV/ns, so the comparator delay moves the trip point by about 2 mV
-vq vq 0 {vq}
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-ibias vdd ibias 20u
-rbias ibias 0 10meg                                          $ output resistance of the bias source
-xbias ibias ib0 ib1 ib2 ib3 vdd 0 dacq_bias
-* The other three channels' bias diodes, so no mirror output is left floating
-xload1 ib1 ib1 0 0 sg13_hv_nmos w=6u l=10u
-xload2 ib2 ib2 0 0 sg13_hv_nmos w=6u l=10u
-xload3 ib3 ib3 0 0 sg13_hv_nmos w=6u l=10u
-xdut cath vq vdd vddd 0 ib0 dout dacq_channel
-cdout dout 0 10f
-vramp source 0 pwl(0 {vq} 20n {vq} 25n {vq-0.1} 85n {vq-0.34})
+* 4 mV/ns, so the comparator delay moves the trip point by about 2 mV. The
+* source follows VQ up at power-up and the ramp starts at 100 ns, once the
+* reference current has settled to 0.5 %.
+.param ib_on=1
+.include one_channel.sp
+vramp source 0 pwl(0 0 5n {vq} 100n {vq} 105n {vq-0.1} 165n {vq-0.34})
 rsource source cath 1k
 cpad cath 0 0.5p
 
-* ARMED START
-* A held-off channel is also a valid operating point, so the armed one is chosen
-.ic v(cath)={vq} v(xdut.det_hi)={vdd} v(xdut.det)=0 v(xdut.qn)=0
-
 .control
 set num_threads=1
-tran 0.5n 87n
-meas tran vq_v find v(vq) at=15n
-meas tran vdd_v find v(vdd) at=15n
-meas tran cath_trip find v(cath) when v(xdut.det_hi)='(vq_v+vdd_v)/2' rise=1 from=22n
+save cath vq vdd xdut.det_hi xdut.qn xdut.rch_b
+
+* The run ends once DET_HI passes 5.2 V on the ramp, above the measured level at
+* every corner, since the quench that follows fights the source and costs more
+* time than the ramp itself.
+stop when time > 105n when v(xdut.det_hi) > 5.2
+tran 0.5n 167n
+meas tran vq_v find v(vq) at=99n
+meas tran vdd_v find v(vdd) at=99n
+
+* ARMED AT THE RAMP
+meas tran det_hi_start find v(xdut.det_hi) at=99n
+meas tran qn_start find v(xdut.qn) at=99n
+meas tran rch_b_start find v(xdut.rch_b) at=99n
+let armed = (det_hi_start lt (vq_v+vdd_v)/2) * (qn_start lt vdd_v/2) * (rch_b_start gt (vq_v+vdd_v)/2)
+
+meas tran cath_trip find v(cath) when v(xdut.det_hi)='(vq_v+vdd_v)/2' rise=1 from=102n
 let vth_mv = (vq_v - cath_trip)*1000
-print vth_mv
+print armed vth_mv
 .endc
 .end

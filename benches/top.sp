@@ -3,11 +3,8 @@ DACQ top: four channels and the decision logic, 4 bits at 50 Mbit/s return-to-ze
 .include ../cells/dacq_top.sp
 
 * SUPPLIES AND BIAS
-vq vq 0 {vq}
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-ibias vdd ibias 20u
-rbias ibias 0 10meg                                          $ output resistance of the bias source
+.param ib_on=1
+.include supplies.sp
 xdut cath0 cath1 cath2 cath3 vq vdd vddd 0 ibias ksel0 ksel1 dout0 dout1 dout2 dout3 dacq_top
 
 * SPADS
@@ -18,23 +15,24 @@ xspad3 cath3 anode trig3 dacq_spad
 vanode anode 0 {vq-24}
 
 * PHOTONS
-* Pattern 1010. A one fires every channel early in the light half, close together
-* to keep the run short. The first zero carries dark counts on three channels,
-* one fewer than k, and the second carries none.
-vtrig0 trig0 0 pwl(0 0 21n 0 21.02n 1 21.12n 1 21.14n 0 42n 0 42.02n 1 42.12n 1 42.14n 0
-+ 61.6n 0 61.62n 1 61.72n 1 61.74n 0)
-vtrig1 trig1 0 pwl(0 0 21.2n 0 21.22n 1 21.32n 1 21.34n 0 42.2n 0 42.22n 1 42.32n 1 42.34n 0
-+ 61.4n 0 61.42n 1 61.52n 1 61.54n 0)
-vtrig2 trig2 0 pwl(0 0 21.4n 0 21.42n 1 21.52n 1 21.54n 0 42.4n 0 42.42n 1 42.52n 1 42.54n 0
-+ 61.2n 0 61.22n 1 61.32n 1 61.34n 0)
-vtrig3 trig3 0 pwl(0 0 21.6n 0 21.62n 1 21.72n 1 21.74n 0 61n 0 61.02n 1 61.12n 1 61.14n 0)
+* Pattern 1010 from 100 ns, once every channel is armed. A one fires every channel
+* early in the light half, close together to keep the run short. The first zero
+* carries dark counts on three channels, one fewer than k, and the second carries none.
+vtrig0 trig0 0 pwl(0 0 101n 0 101.02n 1 101.12n 1 101.14n 0 122n 0 122.02n 1 122.12n 1 122.14n 0
++ 141.6n 0 141.62n 1 141.72n 1 141.74n 0)
+vtrig1 trig1 0 pwl(0 0 101.2n 0 101.22n 1 101.32n 1 101.34n 0 122.2n 0 122.22n 1 122.32n 1 122.34n 0
++ 141.4n 0 141.42n 1 141.52n 1 141.54n 0)
+vtrig2 trig2 0 pwl(0 0 101.4n 0 101.42n 1 101.52n 1 101.54n 0 122.4n 0 122.42n 1 122.52n 1 122.54n 0
++ 141.2n 0 141.22n 1 141.32n 1 141.34n 0)
+vtrig3 trig3 0 pwl(0 0 101.6n 0 101.62n 1 101.72n 1 101.74n 0 141n 0 141.02n 1 141.12n 1 141.14n 0)
 
 * CLOCK AND RESET
-* Boundaries are the CLK rising edges at 20 ns, 40 ns and so on, through 50 ohm.
-vclk clk_source 0 pulse(0 {vddd} 20n 100p 100p 9.9n 20n)
+* Boundaries are the CLK rising edges at 100 ns, 120 ns and so on, through 50 ohm.
+* Reset is held through the power-up.
+vclk clk_source 0 pulse(0 {vddd} 80n 100p 100p 9.9n 20n)
 rclk clk_source clk 50
 cclk clk 0 10f
-vrst rst_source 0 pwl(0 0 15n 0 15.1n {vddd})
+vrst rst_source 0 pwl(0 0 95n 0 95.1n {vddd})
 rrst rst_source rst_n 50
 crst rst_n 0 10f
 cksel0 ksel0 0 10f                                           $ open pins, pad only
@@ -52,18 +50,20 @@ ain [ksel1 ksel0 rst_n clk dout3 dout2 dout1 dout0] [d_ksel1 d_ksel0 d_rst_n d_c
 adecision [d_ksel1 d_ksel0 d_rst_n d_clk d_det3 d_det2 d_det1 d_det0] [d_bit d_hit3 d_hit2 d_hit1 d_hit0] decision
 aout [d_bit d_hit3 d_hit2 d_hit1 d_hit0] [bit hit3 hit2 hit1 hit0] vddd_out
 
-* ARMED START
-* A held-off channel is also a valid operating point, so the armed one is chosen
-.ic v(cath0)={vq} v(xdut.xchannel0.det_hi)={vdd} v(xdut.xchannel0.det)=0 v(xdut.xchannel0.qn)=0 v(cath1)={vq} v(xdut.xchannel1.det_hi)={vdd} v(xdut.xchannel1.det)=0 v(xdut.xchannel1.qn)=0 v(cath2)={vq} v(xdut.xchannel2.det_hi)={vdd} v(xdut.xchannel2.det)=0 v(xdut.xchannel2.qn)=0 v(cath3)={vq} v(xdut.xchannel3.det_hi)={vdd} v(xdut.xchannel3.det)=0 v(xdut.xchannel3.qn)=0
+* BIAS START
+* The mirror gates start at their settled level, as in the one-channel benches
+.ic v(ibias)=1.41 v(xdut.ib0)=1.41 v(xdut.ib1)=1.41 v(xdut.ib2)=1.41 v(xdut.ib3)=1.41
 
 .control
 set num_threads=1
-save bit hit0 hit1 hit2 hit3 dout0 dout1 dout2 dout3 trig0
-tran 0.2n 115n
+save bit hit0 hit1 hit2 hit3 dout0 dout1 dout2 dout3 trig0 vq vdd
++ xdut.xchannel0.rch_b xdut.xchannel1.rch_b xdut.xchannel2.rch_b xdut.xchannel3.rch_b
++ xdut.xchannel0.qn xdut.xchannel1.qn xdut.xchannel2.qn xdut.xchannel3.qn
+tran 0.2n 195n
 
 * EXPECTED
 * Bit n is read 10 ns after the boundary that ends it.
-compose sample_at values 50n 70n 90n 110n
+compose sample_at values 130n 150n 170n 190n
 compose expect_bit values 1 0 1 0
 compose expect_hit0 values 1 1 1 0
 compose expect_hit1 values 1 1 1 0
@@ -73,7 +73,7 @@ compose expect_counts values 3 3 3 2
 
 * BIT AND HIT
 * Every check that passes takes one off, so a check that cannot be made stays an error.
-let errors = length(sample_at)*5 + 4
+let errors = length(sample_at)*5 + 4 + 4
 foreach node bit hit0 hit1 hit2 hit3
   let expected = expect_$node
   let index = 0
@@ -90,19 +90,36 @@ foreach node bit hit0 hit1 hit2 hit3
   end
 end
 
+* ARMED AT THE FIRST PHOTON
+* A channel that is not armed when the light starts counts as one more error
+meas tran vq_v find v(vq) at=99n
+meas tran vdd_v find v(vdd) at=99n
+meas tran rch_b_start0 find v(xdut.xchannel0.rch_b) at=99n
+meas tran qn_start0 find v(xdut.xchannel0.qn) at=99n
+let errors = errors - (rch_b_start0 gt (vq_v+vdd_v)/2) * (qn_start0 lt vdd_v/2)
+meas tran rch_b_start1 find v(xdut.xchannel1.rch_b) at=99n
+meas tran qn_start1 find v(xdut.xchannel1.qn) at=99n
+let errors = errors - (rch_b_start1 gt (vq_v+vdd_v)/2) * (qn_start1 lt vdd_v/2)
+meas tran rch_b_start2 find v(xdut.xchannel2.rch_b) at=99n
+meas tran qn_start2 find v(xdut.xchannel2.qn) at=99n
+let errors = errors - (rch_b_start2 gt (vq_v+vdd_v)/2) * (qn_start2 lt vdd_v/2)
+meas tran rch_b_start3 find v(xdut.xchannel3.rch_b) at=99n
+meas tran qn_start3 find v(xdut.xchannel3.qn) at=99n
+let errors = errors - (rch_b_start3 gt (vq_v+vdd_v)/2) * (qn_start3 lt vdd_v/2)
+
 * COUNTS
 let channel = 0
 foreach node dout0 dout1 dout2 dout3
   let above = v($node) gt 0.6
-  let after = time gt 10n
+  let after = time gt 90n
   let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,length(after)-1]
-  let counted = mean(steps gt 0)*length(steps)
+  let counted = floor(mean(steps gt 0)*length(steps) + 0.5)
   let errors = errors + abs(counted - expect_counts[channel]) - 1
   let channel = channel + 1
 end
 
-meas tran first_photon when v(trig0)=0.5 rise=1 from=10n
-meas tran first_count when v(dout0)=0.6 rise=1 from=10n
+meas tran first_photon when v(trig0)=0.5 rise=1 from=90n
+meas tran first_count when v(dout0)=0.6 rise=1 from=90n
 let detect_delay_ns = (first_count - first_photon)*1e9
 print errors detect_delay_ns
 .endc

@@ -24,13 +24,13 @@ def test_fixed_seed_repeats():
     assert len(first) == 100
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
-    assert first[0] > 50e-9
+    assert first[0] > arrivals.SETTLE
     assert np.all(np.diff(first) > 0)
 
 
 def test_mean_rate_near_20_mcps():
     times = arrivals.arrival_times(100, 20e6)
-    rate = len(times) / (times[-1] - 50e-9)
+    rate = len(times) / (times[-1] - arrivals.SETTLE)
     assert 15e6 <= rate <= 25e6
 
 

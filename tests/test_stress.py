@@ -163,7 +163,7 @@ def test_end_to_end_with_level1_models(tmp_path):
     # Each pulse holds nq high for about 8 ns, and about 17 of the seeded gaps are shorter
     assert 10 <= int(found["in_recharge"]) <= 20
     deck = (tmp_path / "stress.sp").read_text()
-    assert ".tran 500p 5319.943826n 0 500p" in deck
+    assert ".tran 500p 5569.943826n 0 500p" in deck
     assert 'write stress.raw "nq" "trig" "vdd" "vlogic" "vq" "xdut.mid"' in deck
 
 
