@@ -3,8 +3,6 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-include rtl/Makefile.inc
-
 .PHONY: all test pytest signoff channel plots clean
 
 all: rtl
@@ -29,3 +27,6 @@ channel: rtl
 
 clean:
 	rm -rf build
+
+# After all, so that all stays the default goal
+include rtl/Makefile.inc
