@@ -86,45 +86,83 @@ Convergence
 -----------
 
 The operating point with both supplies on has a second valid solution, a channel held
-off with its cathode low, and ngspice often failed to find either. Every bench now
-starts from an armed state set by ``.ic`` on the cathode, DET_HI, DET and QN. The
-remaining failures were traced to the bench, not the cells:
+off with its cathode low, and ngspice often failed to find either. The first benches
+started from an armed state set by ``.ic`` on the cathode, DET_HI, DET and QN, and two
+failures were traced to the bench:
 
 - an ideal 20 uA source into the bias diode. Each run stopped with a time step too
   small at the ibias node. The source now has 10 MOhm of output resistance.
 - the three unused outputs of dacq_bias in the one-channel benches, which floated with
-  only a PMOS drain on them. The same error stopped the power run after the fourth
-  event. They are now loaded with the other channels' bias diodes.
+  only a PMOS drain on them. They are now loaded with the other channels' bias diodes.
 
-The options are ``method=gear reltol=1e-3 itl1=1000 klu rshunt=1e12``. A tighter
-reltol of 1e-4 also converged but doubled the run time.
+That start still lost the channel run at slow_cold, the stress run at three corners, 90
+of the 120 threshold samples and every top sample. With reltol tightened to 1e-4 it got
+worse: the operating point failed in the top run and the arrivals run at typical, and
+in 13 of 30 threshold samples at typical.
 
-Runs that stop in ngspice
--------------------------
+Power-up start
+--------------
 
-At this landing ngspice still stops in several sign-off runs: the channel bench at
-slow_cold (a time step too small at the quench release, 5.8 ns after the detection),
-the 100-arrival stress run at typical, slow_cold and fast_cold, 90 of the 120
-threshold mismatch runs, and every mismatch run of the top bench (no operating point).
-The error names the ibias node, but decoupling that node with 0.6 pF of cap_cmim did
-not move the failure by a picosecond, so the node is a symptom. Trapezoidal integration
-cleared the slow_cold channel run but stopped the typical stress run earlier, at 129 ns,
-so it was not adopted. These rows stay open with the figures that did run.
+Every bench now starts from a power-up (benches/supplies.sp). VDD ramps from 0 V in
+4 ns and VQ follows 1 ns behind, so VQ stays under 2 VDD + 0.3 V throughout, and VDDD,
+IBIAS and CLK start at 0 V too. The operating point is then solved with every supply at
+0 V, where all nodes sit at ground, and every latch has to reach its armed state by
+itself. The hold-off's start capacitors bring it up ARMED, and the channel runs one
+quench and recharge on its own as the cathode comes up, with the cathode back at VQ
+within 50 ns at typical.
+
+The bias mirrors were the slow part. Their gates carry about 5 pF on 20 uA, and from
+0 V they took about 400 ns to come up and 800 ns to settle: in a hand run of the
+one-channel fixture at typical, with a photon every 100 ns, the dead time read
+13.30 ns at 450 ns and settled at 10.83 ns only after 850 ns. The bias gates now start
+at 1.41 V by ``.ic``, which the zero-supply operating point holds without any effort,
+and the same run read 10.80 ns at 350 ns, 10.82 ns at 450 ns and 10.83 ns from 650 ns on. The photons
+start at 300 ns in the channel, power and arrivals benches, and at 100 ns in the
+threshold and top benches, whose figures depend little on the last percent of bias.
+``uic`` with the same ``.ic`` does not work: the PSP devices start with no stored
+charge, so the pinned gates fell to 0.13 V in the first time step.
+
+Each bench checks that the channel is armed when its stimulus starts (M2 open, QN low,
+DET low, cathode home), printed as ``armed`` in the channel, threshold and power
+benches and counted as an error in the top bench. The threshold run ends at the DET_HI
+edge (``stop when``), since the quench that follows fights the ramp source and cost more
+time than the ramp.
+
+With this start and ``method=gear reltol=1e-4 itl1=1000 klu rshunt=1e12`` every run of
+the sign-off completes at the four corners: the channel bench, all 120 threshold
+samples, the arrivals run and the top bench with its 20 mismatch samples. The first
+landing's dead time at slow_hot (14.67 ns) and fast_cold (8.04 ns) came from runs that
+started at such an operating point. From the power-up they read 12.08 ns and 9.27 ns.
+
+Counts with a rounding residue
+------------------------------
+
+The benches counted DOUT edges as the mean of a 0/1 vector times its length. In the
+first complete sign-off run that left 2e-16 to 9e-16 in the top bench's error count in
+7 of its 24 runs, which fails a limit of 0 errors although every bit and count was
+right. Every count is now rounded to the nearest whole number.
 
 Rows still missed
 -----------------
 
 Each attempt below was run at typical with the channel bench unless stated.
 
-- recharge (slow_hot 3.12 ns against 3.0 ns). Attempts: M2 and M3r from 60 to 120 um,
-  which took typical from 3.7 to 3.05 ns. RCH started with PRE instead of after it,
+- recharge (slow_hot 3.12 ns against 3.0 ns, unchanged by the power-up start).
+  Attempts: M2 and M3r from 60 to 120 um, which took typical from 3.7 to 3.05 ns. RCH started with PRE instead of after it,
   2.59 ns. The up-shifter's first inverter moved to the node the kick pulls down, and
   its input buffer enlarged, 2.39 ns. Slow_hot keeps about 0.7 ns more.
 - photon_in_recharge (one pulse instead of two). The same three attempts brought M2 from
   1.9 to 1.0 ns after QN falls, but the cathode must already be above VQ - 4 V when the
   photon arrives, which needs M2 closed by about 0.8 ns.
-- dead_time (slow_hot 14.67 ns against 12 ns). The ramp capacitor of the second trip was
-  trimmed for typical (10.75 ns), but the dead time is about 35 % longer at slow_hot while
-  fast_cold sits at 8.04 ns, so the spread is wider than the 8 to 12 ns window and no
-  single capacitor can fit both. The CLK-referenced ramp current of the plan's fallback
-  is the next attempt.
+- dead_time (slow_hot 12.08 ns against 12 ns, from the power-up start; 14.67 ns from
+  the first landing's operating point). The ramp capacitor of the second trip was
+  trimmed for typical (10.75 ns), but the dead time spreads from 9.27 ns at fast_cold
+  to 12.08 ns at slow_hot, because the hold-off intervals come from inverter trips and
+  starved delays. The single ramp with ratio-set trips of the plan, or its
+  CLK-referenced fallback, is the next attempt.
+- stress_gate and stress_drain (typical 4.09 V and 5.19 V). These had no figure at
+  typical before the power-up start, and no attempt has been made on them since. The
+  gate figure comes from the recharge up-shifter's latch at the end of the supply
+  ramps, before it has settled, and from core-domain nodes of the hold-off kicked past
+  the rails. The drain figure comes from the up-shifters' PMOS cascodes as their
+  latches flip, whose middle nodes are not held within VQ/2 + 0.7 V of both ends.

@@ -24,31 +24,34 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 
 ## Results
 
-Figures come from schematic runs (no layout is drawn yet) with estimated wire loads.
-The sign-off run (`signoff run signoff/dacq.toml`, all corners) made every figure below
-except the first threshold figure, which is `signoff sim signoff/dacq.toml threshold
---corner typical --samples 0`. The limits are the specification's. Open rows, with
-their figures at the other corners, are in `signoff/pending`.
+Figures come from schematic runs (no layout is drawn yet) with estimated wire loads,
+all from one sign-off run (`signoff run signoff/dacq.toml`, the four corners and the
+mismatch samples). The limits are the specification's. Open rows are in
+`signoff/pending`.
 
-| Row | Limit | Typical | Other corners | Source |
+| Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
-| Detection threshold below VQ | 140 to 260 mV | 194 mV, no mismatch | 168 to 228 mV in the samples that ran; open | threshold bench, schematic |
-| Detection to quench onset | at most 2.5 ns | 1.50 ns | 1.25 ns fast_cold, 1.93 ns slow_hot | channel bench, schematic |
-| Dead time | 8 to 12 ns | 10.75 ns | 8.04 ns fast_cold, 14.67 ns slow_hot (missed) | channel bench, schematic |
-| Recharge to within 50 mV | at most 3.0 ns | 2.39 ns | 1.99 ns fast_cold, 3.12 ns slow_hot (missed) | channel bench, schematic |
+| Detection threshold below VQ | 140 to 260 mV | 182 to 220 mV, 30 samples | 167 to 235 mV, 120 samples | threshold bench, schematic |
+| Detection to quench onset | at most 2.5 ns | 1.46 ns | 1.24 to 1.88 ns | channel bench, schematic |
+| Dead time | 8 to 12 ns | 10.74 ns | 9.27 ns fast_cold to 12.08 ns slow_hot (missed) | channel bench, schematic |
+| Recharge to within 50 mV | at most 3.0 ns | 2.40 ns | 1.99 ns fast_cold to 3.12 ns slow_hot (missed) | channel bench, schematic |
 | Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.24 mW | typical only | power bench, schematic |
-| Four channels and logic | 0 errors | 0 errors | 0 at fast_cold and slow_hot | top bench, schematic, d_cosim |
-| MOS gate voltage over 100 events | at most 3.6 V | no value | 3.45 V slow_hot | stress bench, schematic |
-| MOS drain-source voltage over 100 events | at most 4.0 V | no value | 4.83 V slow_hot (missed) | stress bench, schematic |
+| Four channels and logic | 0 errors | 0 errors, and 0 in 5 samples | 0 at every corner and in all 20 samples | top bench, schematic, d_cosim |
+| MOS gate voltage over 100 events | at most 3.6 V | 4.09 V (missed) | 3.86 to 4.22 V (missed) | arrivals bench, schematic |
+| MOS drain-source voltage over 100 events | at most 4.0 V | 5.19 V (missed) | 4.86 to 5.19 V (missed) | arrivals bench, schematic |
 
-At slow_cold, and in every mismatch sample of the top bench, ngspice stops (no operating
-point, or a time step too small), so those figures are missing rather than met. The
-stress run completes only at slow_hot.
+Every run of the sign-off completes. Each bench powers up from 0 V and checks that
+the channel is armed before its first photon. The gate figure is set by a latch of the
+recharge up-shifter at the end of the supply ramps, and the drain figure by the PMOS
+cascodes of the up-shifters as their latches flip. The devices at the cathode stay
+inside their ratings over the 100 arrivals, with at most 3.79 V drain-source on M3r
+(the same runs' waveforms, judged device by device).
 
 The channel bench also prints the review cases of the plan: the cathode voltage when
-M2 closes (1.87 V), the keeper lead over QN (0.46 ns) and the keeper to M2
-non-overlap at the device thresholds (0.28 ns). A photon 1.0 ns into recharge still
-arrives before M2 has lifted the cathode above breakdown, so it gives no second pulse.
+M2 closes (1.89 V), the keeper lead over QN (0.45 ns) and the keeper to M2
+non-overlap at the device thresholds (0.29 ns), all at typical. A photon 1.0 ns into
+recharge still arrives before M2 has lifted the cathode above breakdown, so it gives
+no second pulse.
 
 Power counts VDD as zero whenever its mean current flows back into the supply, because
 the upper domain returns its current into VDD and an ordinary regulator cannot sink it.
@@ -85,16 +88,17 @@ on the pending list.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the levels above (`dacq_channel`, `dacq_top`) |
-| `benches/` | ngspice decks, the bench SPAD, the stress command and the arrival generator |
+| `benches/` | ngspice decks, the power-up supplies, the bench SPAD, the stress measurement of the arrivals bench and the arrival generator |
 | `rtl/` | `dacq_decision` and its d_cosim wrapper |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | pytest for the stress command, the arrivals and the logic |
+| `tests/` | pytest for the stress measurement, the arrivals and the logic |
 | `doc/` | design review table and design notes |
 
 ## Run times
 
-Measured on this machine, one thread a run: the top bench takes about 4 minutes for its
-four bits, the stress bench about 10 minutes for 100 arrivals (581 s of ngspice at
-slow_hot, 33,000 time points), and the channel bench about 30 s for its three passes.
-The top bench was shortened from 12 bits to 4 (1010) because 12 bits took over 25
-minutes a run. The whole sign-off run takes about 30 minutes on 8 cores.
+Measured in the sign-off run on 8 cores, eight runs at once, one thread a run: the top
+bench takes about 9 minutes for its four bits, the arrivals bench about 15 minutes for
+100 arrivals (933 s of ngspice at typical, 84,000 time points), the channel bench
+about 100 s for its two passes, and a threshold sample about 20 s. The whole sign-off
+run took 52 minutes and 347 CPU minutes, most of it in the 24 top runs. The top bench
+was shortened from 12 bits to 4 (1010) because 12 bits took over 25 minutes a run.
