@@ -116,11 +116,14 @@ The bias mirrors were the slow part. Their gates carry about 5 pF on 20 uA, and 
 one-channel fixture at typical, with a photon every 100 ns, the dead time read
 13.30 ns at 450 ns and settled at 10.83 ns only after 850 ns. The bias gates now start
 at 1.41 V by ``.ic``, which the zero-supply operating point holds without any effort,
-and the same run read 10.80 ns at 350 ns, 10.82 ns at 450 ns and 10.83 ns from 650 ns on. The photons
-start at 300 ns in the channel, power and arrivals benches, and at 100 ns in the
-threshold and top benches, whose figures depend little on the last percent of bias.
-``uic`` with the same ``.ic`` does not work: the PSP devices start with no stored
+and the same run read 10.80 ns at 350 ns, 10.82 ns at 450 ns and 10.83 ns from 650 ns
+on. ``uic`` with the same ``.ic`` does not work: the PSP devices start with no stored
 charge, so the pinned gates fell to 0.13 V in the first time step.
+
+The stimulus starts at 300 ns in the channel, threshold, power and arrivals benches,
+and at 100 ns in the top bench, whose error count does not depend on the last percent
+of bias. A threshold ramp at 100 ns read 2.9 mV higher than one at 300 ns (typical,
+first mismatch sample), and both runs took about 15 s by hand.
 
 Each bench checks that the channel is armed when its stimulus starts (M2 open, QN low,
 DET low, cathode home), printed as ``armed`` in the channel, threshold and power
@@ -131,8 +134,10 @@ time than the ramp.
 With this start and ``method=gear reltol=1e-4 itl1=1000 klu rshunt=1e12`` every run of
 the sign-off completes at the four corners: the channel bench, all 120 threshold
 samples, the arrivals run and the top bench with its 20 mismatch samples. The first
-landing's dead time at slow_hot (14.67 ns) and fast_cold (8.04 ns) came from runs that
-started at such an operating point. From the power-up they read 12.08 ns and 9.27 ns.
+landing's dead time at slow_hot (14.67 ns) and fast_cold (8.04 ns) came from runs at
+reltol=1e-3 that started from the operating point with both supplies on. From the
+power-up at 1e-4 they read 12.08 ns and 9.27 ns. The two causes have not been
+separated.
 
 Counts with a rounding residue
 ------------------------------

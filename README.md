@@ -25,13 +25,15 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 ## Results
 
 Figures come from schematic runs (no layout is drawn yet) with estimated wire loads,
-all from one sign-off run (`signoff run signoff/dacq.toml`, the four corners and the
-mismatch samples). The limits are the specification's. Open rows are in
+from one sign-off run (`signoff run signoff/dacq.toml`, the four corners and the
+mismatch samples). The threshold figures come from a later run of its bench alone
+(`signoff sim signoff/dacq.toml threshold --samples 30`), made after its ramp moved
+from 100 ns to 300 ns. The limits are the specification's. Open rows are in
 `signoff/pending`.
 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
-| Detection threshold below VQ | 140 to 260 mV | 182 to 220 mV, 30 samples | 167 to 235 mV, 120 samples | threshold bench, schematic |
+| Detection threshold below VQ | 140 to 260 mV | 177 to 216 mV, 30 samples | 155 mV fast_cold to 242 mV slow_hot, 120 samples | threshold bench, schematic |
 | Detection to quench onset | at most 2.5 ns | 1.46 ns | 1.24 to 1.88 ns | channel bench, schematic |
 | Dead time | 8 to 12 ns | 10.74 ns | 9.27 ns fast_cold to 12.08 ns slow_hot (missed) | channel bench, schematic |
 | Recharge to within 50 mV | at most 3.0 ns | 2.40 ns | 1.99 ns fast_cold to 3.12 ns slow_hot (missed) | channel bench, schematic |
