@@ -25,7 +25,8 @@ meas tran vdd_v find v(vdd) at=290n
 meas tran vddd_v find v(vddd) at=290n
 
 * ARMED AT THE FIRST PHOTON
-* M2 open, QN low, DET low and the cathode home, else every figure below is void
+* M2 open, QN low, DET low and the cathode home, without which the figures
+* below mean nothing
 meas tran rch_b_start find v(xdut.rch_b) at=299n
 meas tran qn_start find v(xdut.qn) at=299n
 meas tran det_start find v(xdut.det) at=299n

@@ -120,6 +120,10 @@ and the same run read 10.80 ns at 350 ns, 10.82 ns at 450 ns and 10.83 ns from 6
 on. ``uic`` with the same ``.ic`` does not work: the PSP devices start with no stored
 charge, so the pinned gates fell to 0.13 V in the first time step.
 
+The ``.ic`` serves only the benches. The silicon starts from 0 V, so a channel needs
+about 1 us after IBIAS is applied before its dead time settles, and the datasheet
+must give that start-up time.
+
 The stimulus starts at 300 ns in the channel, threshold, power and arrivals benches,
 and at 100 ns in the top bench, whose error count does not depend on the last percent
 of bias. A threshold ramp at 100 ns read 2.9 mV higher than one at 300 ns (typical,

@@ -103,7 +103,7 @@ it. Status is at this landing, from the schematic sign-off run at the four corne
      - One top run and one stress run timed, recorded in the README.
      - CI log
      - top run about 9 minutes for 4 bits, arrivals about 15 minutes, the
-       sign-off 52 minutes on 8 cores (README)
+       sign-off 54 minutes on 8 cores (README)
    * - DR-12
      - Shifter middle nodes rest 3.8 V from a node pulled to 0 V.
      - moderate

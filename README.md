@@ -25,11 +25,9 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 ## Results
 
 Figures come from schematic runs (no layout is drawn yet) with estimated wire loads,
-from one sign-off run (`signoff run signoff/dacq.toml`, the four corners and the
-mismatch samples). The threshold figures come from a later run of its bench alone
-(`signoff sim signoff/dacq.toml threshold --samples 30`), made after its ramp moved
-from 100 ns to 300 ns. The limits are the specification's. Open rows are in
-`signoff/pending`.
+all from one sign-off run (`signoff run signoff/dacq.toml` in `.ci/run`, on a clean
+clone, the four corners and the mismatch samples). The limits are the specification's.
+Open rows are in `signoff/pending`.
 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
@@ -102,5 +100,5 @@ Measured in the sign-off run on 8 cores, eight runs at once, one thread a run: t
 bench takes about 9 minutes for its four bits, the arrivals bench about 15 minutes for
 100 arrivals (933 s of ngspice at typical, 84,000 time points), the channel bench
 about 100 s for its two passes, and a threshold sample about 20 s. The whole sign-off
-run took 52 minutes and 347 CPU minutes, most of it in the 24 top runs. The top bench
+run in `.ci/run` took 54 minutes and 370 CPU minutes, most of it in the 24 top runs. The top bench
 was shortened from 12 bits to 4 (1010) because 12 bits took over 25 minutes a run.
