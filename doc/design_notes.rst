@@ -108,8 +108,10 @@ Every bench now starts from a power-up (benches/supplies.sp). VDD ramps from 0 V
 IBIAS and CLK start at 0 V too. The operating point is then solved with every supply at
 0 V, where all nodes sit at ground, and every latch has to reach its armed state by
 itself. The hold-off's start capacitors bring it up ARMED, and the channel runs one
-quench and recharge on its own as the cathode comes up, with the cathode back at VQ
-within 50 ns at typical.
+quench and recharge on its own as the cathode comes up. In the channel run at typical
+QN is high from 5 to 25 ns and RCH_B rises again at 34 ns, after which the cathode
+rests 110 mV above VQ and decays to 23 mV above it by 300 ns, and VMID sits 52 to
+62 mV above VQ/2 after the recharge kick.
 
 The bias mirrors were the slow part. Their gates carry about 5 pF on 20 uA, and from
 0 V they took about 400 ns to come up and 800 ns to settle: in a hand run of the
@@ -129,9 +131,12 @@ and at 100 ns in the top bench, whose error count does not depend on the last pe
 of bias. A threshold ramp at 100 ns read 2.9 mV higher than one at 300 ns (typical,
 first mismatch sample), and both runs took about 15 s by hand.
 
-Each bench checks that the channel is armed when its stimulus starts (M2 open, QN low,
-DET low, cathode home), printed as ``armed`` in the channel, threshold and power
-benches and counted as an error in the top bench. The threshold run ends at the DET_HI
+Each bench checks that the channel is armed when its stimulus starts, each with the
+nodes it saves: the channel bench asks for M2 open, QN low, DET low and the cathode
+within 100 mV of VQ, the threshold bench for DET_HI low, QN low and M2 open, and the
+power bench and each channel of the top bench for M2 open and QN low. The channel,
+threshold and power benches print ``armed``, and the top bench counts a channel that is
+not armed as an error. The arrivals bench has no such check yet. The threshold run ends at the DET_HI
 edge (``stop when``), since the quench that follows fights the ramp source and cost more
 time than the ramp.
 
