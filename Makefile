@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff channel plots clean
+.PHONY: all test pytest signoff channel crossings top12 powerup clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/dacq.toml top --corner $(CORNER)
@@ -24,6 +24,20 @@ signoff: rtl
 
 channel: rtl
 	$(SIGNOFF) sim signoff/dacq.toml channel --corner $(CORNER)
+
+# RECORDED RUNS
+# Outside CI. Their results are written up in doc/crossings.rst, doc/powerup.rst and
+# the README.
+CROSSINGS := ff_hot_low,ss_cold_high,ss_fast_passives,ff_slow_passives
+
+crossings: rtl
+	$(SIGNOFF) sim benches/recorded.toml channel threshold --corner $(CROSSINGS) --samples 0 --out build/crossings -j 4
+
+powerup:
+	$(SIGNOFF) sim benches/recorded.toml powerup powerdown --corner typical,slow_hot,slow_cold,fast_cold --samples 0 --out build/powerup -j 4
+
+top12: rtl
+	$(SIGNOFF) sim benches/recorded.toml top12 --corner typical --samples 0 --out build/top12 -j 1
 
 clean:
 	rm -rf build

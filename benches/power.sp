@@ -34,10 +34,18 @@ let vddd_mw = -vddd_v*vddd_current*1000
 let vdd_counted_mw = vdd_mw*(vdd_mw gt 0)
 let power_mw = vq_mw + vdd_counted_mw + vddd_mw
 let vdd_return_ua = vdd_current*1e6
+
+* VDD SINK
+* Sign as vdd_return_ua: current into the supply is positive. The idle figure is
+* one armed channel with the bias block, before the first photon.
+meas tran vdd_idle avg i(vdd) from=250n to=295n
+meas tran vdd_sink_peak max i(vdd) from=290n to=1.29u
+let vdd_idle_ua = vdd_idle*1e6
+let vdd_sink_peak_ma = vdd_sink_peak*1e3
 let above = v(dout) gt 'vddd_v/2'
 let after = time gt 290n
 let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,length(after)-1]
 let counts = floor(mean(steps gt 0)*length(steps) + 0.5)
-print armed power_mw vq_mw vdd_mw vddd_mw vdd_return_ua counts
+print armed power_mw vq_mw vdd_mw vddd_mw vdd_return_ua vdd_idle_ua vdd_sink_peak_ma counts
 .endc
 .end
