@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff channel crossings top12 powerup clean
+.PHONY: all test pytest signoff channel layout crossings top12 powerup clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/dacq.toml top --corner $(CORNER)
@@ -24,6 +24,15 @@ signoff: rtl
 
 channel: rtl
 	$(SIGNOFF) sim signoff/dacq.toml channel --corner $(CORNER)
+
+# DRAWN BLOCKS
+# The channel is not complete yet, so each drawn block is written alone.
+PYTHON_EXE ?= python3
+DRAWN := dacq_midrail dacq_stack dacq_comparator dacq_shift_dn
+
+layout:
+	@mkdir -p build/layout
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/dacq_channel.py --block $$block build/layout/$$block.gds || exit 1; done
 
 # RECORDED RUNS
 # Outside CI. Their results are written up in doc/crossings.rst, doc/powerup.rst and

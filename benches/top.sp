@@ -5,18 +5,19 @@ DACQ top: four channels and the decision logic, 4 bits at 50 Mbit/s return-to-ze
 
 * PHOTONS
 * Pattern 1010 from t_light, once every channel is armed. A one fires every channel
-* early in the light half, close together to keep the run short. The first zero
-* carries dark counts on three channels, one fewer than k, and the second carries none.
+* early in the light half, all at the same moment, so the channels share their time
+* steps (a quarter fewer than with 0.2 ns between them). The first zero carries dark
+* counts on three channels, one fewer than k, and the second carries none.
 vtrig0 trig0 0 pwl(0 0 {t_light+1n} 0 {t_light+1.02n} 1 {t_light+1.12n} 1 {t_light+1.14n} 0
 + {t_light+22n} 0 {t_light+22.02n} 1 {t_light+22.12n} 1 {t_light+22.14n} 0
-+ {t_light+41.6n} 0 {t_light+41.62n} 1 {t_light+41.72n} 1 {t_light+41.74n} 0)
-vtrig1 trig1 0 pwl(0 0 {t_light+1.2n} 0 {t_light+1.22n} 1 {t_light+1.32n} 1 {t_light+1.34n} 0
-+ {t_light+22.2n} 0 {t_light+22.22n} 1 {t_light+22.32n} 1 {t_light+22.34n} 0
-+ {t_light+41.4n} 0 {t_light+41.42n} 1 {t_light+41.52n} 1 {t_light+41.54n} 0)
-vtrig2 trig2 0 pwl(0 0 {t_light+1.4n} 0 {t_light+1.42n} 1 {t_light+1.52n} 1 {t_light+1.54n} 0
-+ {t_light+22.4n} 0 {t_light+22.42n} 1 {t_light+22.52n} 1 {t_light+22.54n} 0
-+ {t_light+41.2n} 0 {t_light+41.22n} 1 {t_light+41.32n} 1 {t_light+41.34n} 0)
-vtrig3 trig3 0 pwl(0 0 {t_light+1.6n} 0 {t_light+1.62n} 1 {t_light+1.72n} 1 {t_light+1.74n} 0
++ {t_light+41n} 0 {t_light+41.02n} 1 {t_light+41.12n} 1 {t_light+41.14n} 0)
+vtrig1 trig1 0 pwl(0 0 {t_light+1n} 0 {t_light+1.02n} 1 {t_light+1.12n} 1 {t_light+1.14n} 0
++ {t_light+22n} 0 {t_light+22.02n} 1 {t_light+22.12n} 1 {t_light+22.14n} 0
++ {t_light+41n} 0 {t_light+41.02n} 1 {t_light+41.12n} 1 {t_light+41.14n} 0)
+vtrig2 trig2 0 pwl(0 0 {t_light+1n} 0 {t_light+1.02n} 1 {t_light+1.12n} 1 {t_light+1.14n} 0
++ {t_light+22n} 0 {t_light+22.02n} 1 {t_light+22.12n} 1 {t_light+22.14n} 0
++ {t_light+41n} 0 {t_light+41.02n} 1 {t_light+41.12n} 1 {t_light+41.14n} 0)
+vtrig3 trig3 0 pwl(0 0 {t_light+1n} 0 {t_light+1.02n} 1 {t_light+1.12n} 1 {t_light+1.14n} 0
 + {t_light+41n} 0 {t_light+41.02n} 1 {t_light+41.12n} 1 {t_light+41.14n} 0)
 
 .control

@@ -21,7 +21,7 @@ xcref VQ ref cap_cmim w=8u l=8u                             $ holds ref to VQ ag
 * INPUT PAIR
 xmin1 d1 sense tail VSS sg13_hv_nmos w=16u l=0.6u ng=4       $ wide, so 200 mV steers nearly all the tail at rest
 xmin2 d2 ref tail VSS sg13_hv_nmos w=16u l=0.6u ng=4
-xmtail0 tail_c IREF VSS VSS sg13_hv_nmos w=6u l=10u m=6      $ 120 uA
+xmtail0 tail_c IREF VSS VSS sg13_hv_nmos w=6u l=10u m=5      $ 100 uA, set by power at typical
 xmtail1 tail VMID tail_c VSS sg13_hv_nmos w=8u l=0.45u ng=2
 xmload1 d1 d1 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 xmload2 d2 d2 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
@@ -45,6 +45,9 @@ xs3 schmitt out2 s_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xs4 s_n out2 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xs5 VDD schmitt s_p VQ sg13_hv_pmos w=0.3u l=1u ng=1
 xs6 VQ schmitt s_n VSS sg13_hv_nmos w=0.3u l=1u ng=1
+* xs5 holds s_p only from above, so s_p gets a weak pull to VDD while xs1
+* is off.
+xs7 s_p out2 VDD VSS sg13_hv_nmos w=0.3u l=2u ng=1
 
 * OUTPUT BUFFER
 xb1 schmitt_b schmitt VQ VQ sg13_hv_pmos w=3u l=0.4u ng=1
@@ -72,6 +75,17 @@ xph7 post_quench_b_p QP VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
 xph8 post_quench_b post_quench post_quench_b_p VQ sg13_hv_pmos w=2u l=0.4u ng=1
 xph9 post_quench_b QP VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xph10 post_quench_b post_quench VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* STACK KEEPERS
+* An inner node of a PMOS stack is taken to VDD whenever a device between it and
+* VQ is off, and aoi_m to VDD while xao2 is off, so none of them floats out of
+* the upper domain. None of them ever drives its gate's output the wrong way.
+xhn1 post_quench_p1 in_recharge VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhn2 post_quench_p2 det_hi_n VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhn3 post_quench_b_p QP VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhn4 aoi_m det_hi_n VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhn5 aoi_p QP VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhn6 keep_p in_recharge VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * hold_b = not (QP or (DET_HI and post_quench_b))
 xao1 hold_b QP VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1

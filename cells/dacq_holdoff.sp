@@ -1,158 +1,221 @@
 .subckt dacq_holdoff DET IB VDD VSS VDDD QN PRE RCH DOUT
 
 * BIAS
+* The ramp sources and the trip comparators take separate bias nodes, because
+* the comparator tails switch on as the ramp starts and would kick the ramp current.
 xbias IB IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1 $ unit shared with the comparator mirrors
-xleg1 pbias IB leg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ six units in series give 3.3 uA
-xleg2 leg1 IB leg2 VSS sg13_hv_nmos w=6u l=10u ng=1 $ six units in series give 3.3 uA
-xleg3 leg2 IB leg3 VSS sg13_hv_nmos w=6u l=10u ng=1 $ six units in series give 3.3 uA
-xleg4 leg3 IB leg4 VSS sg13_hv_nmos w=6u l=10u ng=1 $ six units in series give 3.3 uA
-xleg5 leg4 IB leg5 VSS sg13_hv_nmos w=6u l=10u ng=1 $ six units in series give 3.3 uA
-xleg6 leg5 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1 $ six units in series give 3.3 uA
-xrefa1 pbias pbias refa1 VDD sg13_hv_pmos w=1u l=2u ng=1 $ two stacks of three fingers carry two thirds of a finger's current
-xrefa2 refa1 pbias refa2 VDD sg13_hv_pmos w=1u l=2u ng=1 $ two stacks of three fingers carry two thirds of a finger's current
-xrefa3 refa2 pbias VDD VDD sg13_hv_pmos w=1u l=2u ng=1 $ two stacks of three fingers carry two thirds of a finger's current
-xrefb1 pbias pbias refb1 VDD sg13_hv_pmos w=1u l=2u ng=1 $ two stacks of three fingers carry two thirds of a finger's current
-xrefb2 refb1 pbias refb2 VDD sg13_hv_pmos w=1u l=2u ng=1 $ two stacks of three fingers carry two thirds of a finger's current
-xrefb3 refb2 pbias VDD VDD sg13_hv_pmos w=1u l=2u ng=1 $ two stacks of three fingers carry two thirds of a finger's current
-xhold pbias VDD cap_cmim w=10u l=10u $ holds pbias while the ramp switches move
+xleg1 pbias IB leg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ four units in series give 5 uA
+xleg2 leg1 IB leg2 VSS sg13_hv_nmos w=6u l=10u ng=1
+xleg3 leg2 IB leg3 VSS sg13_hv_nmos w=6u l=10u ng=1
+xleg4 leg3 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1
+xref pbias pbias VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+xhold pbias VDD cap_cmim w=12u l=12u
+xtleg1 pbias_trip IB tleg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ four units in series give 5 uA
+xtleg2 tleg1 IB tleg2 VSS sg13_hv_nmos w=6u l=10u ng=1
+xtleg3 tleg2 IB tleg3 VSS sg13_hv_nmos w=6u l=10u ng=1
+xtleg4 tleg3 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1
+xtref pbias_trip pbias_trip VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xthold pbias_trip VDD cap_cmim w=6u l=6u
 
-* Each step on pbias moves T3 by about 0.2 % a millivolt. Every dummy below
-* is driven against one such step: xcancel against the ramp switches, and
-* xcancel1 and xcancel3 against a ramp source that a snapped ramp drives
-* into triode.
-xcancel enable pbias enable VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=5 $ half-width fingers, tuned for the least step on pbias
-xcancel1 trip1_b pbias trip1_b VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=2 $ one finger, tuned like xcancel
-xcancel3 trip3_b pbias trip3_b VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=2 $ same as xcancel1
+* RAMP
+* The sources run all the time and the clear switch takes their 10 uA while
+* armed. Their drains then never swing, so starting the ramp does not kick pbias.
+xsource1 ramp pbias VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+xsource2 ramp pbias VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+xclear ramp hold_ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xcap ramp VSS cap_cmim w=4.4u l=4.4u $ sets the dead time
+xempty_n ramp_empty ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ low threshold, confirms the ramp is cleared
+xempty_p ramp_empty ramp VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 
-* RAMP 1
-* Once the trip inverter switches, the snap device lifts the ramp to VDD.
-* This sharpens the trip and ends the crowbar current of the slow ramp.
-xsource1 drain1 pbias VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=4 $ four fingers of 5 uA
-xswitch1 ramp1 enable_n drain1 VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ small, its junction steps the ramp
-xclear1 ramp1 enable_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ empties either ramp within 0.25 ns, well before a re-quench
-xcap1 ramp1 VSS cap_cmim w=4.05u l=4.05u $ sets T1
-xtripn1 trip1_n ramp1 tail1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ small gate on the ramp
-xlimit1 tail1 VDD VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1 $ caps the crowbar current of the slow ramp, sets the trip near 0.6 VDD
-xbypass1 tail1 trip1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ shorts the limit once tripped
-xtripp1 trip1_n ramp1 VDD VDD sg13_hv_pmos w=0.8u l=0.4u ng=1 $ small gate on the ramp
-xsnap1 ramp1 trip1_b enable VDD sg13_hv_pmos w=0.7u l=0.4u ng=1 $ fed from enable, so it never fights the clear switch
+* TRIP LEVELS
+* Seven full segments, a half and two quarters, 4 uA at 3.3 V. Taps at 1/32
+* and 1/2 of VDD. Each tap is held by cap_cmim split to VDD and VSS in its own
+* ratio, so a comparator's kick moves it by millivolts and VDD still sets it at once.
+xr8 VDD tap7 VSS rppd w=0.5u l=192u
+xr7 tap7 tap6 VSS rppd w=0.5u l=192u
+xr6 tap6 tap5 VSS rppd w=0.5u l=192u
+xr5 tap5 level3 VSS rppd w=0.5u l=192u
+xr4 level3 tap3 VSS rppd w=0.5u l=192u
+xr3 tap3 tap2 VSS rppd w=0.5u l=192u
+xr2 tap2 tap1 VSS rppd w=0.5u l=192u
+xr1c tap1 half1 VSS rppd w=0.5u l=95.8u $ half segment
+xr1b half1 level1 VSS rppd w=0.5u l=47.8u $ quarter segment
+xr1a level1 VSS VSS rppd w=0.5u l=47.8u $ quarter segment
+xlevel3_up level3 VDD cap_cmim w=13u l=13u
+xlevel3_dn level3 VSS cap_cmim w=13u l=13u
+xlevel1_up level1 VDD cap_cmim w=3.3u l=3.3u
+xlevel1_dn level1 VSS cap_cmim w=18.2u l=18.2u
 
-* RAMP 3
-xsource3 drain3 pbias VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=4 $ four fingers of 5 uA
-xswitch3 ramp3 enable_n drain3 VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ same as ramp 1
-xclear3 ramp3 enable_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ same as ramp 1
-xcap3 ramp3 VSS cap_cmim w=6.55u l=6.55u $ sets T3
-xtripn3 trip3_n ramp3 tail3 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ same as ramp 1
-xlimit3 tail3 VDD VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1 $ same as ramp 1
-xbypass3 tail3 trip3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same as ramp 1
-xtripp3 trip3_n ramp3 VDD VDD sg13_hv_pmos w=0.8u l=0.4u ng=1 $ same as ramp 1
-xsnap3 ramp3 trip3_b enable VDD sg13_hv_pmos w=0.7u l=0.4u ng=1 $ same as ramp 1
+* TRIP COMPARATORS
+xtrip1 ramp level1 trip1 tail1 tail1 pbias_trip run idle VDD VSS dacq_trip $ well on its tail, body effect would hold the pair off this low
+xtrip3 ramp level3 trip3 tail3 VDD pbias_trip run idle VDD VSS dacq_trip $ well on VDD, so the tail follows the ramp without charging a well
+xt3n trip3_n trip3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xt3p trip3_n trip3 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
-* RAMP ENABLE
-xenn1 enable_n busy VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load
-xenp1 enable_n busy VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ light load
-xenn2 enable enable_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load
-xenp2 enable enable_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ light load
+* MUTUAL EXCLUSION
+* The last trip asks to arm and DET asks to quench, and exactly one grant is
+* given. A quench also waits for ready, a cleared ramp and m2_safe, so DET still
+* high at the last trip arms the channel for a moment and re-quenches it at once.
+xa1 arm_claim_n trip3 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xa2 arm_claim_n quench_claim_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xa3 arm_claim_n trip3 a4 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xa4 a4 quench_claim_n VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xq1 quench_claim_n DET VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xq2 quench_claim_n armed VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xq3 quench_claim_n arm_claim_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xq4 quench_claim_n DET q5 VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ DET on top, the fast path
+xq5 q5 armed q6 VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xq6 q6 arm_claim_n VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
-* QUENCH GATE
-* quench_n = not (DET and ready or busy and trip1_b)
-xqa quench_n DET qa VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ fast path, DET load under 10 fF
-xqb qa ready VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ fast path
-xqc quench_n busy qc VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds only
-xqd qc trip1_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds only
-xqe qm DET VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum, keeps DET load down
-xqf qm ready VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ ends quench at T1
-xqg quench_n busy qm VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ ends quench at T1
-xqh quench_n trip1_b qm VDD sg13_hv_pmos w=3u l=0.4u ng=1 $ ends quench at T1
+* Each grant passes only once its own node lies a threshold below the other,
+* so a metastable pair gives no output at all.
+xfa1 arm arm_claim_n quench_claim_n VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xfa2 arm arm_claim_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xfq1 go quench_claim_n arm_claim_n VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xfq2 go quench_claim_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* ARMED
+xar1 armed_n ready ar2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xar2 ar2 ramp_empty ar3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xar3 ar3 m2_safe VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xar4 armed_n ready VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xar5 armed_n ramp_empty VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xar6 armed_n m2_safe VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xar7 armed armed_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xar8 armed armed_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+
+* QUENCH LATCH
+xl1 quench_n go l1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xl2 l1 quench VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xl3 quench_n go VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xl4 quench_n quench VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xl5 quench trip1 l5 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xl6 l5 quench_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xl7 quench trip1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xl8 quench quench_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xstart_q quench VSS cap_cmim w=1.5u l=1.5u $ start in ARMED
+xstart_qn quench_n VDD cap_cmim w=1.5u l=1.5u
 
 * QN DRIVER
-xqnn QN quench_n VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ ends quench within 0.15 ns into the switch gates
-xqnp QN quench_n VDD VDD sg13_hv_pmos w=6u l=0.4u ng=2 $ sets the 0.25 ns DET to QN delay into 80 fF
+xqnn QN quench_n VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xqnp QN quench_n VDD VDD sg13_hv_pmos w=6u l=0.4u ng=2 $ about 80 fF of switch gates and wire
 
-* BUSY LATCH
-xbna busy quench_n bm VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load
-xbnb bm busy_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load
-xbpa busy quench_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ sets quickly
-xbpb busy busy_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-xbnc busy_n busy bn VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load
-xbnd bn trip3_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load
-xbpc busy_n busy VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-xbpd busy_n trip3_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ resets quickly at T3
+* READY LATCH
+xr1a ready_n arm r1b VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xr1b r1b ready VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xr1c ready_n arm VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xr1d ready_n ready VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xr2a ready quench r2b VDD sg13_hv_pmos w=6u l=0.4u ng=1
+xr2b r2b ready_n VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1
+xr2c ready quench VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+xr2d ready ready_n VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+xstart_r ready VDD cap_cmim w=1.5u l=1.5u $ start in ARMED
+xstart_rn ready_n VSS cap_cmim w=1.5u l=1.5u
 
-* The caps hold busy low and lift busy_n while the supplies come up, so the
-* cell starts ARMED even before the bias has settled.
-xstart busy VSS cap_cmim w=1.5u l=1.5u $ start in ARMED
-xstart_n busy_n VDD cap_cmim w=1.5u l=1.5u $ start in ARMED
+* RAMP START
+* The ramp is released by the quench grant itself, two stages ahead of ready.
+xhr1 hold_ramp go hr2 VDD sg13_hv_pmos w=1.5u l=0.4u ng=1
+xhr2 hr2 ready_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xhr3 hold_ramp go VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xhr4 hold_ramp ready_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrun1 run hold_ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrun2 run hold_ramp VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrun3 idle run VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrun4 idle run VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
-* RE-ARM DELAY
-* ready rises about 0.35 ns after busy falls, so a re-quench comes 0.6 to
-* 1.2 ns after RCH falls, once the recharge switch has opened.
-xan1 arm1 busy_n VSS VSS sg13_hv_nmos w=0.5u l=0.7u ng=1 $ slow fall
-xap1 arm1 busy_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum stage
-xan2 arm2 arm1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum stage
-xap2 arm2 arm1 VDD VDD sg13_hv_pmos w=0.5u l=0.7u ng=1 $ slow rise
-xan3 arm3 arm2 VSS VSS sg13_hv_nmos w=0.5u l=0.7u ng=1 $ slow fall
-xap3 arm3 arm2 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum stage
-xan4 ready arm3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ drives the fast path
-xap4 ready arm3 VDD VDD sg13_hv_pmos w=1.5u l=0.4u ng=1 $ drives the fast path
-
-* TRIP BUFFERS
-xt1n trip1 trip1_n VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ long, limits the crowbar on the slow trip1_n
-xt1p trip1 trip1_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ light load
-xt1bn trip1_b trip1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ drives the quench gate
-xt1bp trip1_b trip1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ drives the quench gate
-xt3n trip3 trip3_n VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ same as trip1
-xt3p trip3 trip3_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ same as trip1
-xt3bn trip3_b trip3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same as trip1_b
-xt3bp trip3_b trip3 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ same as trip1_b
-
-* PRECHARGE PHASE
-xlown qn_low QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ trips near 1.6 V, just below VDD/2
-xlowp qn_low QN VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1 $ trips near 1.6 V, just below VDD/2
-xpa phase_n trip1 pa VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load
-xpb pa qn_low VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load
-xpc phase_n trip1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-xpd phase_n qn_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-xphn phase phase_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum stage of T2
-xphp phase phase_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum stage of T2
-xdn1 hold1 phase VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ slow stage of T2, sets the PRE width
-xdp1 hold1 phase VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum stage of T2
-xdn2 hold2 hold1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum stage of T2
-xdp2 hold2 hold1 VDD VDD sg13_hv_pmos w=1u l=0.6u ng=1 $ slow stage of T2, sets the PRE width
-xdn3 hold3 hold2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ stage of T2, ends PRE
-xdp3 hold3 hold2 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ stage of T2, ends PRE
-* arm3 keeps late low while ready is high, so phase cannot raise RCH
-* when a re-quench sets busy before the old phase has cleared.
-xla late_n phase la VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ three in series
-xlb la busy lb VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ three in series
-xlc lb arm3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ three in series
-xld late_n phase VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-xle late_n busy VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-xlf late_n arm3 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-
-* PRE OUTPUT
-* PRE is trip1, qn_low and hold3 together, so the reset at T3 cannot pulse it.
-xpra pre_n qn_low prea VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ three in series
-xprb prea trip1 preb VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ three in series
-xprc preb hold3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ three in series
-xprd pre_n trip1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-xpre pre_n qn_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ light load
-xprf pre_n hold3 VDD VDD sg13_hv_pmos w=1.5u l=0.4u ng=1 $ ends PRE quickly
-xpron PRE pre_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ drives the pre-charge inverter, about 40 fF
-xprop PRE pre_n VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 $ drives the pre-charge inverter, about 40 fF
+* RELEASE
+* RCH falls once DET has fallen and stays low for the rest of the cycle, so a
+* photon that raises DET again cannot close M2 a second time.
+xdl1 det_low DET VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xdl2 det_low DET VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xrl1 released_n trip1 rl2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrl2 rl2 det_low VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrl3 rl2 released VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrl4 released_n trip1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xrl5 released_n det_low rl6 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrl6 rl6 released VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrl7 released released_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrl8 released released_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * RCH OUTPUT
-* RCH rises with PRE. The up-shifter's own delay is the pre-charge window, so
-* M2 closes about 0.5 ns into PRE, after the cathode has reached VMID - Vtn.
-xrca RCH late_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ light load
-xrcc RCH trip3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ ends recharge at once at T3
-xrcd rcm1 trip3 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ two in series, 40 fF load
-xrce RCH late_n rcm1 VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ two in series, 40 fF load
+xrc1 rch_n qn_settled rc2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc2 rc2 trip1 rc3 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc3 rc3 released_n rc4 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc4 rc4 trip3_n rc9 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc9 rc9 DET VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc5 rch_n qn_settled VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrc6 rch_n trip1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrc7 rch_n released_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrc8 rch_n trip3_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrc10 rch_n DET VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ DET falling ends RCH in one stage, the latch keeps it low
+xrcn RCH rch_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrcp RCH rch_n VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1 $ about 40 fF of up-shifter input
+
+* M2 REPLICA DELAY
+* m2_safe rises once M2 has had time to open after RCH falls, so a re-quench
+* finds the keepers engaged. It falls at once when RCH rises, and holds back
+* only a quench, never the re-arm.
+xms1 safe1 RCH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xms2 safe1 RCH VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 $ slow rise
+xms3 safe2 safe1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xms4 safe2 safe1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xms5 m2_safe safe2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xms6 m2_safe safe2 VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 $ slow rise
+
+* QUENCH END
+* qn_settled rises about 0.2 ns after qn_low, so the keepers let go of the
+* inner nodes before RCH_B turns M2 on.
+xlown qn_low QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ trips near 1.6 V, just below VDD/2
+xlowp qn_low QN VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
+xset1 qn_low_n qn_low VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 $ slow fall
+xset2 qn_low_n qn_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xset3 qn_settled qn_low_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xset4 qn_settled qn_low_n VDD VDD sg13_hv_pmos w=0.8u l=0.4u ng=1 $ slow rise
+
+* PRE OUTPUT
+xpr1 pre_n trip1 pr2 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+xpr2 pr2 qn_low pr3 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+xpr3 pr3 trip3_n VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+xpr4 pre_n trip1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xpr5 pre_n qn_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xpr6 pre_n trip3_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xpron PRE pre_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xprop PRE pre_n VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 $ drives the pre-charge inverter, about 40 fF
 
 * DOUT LEVEL SHIFT
-xdon1 dout_n QN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ light load on QN
+xdon1 dout_n QN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xdop1 dout_n QN VDDD VDDD sg13_hv_pmos w=1u l=0.4u ng=1 $ off while QN is above VDDD
-xdon2 DOUT dout_n VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ 20 fF load at VDDD
+xdon2 DOUT dout_n VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xdop2 DOUT dout_n VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=1 $ 20 fF load at VDDD
 
 .ends dacq_holdoff
+
+.subckt dacq_trip IN LEVEL TRIP TAIL WELL PBIAS RUN IDLE VDD VSS
+
+* INPUT STAGE
+* Switched at VDD, where the switch keeps its drive. A trickle keeps the tail
+* a threshold above the ramp while idle, so it wakes in step with the ramp.
+xenable tail_top IDLE VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xtail1 TAIL PBIAS tail_top VDD sg13_hv_pmos w=8u l=2u ng=1
+xtail2 TAIL PBIAS tail_top VDD sg13_hv_pmos w=8u l=2u ng=1
+xtail3 TAIL PBIAS tail_top VDD sg13_hv_pmos w=8u l=2u ng=1
+xtail4 TAIL PBIAS tail_top VDD sg13_hv_pmos w=8u l=2u ng=1
+xwarm TAIL PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ about 1 uA, always on
+xin1 d1 IN TAIL WELL sg13_hv_pmos w=4u l=0.5u ng=1
+xin2 d2 LEVEL TAIL WELL sg13_hv_pmos w=4u l=0.5u ng=1
+xload1 d1 d1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+xload2 d2 d1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+xclear d2 IDLE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* GAIN STAGE
+* xsnap lifts d2 once out2 starts to fall, so the trip latches.
+xgain out2 d2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 $ wide, so out2 falls as soon as d2 leaves the rail
+xsource1 out2 PBIAS VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xsource2 out2 PBIAS VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xsnap d2 out2 VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xpreset out2 RUN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ drops the latch at once when idle
+
+* OUTPUT
+xon TRIP out2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xop TRIP out2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+.ends dacq_trip

@@ -1,28 +1,45 @@
 .subckt dacq_shift_dn DET_HI DET VQ VDD VSS VMID
 
-* UPPER INPUTS
-xinv1 det_hi_b DET_HI VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
-xinv2 det_hi_b DET_HI VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
-
-xinv3 det_hi_bb det_hi_b VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
-xinv4 det_hi_bb det_hi_b VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* UPPER TIMING
+* Each branch lets go on DET_HI or u1, three stages ahead of the kick that lowers
+* its latch node, and closes on u6 or u7, three stages after the kick that lifts it.
+xu1p u1 DET_HI VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
+xu1n u1 DET_HI VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xu2p u2 u1 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
+xu2n u2 u1 VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xu3p u3 u2 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xu3n u3 u2 VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xu4p u4 u3 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xu4n u4 u3 VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xu5p u5 u4 VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xu5n u5 u4 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xu6p u6 u5 VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xu6n u6 u5 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xu7p u7 u6 VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xu7n u7 u6 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * EDGE KICKS
-* Each edge is coupled straight onto the core latch, which flips it at once and
-* lifts the branch's middle node with it, so the PMOS cascode never sees its
-* inner node at VMID + |Vtp| over a middle node still at 0 V.
-xkick_a det_hi_bb da cap_cmim w=5u l=5u
-xkick_b det_hi_b db cap_cmim w=5u l=5u
+* Large, because at the end of the power-up a smaller kick left the latch near
+* its trip point while the branch pulled the middle node to VQ.
+xkick_a u4 da cap_cmim w=10u l=10u
+xkick_b u3 db cap_cmim w=10u l=10u
 
 * PULL-UP BRANCHES
-* The NMOS on each inner node keeps it at VDD while its switch is off.
-xsa pa det_hi_b VQ VQ sg13_hv_pmos w=3u l=0.4u ng=1
-xka pa det_hi_b VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* Each switch is a NOR of an early and a late input, and each inner node is
+* kept at VDD by the matching pair of NMOS.
+xsa1 pa u1 sa VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xsa2 sa u7 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xsa3 sa u2 VQ VQ sg13_hv_pmos w=0.3u l=0.4u ng=1            $ holds sa while xsa1 is off
+xka1 pa u1 VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xka2 pa u7 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xpa ma VMID pa VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xna ma VMID da VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
-xsb pb DET_HI VQ VQ sg13_hv_pmos w=3u l=0.4u ng=1
-xkb pb DET_HI VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xsb1 pb DET_HI sb VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xsb2 sb u6 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xsb3 sb u1 VQ VQ sg13_hv_pmos w=0.3u l=0.4u ng=1            $ holds sb while xsb1 is off
+xkb1 pb DET_HI VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xkb2 pb u6 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xpb mb VMID pb VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xnb mb VMID db VSS sg13_hv_nmos w=4u l=0.45u ng=1
 

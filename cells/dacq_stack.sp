@@ -8,6 +8,11 @@ xm3a CATH VMID na VQ sg13_hv_pmos w=1u l=0.4u ng=1         $ carries M1 current 
 * RECHARGE SWITCH
 xm2 nr RCH_B VQ VQ sg13_hv_pmos w=120u l=0.4u ng=12        $ about 40 ohm with M3r, so the 1k SPAD branch settles the pin
 xm3r CATH VMID nr VQ sg13_hv_pmos w=120u l=0.4u ng=12
+* M2 turning off couples about 110 fC into the cathode, which only M1 would
+* drain, over about 100 ns. An inverted copy of RCH_B takes the same charge out.
+xm2c1 rch_n RCH_B VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xm2c2 rch_n RCH_B VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ wide, holds rch_n at VDD while the keeper drags nr down
+xm2c3 rch_n nr cap_cmim w=5.7u l=5.7u
 
 * QUENCH SWITCH
 * M5 is staged: the small half follows QN at once, the large half follows two
@@ -24,7 +29,7 @@ xm5d4 qn_late qn_mid VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * NQ KEEPER AND PRE-CHARGE
 xm6 nq QN VDD VDD sg13_hv_pmos w=1u l=0.8u ng=1            $ weak, holds NQ at VDD between events
 xm7 nq pre_b VDD VDD sg13_hv_pmos w=60u l=0.4u ng=6        $ lifts the cathode to VMID - Vtn through M4 within 0.3 ns
-xm7d1 pre_b PRE VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
+xm7d1 pre_b PRE VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1          $ slow rise, so M7 lets go of NQ without kicking it over VDD
 xm7d2 pre_b PRE VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 
 * UPPER KEEPERS

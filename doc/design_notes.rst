@@ -156,27 +156,478 @@ first complete sign-off run that left 2e-16 to 9e-16 in the top bench's error co
 7 of its 24 runs, which fails a limit of 0 errors although every bit and count was
 right. Every count is now rounded to the nearest whole number.
 
+Power over the limit after the timer and shifter changes
+--------------------------------------------------------
+
+The single-ramp timer added about 0.16 mW at typical (its ramp, ladder and
+references run all the time, and its comparators and mutual-exclusion logic switch
+on every event), and the ordered shifters with their kick capacitors about 0.2 mW,
+mostly charge drawn from VQ. One channel at 20 Mcounts/s then took 3.61 mW at
+typical, over the 3.5 mW limit that the first landing met with 3.24 mW. Smaller
+down-shifter kicks (73 fF instead of 150 fF) changed nothing measurable (3.606 mW).
+The comparator tail was cut from 120 to 100 uA, which takes the output stage's two
+current copies down with it, and the channel now draws 3.39 mW. Detection to quench
+onset grew from 2.30 to 2.35 ns at slow_hot. These are power and channel runs at
+typical and at the four corners made with ``signoff sim`` before the commit.
+
+Power-up with VDD first
+-----------------------
+
+``make powerup`` ramps the supplies over 1 and 10 us in the two orders that keep VQ
+under 2 VDD + 0.3 V: VDD first with VQ held at 0 V until VDD is up, and both together
+with VQ on the limit line. On the previous circuit the power-down runs all completed,
+armed the channel and counted one photon, with no more stress than the arrivals run.
+The power-up with VDD first stopped at 927 ns with a time step too small at node
+ibias, as the first landing's runs did. VDD was at 3.06 V and VQ still at 0 V, the
+old hold-off's last ramp was tripping and two up-shifter latch nodes stood 0.5 V
+below ground, pulled there by their edge kicks with nothing in the upper domain
+powered. The same deck with both supplies together completed and armed. The run has
+not been repeated on the present circuit.
+
+Top bench split
+---------------
+
+The top bench's circuit and checks moved into benches/top_circuit.sp and
+benches/top_check.sp, which the four-bit deck (CI) and the twelve-bit deck
+(``make top12``) share. Both place their photons from ``t_light``, the first bit
+boundary. The four-bit deck gives the same result as before (0 errors at typical).
+It also prints the current that four armed channels and the bias block draw from
+VDD (``vdd_idle_ua``, positive into the supply).
+
 Rows still missed
 -----------------
 
-Each attempt below was run at typical with the channel bench unless stated.
+Each attempt below was run with the channel or arrivals bench.
 
-- recharge (slow_hot 3.12 ns against 3.0 ns, unchanged by the power-up start).
-  Attempts: M2 and M3r from 60 to 120 um, which took typical from 3.7 to 3.05 ns. RCH started with PRE instead of after it,
-  2.59 ns. The up-shifter's first inverter moved to the node the kick pulls down, and
-  its input buffer enlarged, 2.39 ns. Slow_hot keeps about 0.7 ns more.
-- photon_in_recharge (one pulse instead of two). The same three attempts brought M2 from
-  1.9 to 1.0 ns after QN falls, but the cathode must already be above VQ - 4 V when the
-  photon arrives, which needs M2 closed by about 0.8 ns.
-- dead_time (slow_hot 12.08 ns against 12 ns, from the power-up start; 14.67 ns from
-  the first landing's operating point). The ramp capacitor of the second trip was
-  trimmed for typical (10.75 ns), but the dead time spreads from 9.27 ns at fast_cold
-  to 12.08 ns at slow_hot, because the hold-off intervals come from inverter trips and
-  starved delays. The single ramp with ratio-set trips of the plan, or its
-  CLK-referenced fallback, is the next attempt.
-- stress_gate and stress_drain (typical 4.09 V and 5.19 V). These had no figure at
-  typical before the power-up start, and no attempt has been made on them since. The
-  gate figure comes from the recharge up-shifter's latch at the end of the supply
-  ramps, before it has settled, and from core-domain nodes of the hold-off kicked past
-  the rails. The drain figure comes from the up-shifters' PMOS cascodes as their
-  latches flip, whose middle nodes are not held within VQ/2 + 0.7 V of both ends.
+- recharge (slow_hot 3.35 ns against 3.0 ns). Earlier attempts, on the first
+  hold-off: M2 and M3r from 60 to 120 um (typical from 3.7 to 3.05 ns), RCH started
+  with PRE (2.59 ns), the up-shifter's first inverter moved to the node the kick
+  pulls down (2.39 ns). Slow_hot kept about 0.7 ns more and read 3.12 ns. With the
+  single-ramp timer RCH waits for KEEP to release, about 1 ns after QN falls, and the
+  ordered up-shifter takes 1.2 ns from RCH to RCH_B at slow_hot. Restoring the old
+  8 um PMOS in the up-shifter's first inverter gave 3.22 ns but 3.91 V across the
+  shifter's PMOS cascode at typical.
+- stress_gate (typical 3.79 V, slow_hot 3.89 V). The drain figure is met at the
+  four corners since the shifters order their edges. The gate figure at typical
+  and fast_cold comes from the hold-off's latch devices (xset3) and at slow_hot from
+  the down-shifter's core latch at the end of the power-up, where the edge kick
+  lands on a latch node left near 1.5 V. A 7 um kick with the late branch two stages
+  later still gave 3.70 V there. A defined power-up state of that latch is the next
+  attempt.
+
+Hold-off timer
+--------------
+
+The hold-off is one ramp. A mirror of the channel's IB charges a single
+cap_cmim (``xcap``) from the moment the quench latch is set, and two PMOS-input
+comparators read it against taps of an rppd ladder at 1/32 and 1/2 of VDD. The
+first trip ends the quench, starts the pre-charge (PRE) and, 0.2 ns after QN has
+fallen, the recharge (RCH). The second trip is the last one and re-arms the
+channel. The ramp time goes as cmim·VDD/IBIAS, so the slow corners (3.0 V, cmim
++10 %) and the typical corner give nearly the same ramp.
+
+M2 no longer waits for the last trip. RCH falls once DET has fallen, through a
+release latch that holds it low for the rest of the cycle, so a photon that
+raises DET again cannot close M2 a second time. The last trip and DET meet in a
+mutual-exclusion element (two cross-coupled NAND gates with a threshold
+filter on each grant). The last trip always arms the channel. A quench request
+waits for ready, a cleared ramp and ``m2_safe``, so DET still high at the last
+trip gives a short ready pulse and a fresh QN and DOUT edge, never a runt.
+
+Sizes
+~~~~~
+
+=====================  =========================================  ==================================
+Part                   Size                                       Reason
+=====================  =========================================  ==================================
+Ramp capacitor         cap_cmim 4.4 x 4.4 um (29 fF)              About 8.9 ns from DET to the last
+                                                                  trip at typical
+Ramp current           Two PMOS units of 5 uA (w=4u l=2u)         10 uA, mirrored from IB
+Ladder                 Seven rppd units w=0.5u l=192u, one half   4 uA at 3.3 V, taps at 1/32 and 1/2
+                       and two quarters
+Tap decoupling         cap_cmim split to VDD and VSS in the tap   A comparator kick moves a tap by
+                       ratio (0.25 pF each for the 1/2 tap)       millivolts
+Comparator tail        Four units of 5 uA, switched at VDD, and   Idle between events
+                       a trickle of about 1 uA
+=====================  =========================================  ==================================
+
+Idle current
+~~~~~~~~~~~~
+
+The ramp sources run all the time and the clear switch sinks their 10 uA while
+the channel is armed. Switching the sources off instead lets their drains swing
+to VDD, and starting the ramp then kicks the shared bias node, which recovers
+over tens of nanoseconds. The ladder adds 4 uA and the two references 10 uA. The
+comparators draw only while the ramp runs.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Comparator tail starved by its enable switch
+  The first comparators put the enable PMOS between the tail source and the
+  input pair. With its source near 1.4 V and its well on VDD, body effect left it
+  barely on, the pair stayed off until the ramp had passed the tap by 0.4 V, and
+  the last trip came 2.4 ns late. The enable switch now sits at VDD, above the
+  tail sources, where it keeps its full drive.
+
+Switched ladder kicked by the comparator wells
+  A ladder switched off while armed rested at VSS or VDD and took several
+  nanoseconds to settle through 100 kOhm. Waking the comparators then coupled
+  their tail swing through the gate-to-well capacitance onto the taps, which
+  moved by up to 150 mV, or 0.7 ns of ramp. The ladder now runs all the time at
+  8 uA, and each tap is held by cap_cmim split to VDD and VSS in its own ratio,
+  so a kick moves it by millivolts and a VDD step still sets it at once.
+
+Ramp kicked by the shared bias node
+  With one bias node for the ramp sources and the comparator tails, waking the
+  tails pulled pbias down by 65 mV, which raised the ramp current by about 8 %
+  and recovered only over some 20 ns. The comparators now take their own bias
+  node (pbias_trip) from a separate 5 uA leg.
+
+Comparator delay in series with the dead time
+  A PMOS pair with a mirror load leaves d2 at ground until the currents cross,
+  and the hv devices at 10 uA switch over about 0.3 V of input, so each trip
+  comes 1.5 to 2.5 ns after the ramp passes its tap. The delay is roughly
+  constant and lies inside the ramp figure, but it lengthens the quench, since
+  the first trip carries it too. Wider pairs, a diode-load current comparison
+  and a 40 uA tail were all slower. The first tap was lowered to 1/32 of VDD to
+  win back part of the quench time.
+
+Re-arm delayed by the M2 replica
+  When the replica delay (``m2_safe``) gated the arm request, the re-arm waited
+  for M2 to open and came 1.4 ns after the last trip at slow_hot. The replica now
+  gates only the quench request, so it holds back a re-quench and a photon just
+  after re-arm but never the re-arm itself.
+
+Last trip ahead of the recovery at slow_hot
+  At slow_hot DET falls 4.6 ns after the first trip, because the quench is long
+  (the first trip carries the comparator delay), the recharge takes 3.1 ns and
+  DET lags the cathode by about 1.5 ns. With the ramp centred at 8.5 ns the last
+  trip came before DET fell, and the channel re-quenched itself with no light.
+  The ramp capacitor was raised until the last trip follows DET by 0.5 ns at
+  slow_hot, which puts the schematic dead time at 11.6 ns there.
+
+Recharge photons placed by the pad
+  A photon placed when the pad rises through VQ - 2 V found the SPAD junction,
+  1 kOhm behind it, still below breakdown, and gave no avalanche. The recharge
+  cases are placed by the junction, where the excess bias is read.
+
+Timer current over the budget
+  The first working cut drew 47 uA from VDD at rest and 122 uA at
+  20 Mcounts/s in the block testbench, against 3.5 uA and 50 uA for the first
+  cut's timer, and took the channel to 3.66 mW at typical. Split by supply, the
+  ramp, ladder and references drew 46 uA, the comparators 27 uA and the logic
+  49 uA. The ramp current was halved to 10 uA with half the capacitor, the ramp
+  reference leg cut from 10 uA to 5 uA and the ladder from 8 uA to 4 uA. The
+  ramp time moved by less than 0.1 ns, because the capacitor still dominates the
+  ramp node. The comparators and the logic were left as they are.
+
+Level shifters, stacked nodes and the cathode at rest
+-----------------------------------------------------
+
+Kicks ahead of the branches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first up-shifter coupled each core edge straight onto its upper latch and
+closed the pull-down switch on the same edge. On the falling edge of IN the kick
+lifted OUT_B by about 2 V while the released branch still held its middle node
+at 0 V, so the PMOS cascode saw 5.2 V drain-source (xshift_up.xqn.xpa at
+typical). The down-shifter had the mirror fault, 5.0 V on xshift_dn.xpb.
+
+We now order every edge in three steps, with three inverter stages between
+them:
+
+- The branch that lets go does so first. Its switch is a NAND (up-shifter) or
+  NOR (down-shifter) of the input and a late copy, so it opens on the input or
+  its first inverse.
+- Both latch nodes are kicked through cap_cmim from the middle of the chain
+  (s3 and s4, u3 and u4). The latch flips on the kick.
+- The other branch closes on the late copy (s6 or s7, u6 or u7), when its latch
+  node is already near VDD and the middle node can follow its inner node down.
+
+A branch now only holds a latch that the kicks have flipped, and a cascode never
+carries current with more than about 3.7 V across it.
+
+The ordering costs delay. At typical QN to QP grew from 340 to 440 ps, RCH to
+RCH_B falling from 580 to 770 ps and DET_HI to DET from 420 to 530 ps. The
+channel's timing rows hold at typical (quench_delay 1.71 ns, recharge 2.60 ns,
+keeper_lead 0.65 ns, nonoverlap 0.34 ns). At slow_hot quench_delay is 2.30 ns
+against 2.11 ns with the old shifters, and recharge is 3.35 ns against 3.06 ns,
+over its 3.0 ns limit either way.
+
+The kicks also cost power. One channel at 20 Mcounts/s takes 3.66 mW at
+typical, against 3.46 mW with the old shifters and the same hold-off, over the
+3.5 mW limit. Most of the difference is the charge of the four up-shifter kick
+capacitors and the two 150 fF down-shifter kicks, drawn from VQ on every event.
+
+Two things go with this ordering. The kicks must be large enough to carry a
+latch node past the other side's trip point. With 37 fF on the core latch a
+falling DET_HI left both nodes near 1.5 V, and the late branch then pulled the
+middle node to VQ over a latch node at 2.4 V (4.1 V on xnb). The branches must
+still be able to flip a latch on their own, at power-up or after a missed kick.
+The up-shifter's PMOS cascode has little overdrive near VMID + Vtp, so it is
+8 um wide against 1 um latch devices. With 2 um latch NMOS the operating point
+found the latch the wrong way round and the branch could not pull it back,
+leaving 5.1 V on xpb at rest.
+
+Upper latch low node at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The starved latch NMOS (0.4/1.5 um) could not keep the low latch node at VDD
+while VDD and VQ ramped, so rch_hi sat at 2.5 V when VQ reached 6.6 V and the
+latch PMOS saw 4.1 V gate-source at 5 ns. Since the kicks flip the latch, the
+NMOS no longer has to be starved. At 1/0.45 um the node follows VDD and the
+gate voltage at 5 ns is 3.33 V.
+
+Down-shifter latch at the end of the power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DET_HI rises during the power-up while VQ is still ramping, so the kick is
+short and the core latch is left between states. The late branch then pulls
+its middle node to VQ while the latch node is near 2 V. With 73 fF kicks this
+gave 4.06 V on xshift_dn.xna at typical and 3.96 V at fast_cold. The kicks are
+now 150 fF (10 x 10 um), which brings fast_cold under 3.7 V in a power-up run.
+
+This is not closed at slow_hot. The same large kick, landing on a latch node
+that starts near 1.5 V, lifts it to 3.9 V, 0.9 V over VDD, at 5.3 ns. The
+output inverter and the latch NMOS then see 3.89 V gate-source. A 7 um kick,
+with the late branch two stages later still, gives 3.70 V. The latch node must start at its rail before the first
+kick, for example with a defined power-up state of the core latch, or the late
+branch must wait until the latch has resolved. From 50 ns on, the worst
+slow_hot figures of these cells are 3.25 V gate and 3.58 V drain.
+
+Inner nodes of stacks
+~~~~~~~~~~~~~~~~~~~~~
+
+Every series stack in the comparator left its inner node to leakage whenever
+the device above it was off. The rest bench, with 1 GOhm from every node to
+ground, shows the first cut with s_p at 0.09 V, 6.5 V under VQ, and the inner
+nodes of the post_quench latch, the AOI and the KEEP gate near 0.1 to 0.25 V.
+We hold each one with a 0.3 um NMOS to VDD:
+
+- An inner node of a PMOS stack goes to VDD whenever a device between it and
+  VQ is off. That device's gate drives the keeper, so the node then only meets
+  a gate output that is low anyway.
+- aoi_m, in an NMOS stack, goes to VDD while xao2 above it is off.
+- s_p goes to VDD while out2 is high. xs5 already holds it from above. s_n
+  needs nothing, because xs6 holds it against leakage to the substrate. A PMOS
+  keeper to VQ there let the out2 edge kick s_n 0.6 V over VQ.
+
+Reordering the KEEP stack to put the keeper on the rail side was tried first.
+It moved xk1's drain onto KEEP, whose falling edge then pulled in_recharge to
+2.8 V through xk1's gate-drain capacitance, so the order was kept.
+
+The shifters' NAND and NOR inner nodes (sa, sb) get the same kind of keeper.
+
+Cathode after re-arm
+~~~~~~~~~~~~~~~~~~~~
+
+M2 turning off couples about 110 fC into the cathode, and only M1 drains it,
+over about 100 ns. The cathode sat 107 mV above VQ 5 ns after re-arm. An
+inverter on RCH_B inside dacq_stack now drives 49 fF of cap_cmim onto nr, so
+the cathode receives the opposite charge on the same edge. Over the 100-arrival
+runs the offset 5 ns after re-arm is 3 to 4 mV at typical and -7 mV at
+slow_hot, and the inverter adds no static current. Its
+NMOS is 4 um wide, because the keeper dragging nr from VQ to VDD at detection
+otherwise pulled rch_n 0.5 V under VDD (3.8 V on its PMOS gate-drain).
+
+Pre-charge edge on NQ
+~~~~~~~~~~~~~~~~~~~~~
+
+PRE ending turned the 60 um M7 off with a fast edge, and its gate-drain
+capacitance lifted NQ to 3.66 V with QN at 0 V, over the gate limit of M5 and
+M6. The pre_b driver now rises slowly (3 um PMOS), so M7 stays on long enough
+to take the charge to VDD.
+
+Rest bench
+~~~~~~~~~~
+
+A transient start hid floating nodes, and a plain .op with .ic treats the
+values only as a first guess. When gmin stepping fails, source stepping starts
+from zero and loses the latch states. The bench therefore runs a short
+transient without uic. Its operating point is solved with the latches held at
+the .ic values, and the 20 ns after it let them go. Both points are judged, and
+the expected levels are checked at the end.
+
+Three fixture faults showed up on the way:
+
+- Without the hold-off, IB had no diode, so every comparator mirror ran wide
+  open. A diode of the hold-off's unit now stands in for it.
+- With QN held low, the comparator and its keeper latch each other in a false
+  detection: KEEP pulls SENSE down and holds DET_HI high. The cathode, SENSE,
+  DET_HI and KEEP are therefore pinned as well.
+- With only the latches pinned, the operating point put the cathode at 2.5 V
+  with DET_HI and KEEP high, which is another consistent state of this fixture.
+
+The hold-off is left out of the fixture, because at rest none of its nodes can
+leave 0 V to VDD. Sources on QN, PRE and RCH set the sequencer state.
+
+Runs that stopped
+~~~~~~~~~~~~~~~~~
+
+One short arrivals run (4 arrivals, typical) stopped at 23.95 ns with
+'timestep too small' at the previous hold-off's first ramp trip during the
+power-up. The stop came and went with the stop time and the saved vectors, and
+neither new shifter alone caused it. The hold-off was rewritten in the same
+hours, and no later run with the new hold-off has stopped.
+
+Drawing the blocks
+------------------
+
+MOS PCells leave their gates uncontacted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's nmosHV and pmosHV draw the fingers with poly ending 0.18 um past the active,
+and no gate contact. layout/dacq_channel.py draws a poly bar 0.10 um above the active
+that joins every finger, with a row of contacts 0.31 um from the active (Cnt.e asks
+for 0.14 um) and its Metal1 0.24 um clear of the source and drain strips. The gate
+leaves on Metal2 from a tab 0.9 um left of the active, so no device needs poly
+between fingers.
+
+Source and drain strips are as narrow as a contact
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PCells' Metal1 strips are 0.16 um wide, and a Via1 is 0.19 um. Each Via1 on a
+drain strip gets its own Metal1 pad, 0.29 um square, and the sources are extended
+0.5 um below the active and joined by a Metal1 bus. Drains are joined by a Metal2 bar
+across the device, which crosses the source strips without touching them.
+
+Single-cut pads are below the minimum metal area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pad that just encloses one Via1 to Via4 is 0.084 um2, and Metal2 to Metal5 need
+0.144 um2 (Mn.d). Every single-cut pad is drawn 0.4 um square. A TopVia1 needs
+0.42 um of TopMetal1 around it, but its pad must still be 1.64 um wide (TM1.a).
+
+Wells and thick oxide are drawn for the whole row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each pmosHV brings its own NWell at exactly 0.62 um around its active (NW.c1), and
+every HV device its own ThickGateOx. Two ThickGateOx shapes closer than 0.86 um fail
+TGO.e, so we draw one ThickGateOx rectangle over each row of MOS and its tie. Inside
+that oxide a well tie needs 0.62 um of NWell around it (NW.e1), not the 0.24 um that
+ntap1 draws, so each PMOS row also gets one NWell rectangle over its devices and its
+ntap1. ntap1 draws nBuLay too. We give it l = 1u, as signoff's notes advise for
+NBL.a, and have not tried the default 0.78u.
+
+In dacq_stack the wells at VDD and at VQ lie more than 10 um apart, with two channels
+of tracks between them, against the 1.8 um of NW.b1 for wells on different nets. The
+NMOS row sits on the substrate at VSS, more than 10 um below the VDD well.
+
+Ties joined only through the substrate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first dacq_midrail had one ptap1 below the divider and one above it, each wired
+to its own dummy and string ends. Both groups carry VSS, but signoff's LVS refused the
+layout because one of them reached VSS only through the substrate. A Metal1 strap now
+joins the two ties at the left end.
+
+Dummy resistors
+~~~~~~~~~~~~~~~
+
+The rhigh dummies on either side of the divider have both ends and their bulk on VSS.
+Magic extracts them, and LVS drops them as shorted devices, so the schematic keeps no
+dummies.
+
+Loading SG13_dev outside KLayout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Importing sg13g2_pycell_lib from $PYTHON_EXE fails with no module named cni unless
+both libs.tech/klayout/python and its pycell4klayout-api/source/python folder are on
+sys.path, as the kit's autorun macro arranges inside KLayout. The script adds both, so
+it runs the same under $PYTHON_EXE and under ``klayout -zz -r`` (with ``-rd
+block=NAME -rd gds=FILE``).
+
+Checking a block alone
+~~~~~~~~~~~~~~~~~~~~~~
+
+A configuration of kind analog needs a [[spec]] row that a bench measures. A row on
+CELL.area_um2 alone makes the spec check report that no binding row is measured by a
+bench. While drawing blocks we ran ``signoff run CONFIG --only drc,lvs,pex -j 2``.
+The ``-j 2`` matters because signoff runs its three KLayout DRC decks side by side,
+each on one thread.
+
+Matched sets
+~~~~~~~~~~~~
+
+The comparator's input pair and its three NMOS mirrors are drawn as matched sets.
+Every unit is its own single-finger PCell, placed in an order given as a string of
+letters, with a dummy of the unit's size at each end. The pair (xmin1 and xmin2, in
+4u/0.6u units) runs ABBAABBA. The mirrors share one row of 6u/10u units in the order
+TTHTRHTT, with the single xmref0 unit next to the middle, so the two xmhys0 units and
+the five xmtail0 units have their centroids within half a unit of it. (The first
+drawing had six tail units, TTHTRTHTT, before the tail was cut to 100 uA.)
+
+LVS merges the parallel units back into w = 16u with ng = 4, and into m = 2 and m = 5.
+The script stops if a letter count differs from ng times m in the schematic, or if the
+units of one set differ in size.
+
+Dummies are shorted in place
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A MOS with gate, drain and source on one net is a dummy. Its gate bar and drain are
+strapped to its own source bus on Metal2 beside the device, and only the source goes
+down to a track. The dummies sit on the row's tie net (VSS for the NMOS sets). Magic
+extracts them and netgen drops them as shorted devices, so the schematic has none.
+
+Rows are read from the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+dacq_comparator and dacq_shift_dn are not listed by hand. The script reads
+cells/NAME.sp, puts the matched sets first in their rows, and adds every other MOS to
+the row of the same kind and bulk, in schematic order. Resistors and capacitors go at
+the right end of the row that names their model. In dacq_comparator the cap_cmim sits
+after the mirror units and the rppd after the PMOS, which keeps the three rows within
+20 um of each other in length. A device that fits no row stops the script, which is
+what a PMOS with a new bulk net would do. A changed schematic is redrawn by running
+the script again, and must then pass DRC and LVS again.
+
+Short drain strips fail the Metal1 area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a 0.3 um wide device (xs5, xs6) the drain strip is 0.3 um tall, and a 0.29 um pad
+around its Via1 gives 0.084 um2 of Metal1, under the 0.09 um2 of M1.d. A drain pad with
+a single Via1 is drawn 0.4 um tall. It still clears the gate bar by 0.19 um on the
+narrowest device.
+
+Tracks share lanes
+~~~~~~~~~~~~~~~~~~
+
+Each channel packs its Metal3 tracks into lanes, left edge first, with 0.6 um between
+track ends in one lane. A net met in more than one channel climbs on a Metal4 riser
+placed where its tracks overlap, rather than on a spine at the right side, which had
+kept every shared track running the full width of the block. Terminal positions along
+x are taken from a first drawing of the rows on a scratch cell, because the lanes must
+be known before the rows can be stacked.
+
+Risers are kept off the resistors and capacitors, since the capacitor via stacks carry
+Metal4 pads. On one and the same schematic the change took dacq_comparator from
+22,476 um2 to 10,618 um2, and dacq_stack from 4,262 um2 to 2,913 um2.
+
+Rows at another potential
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With packed channels the VDD and VQ wells of dacq_stack came to 7 um apart. A well now
+keeps HV_GAP (10 um) from the next row when that row is at another potential, which is
+a well on another net or NMOS on the substrate. VQ reaches 6.6 V over the substrate and
+3.3 V over a VDD well. In dacq_stack the two wells are now exactly 10 um apart.
+
+Passives beside the wells
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rppd and the cap_cmim of a row are placed on the substrate, 4 um past the end of
+the row's well and thick oxide. The capacitor's top plate leaves on TopMetal1 to a
+TopVia1 1.8 um left of the plate, and its bottom plate on a Metal5 tab to the right,
+so neither via lands on the MIM.
+
+Drawn blocks
+~~~~~~~~~~~~
+
+=================  ===============  ===========
+Block              Size (um)        Area (um2)
+=================  ===============  ===========
+dacq_midrail       127.85 x 75.63   9,669
+dacq_stack         43.13 x 67.54    2,913
+dacq_comparator    180.53 x 74.56   13,460
+dacq_shift_dn      106.25 x 64.98   6,904
+=================  ===============  ===========

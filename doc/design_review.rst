@@ -3,8 +3,9 @@ Design review
 
 The plan in the architecture notes was reviewed before design work by reviewers who
 had only the requirements and the plan. A second reading added two cases (R2-1 and
-R2-2), and the review of the first landing added FL-1. Each row names the failing case, its severity, the fix and the run that covers
-it. Status is at this landing, from the schematic sign-off run at the four corners
+R2-2), the review of the first landing added FL-1 to FL-9 and the review of the revised
+plan RV-1 to RV-5. Each row names the failing case, its severity, the fix and the run
+that covers it. Status is at this landing, from the schematic sign-off run at the four corners
 (``signoff run signoff/dacq.toml``) unless stated.
 
 .. list-table::
@@ -24,10 +25,9 @@ it. Status is at this landing, from the schematic sign-off run at the four corne
      - Two-step recharge: PRE lifts NQ to VDD and M4 lifts the cathode to
        VMID - Vtn before the keepers release and M2 closes.
      - stress rows; channel prints ``cath_at_m2_v``
-     - cathode at 1.89 V when M2 closes (typical), 1.64 to 1.93 V at the
-       corners. Over the 100 arrivals M3r peaks at 3.79 V drain-source (arrivals
-       run, waveform judged device by device); the stress rows are open on other
-       devices
+     - cathode at 2.02 V when M2 closes (typical), 1.73 to 2.06 V at the
+       corners. In the recovery bench's recharge cases M3r peaks at 3.59 V
+       drain-source
    * - DR-2
      - QP reaches the NA, NR and SENSE keepers 0.4 to 0.6 ns after QN, while the
        cathode is already falling, so M3a, M3r and the clamp see 4.0 to 4.5 V.
@@ -35,7 +35,7 @@ it. Status is at this landing, from the schematic sign-off run at the four corne
      - KEEP is switched in the upper domain straight from DET_HI, gated off in
        recharge and held by QP.
      - stress rows; channel prints ``keeper_lead_ns``
-     - lead 0.45 ns (typical), 0.38 to 0.59 ns at the four corners
+     - lead 0.70 ns (typical), 0.57 to 0.95 ns at the four corners
    * - DR-3
      - Quench from a high cathode: a strong M5 collapses NQ and M4 sees 4.0 to 4.8 V.
      - serious
@@ -44,40 +44,41 @@ it. Status is at this landing, from the schematic sign-off run at the four corne
      - stress bench with arrivals inside recharge
      - the 100-arrival run completes at the four corners. M4 peaks at 3.54 V
        drain-source, M3a and the clamp at 3.35 V, every stack gate at 3.48 V
-       (fast_cold, waveform judged device by device). The stress rows stay open on
-       the up-shifters and the hold-off
+       (fast_cold, waveform judged device by device, first hold-off). stress_gate
+       stays open on the hold-off's latches and the down-shifter
    * - DR-4
      - A photon during recharge leaves DET high with no new edge, and the channel
        hangs or free-runs.
      - serious
-     - The timer decides at T3: DET low re-arms, DET high re-quenches with a fresh
-       DOUT edge. M1 stays under 50 uA. The comparator reference drops to 600 mV
-       while DET is high, so DET falls early in a normal recharge.
-     - channel cases ``pulses_in_recharge``, ``rearmed_after_requench``; model_rate
-     - no hang at the four corners; a photon 1.0 ns into recharge is still
-       lost before M2 lifts the cathode (open)
+     - M2 opens once DET falls. The last trip samples DET through a
+       mutual-exclusion latch: DET high there re-quenches with a fresh DOUT edge.
+       M1 stays under 50 uA. The comparator reference drops to 600 mV while DET is
+       high, so DET falls early in a normal recharge.
+     - recovery bench cases by the cathode's state; model_rate
+     - no hang at the four corners: every recovery case gives two pulses and
+       re-arms; model_rate waits for the model
    * - DR-5
      - The dead-time budget does not close at the slow and fast corners.
      - serious
-     - One ramp pair from DET times quench end, recharge start and the re-arm
-       decision, from the exact bias current, with trip levels set by identical
-       inverters, so cmim and VDD spreads partly cancel.
+     - One ramp from DET, charged by a mirror of the exact bias current, with
+       trips at rppd-ratio fractions of VDD read by PMOS-input comparators (FL-2).
      - dead_time at every corner; crossing runs
-     - open: 10.74 ns typical, 9.27 ns fast_cold, 10.42 ns slow_cold, 12.08 ns
-       slow_hot
+     - met on the schematic: 10.73 ns typical, 9.67 ns fast_cold to 11.56 ns
+       slow_hot. Crossings not run
    * - DR-6
      - A 50 uA comparator and nine gates give 2.6 to 3.2 ns to quench at slow_hot.
      - serious
-     - 120 uA comparator with current-mirror output stage, one Schmitt trigger and a
+     - 100 uA comparator with current-mirror output stage, one Schmitt trigger and a
        two-stage buffer. DET to QN through the hold-off's fast path.
      - quench_delay at every corner; power
-     - 1.46 ns typical, 1.24 to 1.88 ns at the four corners; 3.24 mW at typical
+     - 1.81 ns typical, 1.53 to 2.35 ns at the four corners; 3.39 mW at typical
    * - DR-7
      - VDD falls first while VQ stays up, so M4 sees over 4 V.
      - moderate
      - VQ at most 2 VDD + 0.3 V at all times, stated in the datasheet.
-     - powerup and powerdown benches
-     - not built yet (pending)
+     - powerup and powerdown benches (``make powerup``)
+     - built. On the previous circuit the power-down in both orders at 1 and 10 us
+       armed and counted, and the power-up with VDD first stopped (pending)
    * - DR-8
      - Open KSEL pins leave k undefined.
      - moderate
@@ -90,36 +91,36 @@ it. Status is at this landing, from the schematic sign-off run at the four corne
      - Non-overlap measured at the device thresholds (KEEP at VDD + 1.0 V, RCH_B at
        VQ - 0.6 V).
      - channel prints ``nonoverlap_ns``
-     - 0.29 ns typical, 0.25 to 0.41 ns at the four corners
+     - 0.29 ns typical, 0.24 to 0.38 ns at the four corners
    * - DR-10
      - VMID kick is about 1.1 pC per edge.
      - moderate
      - 10 pF of cap_cmim split between VQ and VSS.
      - stress rows
-     - built; stress open
+     - built; stress_drain met, stress_gate open on other devices
    * - DR-11
      - CI time understated.
      - moderate
      - One top run and one stress run timed, recorded in the README.
      - CI log
-     - top run about 9 minutes for 4 bits, arrivals about 15 minutes, the
-       sign-off 54 minutes on 8 cores (README)
+     - the previous sign-off took 54 minutes on 8 cores; with the larger channel
+       it takes over an hour (README, pending ci-time)
    * - DR-12
      - Shifter middle nodes rest 3.8 V from a node pulled to 0 V.
      - moderate
      - Inner nodes kept at VDD while their switch is off, and each input edge
        kicked onto the latch through cap_cmim so the middle node follows it.
      - stress rows
-     - open: 4.86 to 5.19 V across the PMOS cascodes of the up-shifters as
-       their latches flip, at the four corners
+     - drain-source at most 3.89 V at the four corners since the shifters order
+       their edges (FL-3)
    * - R2-1
      - Ramp time follows C VDD, and the corners pair +10 % cmim with 3.0 V, which
        hides the spread of slow silicon at 3.3 V or fast silicon at 3.0 V.
      - moderate
-     - Not adopted at this landing: the CLK-referenced ramp changes the channel
-       ports. The crossings are to be run as dead-time cases.
-     - crossing runs (pending)
-     - still open, listed
+     - The CLK-referenced ramp is kept as the fallback. The crossings are dead-time
+       cases of ``make crossings`` (benches/recorded.toml).
+     - crossing runs
+     - built, not run on the present circuit (pending)
    * - R2-2
      - Upper-domain current returns into VDD, which an ordinary regulator cannot
        sink, and ideal bench supplies hide it.
@@ -138,3 +139,123 @@ it. Status is at this landing, from the schematic sign-off run at the four corne
        checks that the channel is armed when its stimulus starts. reltol=1e-4.
      - every run of every bench at every corner and sample
      - fixed: every run of the sign-off completes
+   * - FL-2
+     - Dead time 8.04 ns at fast_cold to 14.67 ns at slow_hot, from inverter trip
+       points, starved delay chains and a PMOS ramp source with little headroom.
+     - serious
+     - One bias-current ramp on cap_cmim with trips at rppd-ratio fractions of VDD,
+       read by PMOS-input comparators, re-arm within 0.5 ns of the last trip.
+     - dead_time at every corner; the channel bench prints each interval; crossings
+     - met at the four corners: 10.73 ns typical, 9.67 ns fast_cold to 11.56 ns
+       slow_hot; ramp 8.14 to 9.20 ns, detection to DET 1.26 to 1.88 ns, last trip
+       to re-arm 0.27 to 0.48 ns. The crossings are not run yet
+   * - FL-3
+     - The PMOS cascode of the recharge up-shifter sees 4.83 V drain-source at
+       slow_hot as its latch flips.
+     - serious
+     - Middle node of each shifter branch kept within VQ/2 + 0.7 V of both ends
+       through the flip.
+     - stress_drain at every corner
+     - the shifters order every edge (release, kick, then close). Drain-source at
+       most 3.89 V at the four corners in the arrivals runs made with an earlier
+       version of the hold-off (3.84 V typical), against 4.86 to 5.19 V before
+   * - FL-4
+     - Upper-domain nodes held by nothing (the comparator's s_p, post_quench_p2) sit
+       wherever rshunt or leakage leaves them, 5.5 V under VQ in one operating point.
+     - serious
+     - Every stacked node has a defined level inside its own domain in every state.
+     - stress judged from the end of the supply ramps; rest bench; powerup bench
+     - rest bench: no node outside its domain in any state at the four corners; the
+       first landing's comparator is caught with 16 nodes outside
+       (tests/test_rest.py). Stress at the end of the ramps: see stress_gate
+   * - FL-5
+     - After re-arm the cathode rests 90 to 155 mV above VQ, kicked by the RCH_B edge
+       through M2 and M3r, and M1 alone takes microseconds to remove it.
+     - moderate
+     - Compensate the kick or give the cathode a path back to VQ.
+     - channel bench prints the cathode offset 5 ns after re-arm (20 mV)
+     - an inverted RCH_B edge drives 49 fF onto NR. Offset 5 ns after re-arm
+       +1.6 mV typical, -12.1 to +8.6 mV at the corners (row cathode_offset)
+   * - FL-6
+     - A photon 1.0 ns into recharge tests nothing, because the two-step recharge
+       keeps the cathode below breakdown for about 1 ns.
+     - moderate
+     - Recovery cases placed by the cathode's state.
+     - channel bench cases
+     - photon_in_recharge replaced by the recovery bench: early and late recharge,
+       nine steps at the last trip and 0.5 ns after re-arm give two pulses and
+       re-arm at the four corners, no runt
+   * - FL-7
+     - 3.24 mW at typical, 7 % inside the limit, and VDD sinks up to 10 mA for
+       about 0.3 ns.
+     - moderate
+     - Aim at 2.8 mW; the datasheet states the VDD decoupling.
+     - power bench
+     - 3.39 mW at typical with the comparator tail cut from 120 to 100 uA; the
+       new timer and ordered shifters had taken it to 3.61 mW. The 2.8 mW goal is
+       not reached. VDD sinks up to 9.6 mA in spikes (power bench prints
+       ``vdd_sink_peak_ma``)
+   * - FL-8
+     - CI took 10 minutes with nothing drawn at reltol=1e-3, before the power-up
+       starts, extraction, the model and the faults.
+     - moderate
+     - Time each bench and shorten stimulus before cutting a case (RV-5).
+     - CI log times in the README
+     - open: the sign-off takes about an hour on 8 cores (README)
+   * - FL-9
+     - benches/stress.py is 517 lines, most of it a SPICE reader and flattener.
+     - minor
+     - ngspice's ``listing expand`` could replace the reader (a suggestion).
+     - tests of the stress measurement
+     - not taken up: the power-up and rest commands reuse the stress reader, whose
+       tests cover it
+   * - RV-1
+     - The budget put DET to QN and the shifters in series with the ramp, and a
+       7.0 ns ramp gives about 7.4 ns dead time at fast_cold.
+     - serious
+     - Ramp centred near 8.5 ns to the last trip; only detection to DET and last
+       trip to re-arm in series.
+     - dead_time at the four corners; crossings; the channel bench's intervals
+     - ramp 8.9 ns typical to the last trip; dead time inside 8 to 12 ns at the four
+       corners on the schematic. Slow_hot (11.56 ns) leaves 0.44 ns for extraction.
+       Crossings not run
+   * - RV-2
+     - A decision at the last trip cannot tell a photon from a slow recovery, so an
+       early trip re-quenches for ever at slow_hot and a late one leaves M2 on at
+       fast_cold.
+     - serious
+     - M2 opens when DET falls plus about 0.3 ns; re-arm at a last trip after the
+       slowest recovery; the trip samples DET through a mutual-exclusion latch.
+     - no-light case at every corner; photons placed so that DET rises at the last
+       trip in 50 ps steps
+     - met at the four corners. At slow_hot the last trip comes only about 0.35 ns
+       after DET falls, and M2 opens 0.8 ns after re-arm
+   * - RV-3
+     - A re-quench from RECHARGE has no fresh DET_HI edge, so M5 pulls the cathode
+       down while M2 still holds NR near VQ and the keepers are off.
+     - serious
+     - Break before make: RCH off, keepers on once M2 is off at its threshold, QN at
+       least 100 ps later.
+     - recharge cases print the three margins and the peak drain-source voltage of
+       M3r, M3a and the clamp
+     - recovery bench margins at the four corners: M2 off to keepers on at least
+       0.92 ns, keepers to QN at least 0.66 ns; M3r peaks at 3.59 V drain-source
+       in the recharge cases
+   * - RV-4
+     - A power-up start with uic hides a floating node, which coupling carries to
+       about 6 V and gmin holds there.
+     - serious
+     - Rest bench: .op in each sequencer state with the latches pinned and rshunt
+       near 1e9, every node judged inside its own domain.
+     - rest bench in CI; a case with the first cut's comparator must fail it
+     - rest bench in CI (rows rest_domains, rest_gate, rest_drain), met at the four
+       corners
+   * - RV-5
+     - The 25-minute CI budget cannot hold with every run completed at
+       reltol=1e-4 and the layout extracted.
+     - serious
+     - Stress and the model comparison share one 100-arrival run a corner; the top
+       bench keeps four bits in CI and twelve as a make target.
+     - CI log times in the README
+     - arrivals bench shared with the model's comparison; top keeps four bits in CI
+       and twelve in ``make top12``. The 30-minute budget is open

@@ -1,0 +1,89 @@
+.subckt dacq_comparator CATH VQ VDD VSS VMID IREF RCH_B QP DET_HI DET KEEP
+
+* CLAMP AND SENSE KEEPER
+* The clamp stops SENSE at VMID + |Vtp| when the cathode falls, and the keeper
+* then takes it to VDD until recharge.
+xclamp sense VMID CATH VQ sg13_hv_pmos w=4u l=0.4u ng=1
+xksense sense KEEP VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* REFERENCE
+* 20 uA through 10 kOhm of rppd sets the threshold 200 mV under VQ. Another
+* 40 uA while DET is high moves it to 600 mV, so the comparator lets go early in
+* recharge with overdrive to spare, well before the hold-off timer decides.
+xrref VQ ref VSS rppd w=1u l=36u
+xmref0 ref_c1 IREF VSS VSS sg13_hv_nmos w=6u l=10u ng=1      $ unit mirror, 60 um2 for matching
+xmref1 ref_c2 VMID ref_c1 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xmref2 ref VQ ref_c2 VSS sg13_hv_nmos w=2u l=0.45u ng=1      $ second cascode, keeps the first under 4 V
+xmhys0 hys IREF VSS VSS sg13_hv_nmos w=6u l=10u m=2
+xmhys1 ref_c1 DET hys VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xcref VQ ref cap_cmim w=8u l=8u                             $ holds ref to VQ against the pair's kick
+
+* INPUT PAIR
+xmin1 d1 sense tail VSS sg13_hv_nmos w=16u l=0.6u ng=4       $ wide, so 200 mV steers nearly all the tail at rest
+xmin2 d2 ref tail VSS sg13_hv_nmos w=16u l=0.6u ng=4
+xmtail0 tail_c IREF VSS VSS sg13_hv_nmos w=6u l=10u m=6      $ 120 uA
+xmtail1 tail VMID tail_c VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xmload1 d1 d1 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
+xmload2 d2 d2 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
+
+* OUTPUT STAGE
+* Diode loads leave the pair unbalanced at rest, about 90 % of the tail on the
+* sense side, so the copy that pulls out2 down idles at a few microamps and
+* takes the whole tail on a detection. Both copies are twice the load, so out2
+* trips with the pair balanced.
+xmcopy1 out2 d1 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xmcopy2 n3 d2 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xmdiode n3 n3 VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xmsink out2 n3 VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* SCHMITT TRIGGER
+* Small, because out2 is driven by a current copy of the tail. Weak feedback
+* keeps the hysteresis to a few hundred millivolts at out2.
+xs1 s_p out2 VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xs2 schmitt out2 s_p VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xs3 schmitt out2 s_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xs4 s_n out2 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xs5 VDD schmitt s_p VQ sg13_hv_pmos w=0.3u l=1u ng=1
+xs6 VQ schmitt s_n VSS sg13_hv_nmos w=0.3u l=1u ng=1
+
+* OUTPUT BUFFER
+xb1 schmitt_b schmitt VQ VQ sg13_hv_pmos w=3u l=0.4u ng=1
+xb2 schmitt_b schmitt VDD VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+xb3 DET_HI schmitt_b VQ VQ sg13_hv_pmos w=12u l=0.4u ng=2
+xb4 DET_HI schmitt_b VDD VSS sg13_hv_nmos w=6u l=0.45u ng=1
+
+* KEEPER ENABLE
+* KEEP follows DET_HI at once and QP after it. The latch post_quench is set by
+* QP and cleared in recharge or once DET_HI falls, so the keepers release when
+* QP falls although DET_HI is still high, and the pre-charge runs with the inner
+* nodes free.
+xrb1 in_recharge RCH_B VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1   $ strong pull-up, trips early as RCH_B falls
+xrb2 in_recharge RCH_B VDD VSS sg13_hv_nmos w=1u l=0.9u ng=1
+xdn1 det_hi_n DET_HI VQ VQ sg13_hv_pmos w=1u l=0.4u ng=1
+xdn2 det_hi_n DET_HI VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+xph1 post_quench_p1 in_recharge VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xph2 post_quench_p2 det_hi_n post_quench_p1 VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xph3 post_quench post_quench_b post_quench_p2 VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xph4 post_quench in_recharge VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xph5 post_quench det_hi_n VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xph6 post_quench post_quench_b VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xph7 post_quench_b_p QP VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xph8 post_quench_b post_quench post_quench_b_p VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xph9 post_quench_b QP VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xph10 post_quench_b post_quench VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* hold_b = not (QP or (DET_HI and post_quench_b))
+xao1 hold_b QP VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xao2 hold_b DET_HI aoi_m VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xao3 aoi_m post_quench_b VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xao4 aoi_p QP VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
+xao5 hold_b DET_HI aoi_p VQ sg13_hv_pmos w=4u l=0.4u ng=1
+xao6 hold_b post_quench_b aoi_p VQ sg13_hv_pmos w=4u l=0.4u ng=1
+
+* KEEP = not (in_recharge or hold_b)
+xk1 keep_p in_recharge VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
+xk2 KEEP hold_b keep_p VQ sg13_hv_pmos w=6u l=0.4u ng=1
+xk3 KEEP in_recharge VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xk4 KEEP hold_b VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+.ends

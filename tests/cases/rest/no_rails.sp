@@ -1,0 +1,3 @@
+* Toy rest template
+* rest: state armed qn_on=0
+.end

@@ -1,0 +1,5 @@
+* Toy rest template
+* rest: rails vdd vq vmid
+* rest: state armed qn_on=0
+* rest: state armed qn_on=1
+.end

@@ -24,41 +24,43 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 
 ## Results
 
-Figures come from schematic runs (no layout is drawn yet) with estimated wire loads,
-all from one sign-off run (`signoff run signoff/dacq.toml` in `.ci/run`, on a clean
-clone, the four corners and the mismatch samples). The limits are the specification's.
-Open rows are in `signoff/pending`.
+Figures come from schematic runs with estimated wire loads. Four blocks are drawn
+(layout/), but the channel is not, so nothing is extracted yet. The figures below are
+from `signoff sim` runs of each bench at the four corners and the mismatch samples
+made on the committed circuit before its CI run (the bench named in each row). The
+limits are the specification's. Open rows are in `signoff/pending`.
 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
-| Detection threshold below VQ | 140 to 260 mV | 177 to 216 mV, 30 samples | 155 mV fast_cold to 242 mV slow_hot, 120 samples | threshold bench, schematic |
-| Detection to quench onset | at most 2.5 ns | 1.46 ns | 1.24 to 1.88 ns | channel bench, schematic |
-| Dead time | 8 to 12 ns | 10.74 ns | 9.27 ns fast_cold to 12.08 ns slow_hot (missed) | channel bench, schematic |
-| Recharge to within 50 mV | at most 3.0 ns | 2.40 ns | 1.99 ns fast_cold to 3.12 ns slow_hot (missed) | channel bench, schematic |
-| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.24 mW | typical only | power bench, schematic |
-| Four channels and logic | 0 errors | 0 errors, and 0 in 5 samples | 0 at every corner and in all 20 samples | top bench, schematic, d_cosim |
-| MOS gate voltage over 100 events | at most 3.6 V | 4.09 V (missed) | 3.86 to 4.22 V (missed) | arrivals bench, schematic |
-| MOS drain-source voltage over 100 events | at most 4.0 V | 5.19 V (missed) | 4.86 to 5.19 V (missed) | arrivals bench, schematic |
+| Detection threshold below VQ | 140 to 260 mV | not run before the commit | 162.9 mV fast_cold to 227.1 mV slow_hot, 3 samples at each of the two | threshold bench, schematic |
+| Detection to quench onset | at most 2.5 ns | 1.81 ns | 1.53 ns fast_cold to 2.35 ns slow_hot | channel bench, schematic |
+| Dead time | 8 to 12 ns | 10.73 ns | 9.67 ns fast_cold to 11.56 ns slow_hot | channel bench, schematic |
+| Recharge to within 50 mV | at most 3.0 ns | 2.56 ns | 2.11 ns fast_cold to 3.35 ns slow_hot (missed) | channel bench, schematic |
+| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.39 mW | typical only | power bench, schematic |
+| Four channels and logic | 0 errors | 0 errors | 0 at slow_hot; the other corners and the 20 samples run in CI | top bench, schematic, d_cosim |
+| MOS gate voltage over 100 events | at most 3.6 V | 3.79 V (missed) | 3.40 V slow_cold to 3.89 V slow_hot (missed) | arrivals bench, schematic, with an earlier version of the hold-off |
+| MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.60 V slow_cold to 3.89 V slow_hot | arrivals bench, schematic, with an earlier version of the hold-off |
 
-Every run of the sign-off completes. Each bench powers up from 0 V and checks that
-the channel is armed before its first photon. The gate figure is set by a latch of the
-recharge up-shifter at the end of the supply ramps, and the drain figure by the PMOS
-cascodes of the up-shifters as their latches flip. The devices at the cathode stay
-inside their ratings over the 100 arrivals, with at most 3.79 V drain-source on M3r
-(the same runs' waveforms, judged device by device).
+Every run completes. Each bench powers up from 0 V and checks that the channel is
+armed before its first photon.
 
-The channel bench also prints the review cases of the plan: the cathode voltage when
-M2 closes (1.89 V), the keeper lead over QN (0.45 ns) and the keeper to M2
-non-overlap at the device thresholds (0.29 ns), all at typical. A photon 1.0 ns into
-recharge still arrives before M2 has lifted the cathode above breakdown, so it gives
-no second pulse.
+The dead time is one ramp on cap_cmim, charged by a mirror of IBIAS, whose trips at
+1/32 and 1/2 of VDD are read by PMOS-input comparators. The channel bench prints its
+parts: detection to DET 1.47 ns, the ramp from DET to the last trip 8.92 ns and the
+last trip to re-arm 0.34 ns, all at typical. M2 opens once DET has fallen, 9.69 ns
+after detection at typical but 12.40 ns at slow_hot, 0.84 ns after re-arm there. The
+recovery bench places photons by the cathode's state (early and late in recharge, in
+nine 50 ps steps around the last trip, and 0.5 ns after re-arm). Each gives exactly two
+DOUT pulses and re-arms at the four corners, with no runt on QN or RCH_B. The
+cathode rests within 13 mV of VQ 5 ns after re-arm at every corner.
 
 Power counts VDD as zero whenever its mean current flows back into the supply, because
 the upper domain returns its current into VDD and an ordinary regulator cannot sink it.
 In the power run at typical (one channel at 20 Mcounts/s, with the bias block on VDD)
-VDD still supplies a net 105 uA (`vdd_return_ua` prints -105), so it did not have to
-sink current there. The current returned into VDD by four idle channels has not been
-measured yet, and the datasheet figure for it is still open.
+VDD supplies a net current, but four armed channels with the bias block return
+27.5 uA into VDD at typical and 66.5 uA at slow_hot (`vdd_idle_ua` of the top bench),
+so VDD must be able to sink that much at rest. VDD also takes spikes of up to 9.6 mA
+back (`vdd_sink_peak_ma` of the power bench at typical) and needs local decoupling.
 
 ## Supplies
 
@@ -82,23 +84,28 @@ on the pending list.
   bench, then the channel bench), printing their figures.
 - `make test` is the test command: it runs the Python tests and `signoff run` on each
   configuration in `signoff/`, then prints `signoff/pending`. CI calls it from `.ci/run`.
+- `make crossings`, `make powerup` and `make top12` are runs outside CI
+  (benches/recorded.toml): the channel and threshold benches at the four crossings of
+  the supply, temperature, transistor and passive corners that the sign-off corners
+  leave out, the power-up and power-down ramps in both orders at 1 and 10 us, and the
+  top bench with twelve bits.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the levels above (`dacq_channel`, `dacq_top`) |
-| `benches/` | ngspice decks, the power-up supplies, the bench SPAD, the stress measurement of the arrivals bench and the arrival generator |
+| `benches/` | ngspice decks, the power-up supplies, the bench SPAD, the stress, rest and power-up commands, the arrival generator and the configuration of the runs outside CI |
+| `layout/` | the klayout.db script that draws the channel's blocks, and pictures of them |
 | `rtl/` | `dacq_decision` and its d_cosim wrapper |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | pytest for the stress measurement, the arrivals and the logic |
+| `tests/` | pytest for the stress, rest and power-up commands, the arrivals and the logic; the planted faults |
 | `doc/` | design review table and design notes |
 
 ## Run times
 
-Measured in the sign-off run on 8 cores, eight runs at once, one thread a run: the top
-bench takes about 9 minutes for its four bits, the arrivals bench about 15 minutes for
-100 arrivals (933 s of ngspice at typical, 84,000 time points), the channel bench
-about 100 s for its two passes, and a threshold sample about 20 s. The whole sign-off
-run in `.ci/run` took 54 minutes and 370 CPU minutes, most of it in the 24 top runs. The top bench
-was shortened from 12 bits to 4 (1010) because 12 bits took over 25 minutes a run.
+The sign-off run of this landing in CI is the timed run. Before the commit, with eight
+runs at once on 8 cores, the top bench took about 14 minutes a run for its four bits,
+the recovery bench about 12 minutes, the channel bench about 3 minutes and the power
+bench about 8 minutes, and an arrivals run took over 30 minutes. The whole sign-off is
+therefore well over the 30-minute aim (pending).
