@@ -66,6 +66,7 @@ def sequence(direction, order, ramp):
         source("vq", "vq", "0", vq),
         source("ibias", "vdd", "ibias", [(time, "0" if level == "0" else "20u") for time, level in vdd]),
         "rbias ibias 0 10meg",
+        "cbias ibias 0 1p",
     ]
     if direction == "down":
         # Bias gates at their settled level, as in the other benches, so the channel is armed by 300 ns

@@ -6,3 +6,4 @@ vq vq 0 pwl(0 0 1n 0 5n {vq})
 vddd vddd 0 pwl(0 0 4n {vddd})
 ibias vdd ibias pwl(0 0 4n {20u*ib_on})
 rbias ibias 0 10meg                                          $ output resistance of the bias source
+cbias ibias 0 1p                                             $ pad and ESD

@@ -194,6 +194,45 @@ boundary. The four-bit deck gives the same result as before (0 errors at typical
 It also prints the current that four armed channels and the bias block draw from
 VDD (``vdd_idle_ua``, positive into the supply).
 
+Channel bench split
+-------------------
+
+With the recovery cases placed from the first event, the channel bench took about
+9 minutes a corner, and the two planted faults, which rerun their row at every
+corner, would have added eight such runs to CI. The first event and its figures
+moved into benches/channel_event.sp. The channel bench runs that alone (about 3
+minutes under load), and the recovery bench runs it again before its twelve cases,
+so the faults aim at the short bench.
+
+Threshold samples that stop in the power-up
+-------------------------------------------
+
+In a clean-clone CI run of the single-ramp hold-off (commit 3ff99f1), 2 of the 30
+threshold samples at fast_cold (samples 18 and 20) stopped at 18.1 and 17.7 ns with a time step too small
+at node ibias, so the threshold row, met at the previous landing, fails again. The
+other 118 samples read 162 to 242 mV.
+
+Both stops fall in the power-up quench. The supplies are up at 5 ns, DET is high,
+and the ramp climbs from 8 ns, but the first trip comparator decides only when the
+ramp is near 1.9 V, about 9 ns after it passed its 0.1 V tap: its diode side still
+conducts with its input far above the tap (d1 at 0.6 V), so d2 rises slowly. The run
+stops just as out2 falls through VDD - |Vtp| and the snap device closes the
+comparator's positive feedback. A floating node of the armed gate (ar2, between two
+NMOS that are both off) stands at -0.22 V at the same time. Hand runs of sample 18
+completed with 1 MOhm added from ar2 to ground, and also with 1 MOhm added from a
+node that is driven anyway, so the stop depends on the time-step history and this
+test tells nothing about the cause. Keepers from ar2 and ar3 to VDD, gated by the
+NMOS below each, did not help either: with them sample 11 stopped instead, in the same
+power-up decision, so they were not kept.
+
+The IBIAS node of the benches was an ideal current source with 10 MOhm and nothing
+else. The pin has its pad and ESD capacitance, so the benches now put 1 pF on it.
+With that all 30 fast_cold threshold samples completed (162 to 196 mV), where 2 had
+stopped without it. A run that stops once in 60 at one corner shows a stiff spot,
+and one clean batch does not prove it gone, so the slow power-up decision of the
+trip comparators is still to be mended, and the hold-off's other inner stack nodes
+need the same keepers as the comparator's.
+
 Rows still missed
 -----------------
 

@@ -138,7 +138,9 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        only operating point solved is the one with every supply at 0 V. Each bench
        checks that the channel is armed when its stimulus starts. reltol=1e-4.
      - every run of every bench at every corner and sample
-     - fixed: every run of the sign-off completes
+     - reopened: 2 of 120 threshold samples stopped in the power-up quench of the
+       single-ramp hold-off (CI run of 3ff99f1). 1 pF of pad capacitance on IBIAS
+       in the benches; all 30 fast_cold samples then completed
    * - FL-2
      - Dead time 8.04 ns at fast_cold to 14.67 ns at slow_hot, from inverter trip
        points, starved delay chains and a PMOS ramp source with little headroom.
@@ -157,8 +159,8 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        through the flip.
      - stress_drain at every corner
      - the shifters order every edge (release, kick, then close). Drain-source at
-       most 3.89 V at the four corners in the arrivals runs made with an earlier
-       version of the hold-off (3.84 V typical), against 4.86 to 5.19 V before
+       most 3.89 V at the four corners (3.83 V typical, arrivals, CI run of
+       3ff99f1), against 4.86 to 5.19 V before
    * - FL-4
      - Upper-domain nodes held by nothing (the comparator's s_p, post_quench_p2) sit
        wherever rshunt or leakage leaves them, 5.5 V under VQ in one operating point.

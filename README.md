@@ -26,23 +26,29 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 
 Figures come from schematic runs with estimated wire loads. Four blocks are drawn
 (layout/), but the channel is not, so nothing is extracted yet. The figures below are
-from `signoff sim` runs of each bench at the four corners and the mismatch samples
-made on the committed circuit before its CI run (the bench named in each row). The
-limits are the specification's. Open rows are in `signoff/pending`.
+from `signoff sim` runs of each bench at the four corners made on the circuit of
+commit 3ff99f1 before its CI run, or from the clean-clone CI run of that commit where
+the row says so. The limits are the specification's. Open rows are in
+`signoff/pending`.
 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
-| Detection threshold below VQ | 140 to 260 mV | not run before the commit | 162.9 mV fast_cold to 227.1 mV slow_hot, 3 samples at each of the two | threshold bench, schematic |
+| Detection threshold below VQ | 140 to 260 mV | 184 to 218 mV, 30 samples | 162 mV fast_cold to 242 mV slow_hot in 118 of 120 samples; 2 fast_cold samples stopped (see below) | threshold bench, schematic, clean-clone CI run of 3ff99f1 |
 | Detection to quench onset | at most 2.5 ns | 1.81 ns | 1.53 ns fast_cold to 2.35 ns slow_hot | channel bench, schematic |
 | Dead time | 8 to 12 ns | 10.73 ns | 9.67 ns fast_cold to 11.56 ns slow_hot | channel bench, schematic |
 | Recharge to within 50 mV | at most 3.0 ns | 2.56 ns | 2.11 ns fast_cold to 3.35 ns slow_hot (missed) | channel bench, schematic |
 | Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.39 mW | typical only | power bench, schematic |
 | Four channels and logic | 0 errors | 0 errors | 0 at slow_hot; the other corners and the 20 samples run in CI | top bench, schematic, d_cosim |
-| MOS gate voltage over 100 events | at most 3.6 V | 3.79 V (missed) | 3.40 V slow_cold to 3.89 V slow_hot (missed) | arrivals bench, schematic, with an earlier version of the hold-off |
-| MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.60 V slow_cold to 3.89 V slow_hot | arrivals bench, schematic, with an earlier version of the hold-off |
+| MOS gate voltage over 100 events | at most 3.6 V | 3.69 V (missed) | 3.40 V slow_cold to 3.89 V slow_hot (missed) | arrivals bench, schematic, clean-clone CI run of 3ff99f1 |
+| MOS drain-source voltage over 100 events | at most 4.0 V | 3.83 V | 3.60 V slow_cold to 3.89 V slow_hot | arrivals bench, schematic, clean-clone CI run of 3ff99f1 |
 
-Every run completes. Each bench powers up from 0 V and checks that the channel is
-armed before its first photon.
+Each bench powers up from 0 V and checks that the channel is armed before its first
+photon. In the CI run of 3ff99f1, 2 of the 30 fast_cold threshold samples stopped in
+the power-up quench (time step too small at IBIAS), so the threshold row failed there.
+The benches now put 1 pF of pad capacitance on IBIAS, with which all 30 fast_cold
+samples completed in a separate run; the design notes give the details. The gate
+figure is set by the hold-off's latch devices and, at slow_hot, by the down-shifter's
+core latch at the end of the power-up.
 
 The dead time is one ramp on cap_cmim, charged by a mirror of IBIAS, whose trips at
 1/32 and 1/2 of VDD are read by PMOS-input comparators. The channel bench prints its
