@@ -15,7 +15,7 @@ xtleg2 tleg1 IB tleg2 VSS sg13_hv_nmos w=6u l=10u ng=1
 xtleg3 tleg2 IB tleg3 VSS sg13_hv_nmos w=6u l=10u ng=1
 xtleg4 tleg3 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1
 xtref pbias_trip pbias_trip VDD VDD sg13_hv_pmos w=8u l=2u ng=1
-xthold pbias_trip VDD cap_cmim w=6u l=6u
+xthold pbias_trip VSS cap_cmim w=6u l=6u $ to VSS, so the diode pulls it up at power-up and the tails are never starved
 
 * RAMP
 * The sources run all the time and the clear switch takes their 10 uA while
@@ -138,11 +138,11 @@ xrl7 released released_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xrl8 released released_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * RCH OUTPUT
-xrc1 rch_n qn_settled rc2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc2 rc2 trip1 rc3 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc3 rc3 released_n rc4 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc4 rc4 trip3_n rc9 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc9 rc9 DET VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc9 rch_n DET rc2 VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ DET on top, so its fall leaves the inner nodes low and kicks no input
+xrc1 rc2 qn_settled rc3 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc2 rc3 trip1 rc4 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc3 rc4 released_n rc9 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc4 rc9 trip3_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 xrc5 rch_n qn_settled VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrc6 rch_n trip1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrc7 rch_n released_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
