@@ -233,6 +233,20 @@ and one clean batch does not prove it gone, so the slow power-up decision of the
 trip comparators is still to be mended, and the hold-off's other inner stack nodes
 need the same keepers as the comparator's.
 
+The slow decision had a plain cause. The trip comparators' tail mirror gate,
+pbias_trip, was decoupled to VDD, so it rose with VDD at power-up and the 5 uA leg
+had to pull about 0.5 pF down from there. The tails stayed starved for tens of
+nanoseconds, and the power-up quench was decided by a comparator with almost no
+current. We moved that capacitor to VSS. The node now starts low, the diode pulls it
+up within the supply ramp, and the tails carry their current from the start (at
+fast_cold sample 18 pbias_trip is at 2.55 V at 4 ns, where it was at 2.9 V and
+falling at 20 ns). The first trip then decides in about 1 ns and the channel
+re-arms from the power-up quench at 18 ns. The ramp's own mirror keeps its capacitor
+to VDD, because the dead time follows its current. With this change all 120
+threshold samples ran to the end (``signoff sim ... threshold`` at the four corners,
+30 samples each, 162 to 242 mV) with the 1 pF on IBIAS, and the fast_cold sample 18
+deck of the failing run, without the 1 pF, ran to the end as well (169 mV).
+
 Rows still missed
 -----------------
 
@@ -246,6 +260,13 @@ Each attempt below was run with the channel or arrivals bench.
   ordered up-shifter takes 1.2 ns from RCH to RCH_B at slow_hot. Restoring the old
   8 um PMOS in the up-shifter's first inverter gave 3.22 ns but 3.91 V across the
   shifter's PMOS cascode at typical.
+- stress_gate, the hold-off's xset3. In the arrivals run at typical, qn_settled
+  rose to 3.68 V when DET fell at the end of a quench. DET sat at the bottom of the
+  RCH NAND, so its fall let every inner node of the stack follow rch_n up, and the
+  channel charge of the input devices kicked qn_settled, which only a 0.8 um PMOS
+  holds. DET now sits at the top of the stack, so the inner nodes stay low when it
+  falls. The channel bench's timing did not move (recharge 2.55 ns typical, 3.35 ns
+  slow_hot).
 - stress_gate (typical 3.79 V, slow_hot 3.89 V). The drain figure is met at the
   four corners since the shifters order their edges. The gate figure at typical
   and fast_cold comes from the hold-off's latch devices (xset3) and at slow_hot from
