@@ -18,12 +18,12 @@ xtref pbias_trip pbias_trip VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 xthold pbias_trip VSS cap_cmim w=6u l=6u $ to VSS, so the diode pulls it up at power-up and the tails are never starved
 
 * RAMP
-* The sources run all the time and the clear switch takes their 10 uA while
+* The sources run all the time and the clear switch takes their 20 uA while
 * armed. Their drains then never swing, so starting the ramp does not kick pbias.
-xsource1 ramp pbias VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-xsource2 ramp pbias VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-xclear ramp hold_ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xcap ramp VSS cap_cmim w=4.4u l=4.4u $ sets the dead time
+xsource1 ramp pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=1 $ twice the reference, 10 uA each
+xsource2 ramp pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xclear ramp hold_ramp VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xcap ramp VSS cap_cmim w=6.2u l=6.2u $ sets the dead time, large against the ramp's wiring
 xempty_n ramp_empty ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ low threshold, confirms the ramp is cleared
 xempty_p ramp_empty ramp VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 
@@ -38,9 +38,9 @@ xr5 tap5 level3 VSS rppd w=0.5u l=192u
 xr4 level3 tap3 VSS rppd w=0.5u l=192u
 xr3 tap3 tap2 VSS rppd w=0.5u l=192u
 xr2 tap2 tap1 VSS rppd w=0.5u l=192u
-xr1c tap1 half1 VSS rppd w=0.5u l=95.8u $ half segment
-xr1b half1 level1 VSS rppd w=0.5u l=47.8u $ quarter segment
-xr1a level1 VSS VSS rppd w=0.5u l=47.8u $ quarter segment
+xseg_half tap1 half1 VSS rppd w=0.5u l=95.8u $ half segment
+xseg_upper half1 level1 VSS rppd w=0.5u l=47.8u $ quarter segment
+xseg_lower level1 VSS VSS rppd w=0.5u l=47.8u $ quarter segment
 xlevel3_up level3 VDD cap_cmim w=13u l=13u
 xlevel3_dn level3 VSS cap_cmim w=13u l=13u
 xlevel1_up level1 VDD cap_cmim w=3.3u l=3.3u

@@ -691,3 +691,24 @@ dacq_stack         43.13 x 67.54    2,913
 dacq_comparator    180.53 x 74.56   13,460
 dacq_shift_dn      106.25 x 64.98   6,904
 =================  ===============  ===========
+
+The channel extracted
+---------------------
+
+The first drawing of the whole channel placed its blocks in one column, 219 by 621 um,
+and passed DRC and LVS. Extracted, its dead time was 18.4 to 22.2 ns at the four
+corners (``signoff run signoff/channel.toml``), against 10.7 ns for the schematic at
+typical. The ramp capacitor was 29 fF and the ramp net picked up 32 fF of wiring, so
+the ramp ran at half its slope. The other timing nets had far more wiring than the
+estimates they replaced (QN 102 fF against 15 fF, DET 87 fF against 5 fF, DET_HI 44 fF
+against 5 fF, RCH_B 61 fF against 20 fF), and the extracted quench delay, recharge and
+keeper non-overlap missed as well (3.3 ns, 7.7 ns and -0.27 ns at typical).
+
+Two changes follow from it. The ramp now runs on 20 uA into a 58 fF capacitor (two
+8 um sources, each twice the reference, and a 6.2 um square cap_cmim), so about
+100 fF sits on the ramp and a femtofarad of wiring moves the dead time by 0.08 ns
+instead of 0.16 ns. The capacitor is sized so that the schematic's dead time is
+9.08 ns (fast_cold) to 11.04 ns (slow_hot), which leaves 0.95 ns for the ramp's wiring
+at slow_hot (``signoff sim ... channel`` at the four corners). The clear switch is
+2 um wide to hold the ramp at the larger current. The extra 10 uA from VDD costs
+about 33 uW. The floorplan is being redrawn so that the timing nets are short.
