@@ -14,8 +14,9 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole, then the open items are printed
-signoff: rtl
+# Every configuration is run whole, then the open items are printed. The channel
+# configuration checks the drawn channel, so the layout is written first.
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -25,14 +26,15 @@ signoff: rtl
 channel: rtl
 	$(SIGNOFF) sim signoff/dacq.toml channel --corner $(CORNER)
 
-# DRAWN BLOCKS
-# The channel is not complete yet, so each drawn block is written alone.
+# LAYOUT
+# The channel is drawn flat from its schematics, and the bias block that feeds it in the
+# channel bench beside it, for signoff/channel.toml. PYTHON_EXE must have the klayout module.
 PYTHON_EXE ?= python3
-DRAWN := dacq_midrail dacq_stack dacq_comparator dacq_shift_dn
 
 layout:
 	@mkdir -p build/layout
-	for block in $(DRAWN); do $(PYTHON_EXE) layout/dacq_channel.py --block $$block build/layout/$$block.gds || exit 1; done
+	$(PYTHON_EXE) layout/dacq_channel.py build/layout/dacq_channel.gds
+	$(PYTHON_EXE) layout/dacq_channel.py --block dacq_bias build/layout/dacq_bias.gds
 
 # RECORDED RUNS
 # Outside CI. Their results are written up in doc/crossings.rst, doc/powerup.rst and

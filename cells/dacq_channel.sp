@@ -8,13 +8,4 @@ xshift_dn det_hi det VQ VDD VSS vmid dacq_shift_dn
 xshift_up rch qn rch_b qp VQ VDD VSS vmid dacq_shift_up
 xholdoff det IB VDD VSS VDDD qn pre rch DOUT dacq_holdoff
 
-* WIRE LOAD ESTIMATES
-* Estimates for the drawn channel, to be removed once it is extracted
-cw_cath CATH VSS 60f
-cw_qn qn VSS 15f
-cw_rch_b rch_b VSS 20f
-cw_keep keep VSS 10f
-cw_det_hi det_hi VSS 5f
-cw_det det VSS 5f
-cw_vmid vmid VSS 30f
 .ends

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import collections
 import dataclasses
+import math
 import os
 import sys
 
@@ -31,11 +33,30 @@ SPACE = 0.6  # between straight tracks
 WIDE = {"VQ", "VDD", "VSS", "CATH"}
 DEVICE_GAP = 2.6
 WELL = 0.62  # NWell around thick-oxide P+ and ties (NW.c1, NW.e1)
-HV_GAP = 10.0  # from a well to a row at another potential
+HV_GAP = 10.0  # from a VQ well to a row at another potential
+GAP = 4.0  # between wells and rows of the 3.3 V domain
+RISER_SPACE = 1.4  # between risers, wider than the tracks' because risers run long and side by side
+RAIL = 12  # a net on more devices than this is a rail, and does not steer the placement
+TIMING = {"ramp", "qn", "det", "det_hi", "keep", "rch_b", "qp", "rch", "pre", "sense", "cath"}
+TIMING_WEIGHT = 12.0  # their pull on the placement against that of other nets
+LINE_GAP = 0.8  # between the strips of a resistor ladder
+STUB_PITCH = 1.0
+LADDER_LINE = 100.0  # longest rppd line of a ladder
 
-# CHANNEL
-# Blocks in the order of cells/dacq_channel.sp. The channel is written once every one is drawn.
-CHANNEL = ["dacq_midrail", "dacq_stack", "dacq_comparator", "dacq_shift_dn", "dacq_shift_up", "dacq_holdoff"]
+# FLOORPLAN
+# Two bands of columns, left to right, face one corridor of Metal3 tracks. The blocks of a column
+# are drawn bottom up as one stack of rows, and every net that leaves a column drops to the corridor
+# on Metal4. A block marked "~" has its rows upside down, and a column that holds a block in
+# MIRRORED is turned over about its vertical axis. The midrail sends its nets upwards, so it lies
+# at the foot of a lower column.
+BELOW = [["dacq_holdoff"], ["dacq_midrail", "dacq_shift_up", "dacq_stack~"]]
+ABOVE = [["dacq_shift_dn"], ["dacq_comparator"]]
+MIRRORED = {"dacq_holdoff", "dacq_shift_dn"}
+COLUMN_GAP = HV_GAP
+
+
+def timing(net):
+    return net.split(".")[-1].lower() in TIMING
 
 
 def snap(value):
@@ -230,11 +251,120 @@ def capacitor(sheet, x, base, device):
     sheet.via(2, 5, bottom_x, centre)
 
     extent = db.DBox(top_x - 0.82, plate.bottom, bottom_x + 0.3, plate.top)
-    return extent, [Terminal(top_net, top_x, centre, False, on_metal2=True),
+    return extent, [Terminal(top_net, top_x, centre, True, on_metal2=True),
                     Terminal(bottom_net, bottom_x, centre, True, on_metal2=True)]
 
 
-PASSIVES = {"rppd": resistor, "cap_cmim": capacitor}
+def ladder(sheet, x, base, device):
+    """A string of rppd segments folded into lines of the longest segment's length, with a dummy line
+    above and below. Series joins are Metal1 straps, and only the nets in device.exported leave it.
+    A segment longer than LADDER_LINE is drawn as equal pieces in series, which LVS merges back."""
+    segments = []
+    for (entry, exit), segment in chain(device.devices):
+        pieces = math.ceil(segment.l / LADDER_LINE - 1e-6)
+        nets = [entry] + [f"{segment.name}.{index}" for index in range(1, pieces)] + [exit]
+        for index in range(pieces):
+            segments.append(((nets[index], nets[index + 1]), dataclasses.replace(segment, l=snap(segment.l / pieces))))
+    full = max(segment.l for _, segment in segments)
+    lines = [[]]
+    for entry in segments:
+        if lines[-1] and sum(segment.l for _, segment in lines[-1]) + entry[1].l > full * 1.001:
+            lines.append([])
+        lines[-1].append(entry)
+    width = {segment.w for _, segment in segments}
+    if len(width) != 1:
+        raise SystemExit(f"{device.devices[0].name}: the ladder's segments differ in width")
+    (width,) = width
+    dummy = Device("dummy", "rppd", [device.dummy, device.dummy, device.dummy], width, full, 1, 1)
+    left = x + 0.61 + 0.6 + (len(device.exported) + 2) * STUB_PITCH
+    right = left + full
+
+    # STRIPS
+    # The string's first line runs left to right from the left edge, the next right to left from
+    # the right edge and so on, so every turn lies at one end.
+    pitch = 0.9 + LINE_GAP
+    heads = 1.22  # both contact heads of an rppd PCell
+    pads = []  # (net, pad) at each end of each segment, in chain order
+    dummies = []
+    for index, line in enumerate([[(None, dummy)]] + lines + [[(None, dummy)]]):
+        y = base + 0.7 + index * pitch
+        span = sum(segment.l + heads for _, segment in line) + LINE_GAP * (len(line) - 1) - heads
+        forward = index % 2 == 1 or index in (0, len(lines) + 1)
+        cursor = left if forward else right - span
+        placed = []
+        for entry, segment in (line if forward else line[::-1]):
+            strip = sheet.place("rppd", {"w": um(segment.w), "l": um(segment.l), "b": 0}, cursor, y, rotation=3)
+            first, last = strip.boxes(METAL[1])[0], strip.boxes(METAL[1])[-1]
+            placed.append((entry, segment, first, last))
+            cursor += segment.l + heads + LINE_GAP
+        if not forward:
+            placed = [(entry, segment, last, first) for entry, segment, first, last in placed[::-1]]
+        if line[0][0] is None:
+            dummies += placed[0][2:]
+            continue
+        for entry, _, first, last in placed:
+            pads += [(entry[0], first), (entry[1], last)]
+
+    # STRAPS
+    # Neighbouring ends of one net are joined, in line or across a turn. Across a turn the strap
+    # runs along the outer pad's column, so it passes no other line.
+    joined = {}
+    for net, pad in pads:
+        joined.setdefault(net, []).append(pad)
+    for net, boxes in joined.items():
+        for one, other in zip(boxes, boxes[1:]):
+            if abs(one.center().y - other.center().y) < 0.1:
+                sheet.rect(METAL[1], min(one.left, other.left), one.bottom, max(one.right, other.right), one.top)
+                continue
+            outer = one if abs(one.center().x - (left + right) / 2) > abs(other.center().x - (left + right) / 2) else other
+            inner = other if outer is one else one
+            sheet.rect(METAL[1], outer.left, min(one.bottom, other.bottom), outer.right, max(one.top, other.top))
+            sheet.rect(METAL[1], min(inner.left, outer.left), inner.bottom, max(inner.right, outer.right), inner.top)
+
+    # EXPORTS
+    # A net leaves on a Metal1 stub to a column of its own beyond the ladder's end, or straight from
+    # a join inside a line. Its Metal2 drop then crosses only Metal1 and the strips.
+    extent = db.DBox()
+    for pad in [pad for _, pad in pads] + dummies:
+        extent += pad
+    middle = (extent.bottom + extent.top) / 2
+    terminals, stubs = [], {"left": 0, "right": 0}
+    leaving = [(net, boxes[0]) for net, boxes in joined.items() if net in device.exported]
+    for net, pad in leaving + [(device.dummy, pad) for pad in dummies]:
+        centre = pad.center()
+        side = "left" if centre.x < left + 1.0 else "right" if centre.x > right - 1.0 else ""
+        column = centre.x
+        if side:
+            step = 0.6 + stubs[side] * STUB_PITCH
+            stubs[side] += 1
+            column = extent.left - step if side == "left" else extent.right + step
+            sheet.rect(METAL[1], min(column, centre.x), pad.bottom, max(column, centre.x), pad.top)
+        terminals.append(Terminal(net, column, centre.y, centre.y > middle))
+    reach = 0.6 + max(stubs.values()) * STUB_PITCH
+    box = db.DBox(extent.left - reach, extent.bottom - 0.3, extent.right + reach, extent.top + 0.3)
+    return box, terminals
+
+
+def chain(devices):
+    """Resistors in series order from one end of their string, each with its (entry, exit) nets."""
+    counts = collections.Counter(net for device in devices for net in device.nodes[:2])
+    ends = [net for net in counts if counts[net] == 1]
+    if len(ends) != 2:
+        raise SystemExit(f"{devices[0].name}: the ladder's resistors are not one string")
+    start = [node for node in devices[0].nodes[:2] if node in ends]
+    net = start[0] if start else ends[0]
+    left, found = list(devices), []
+    while left:
+        segment = next(device for device in left if net in device.nodes[:2])
+        left.remove(segment)
+        following = segment.nodes[1] if segment.nodes[0] == net else segment.nodes[0]
+        found.append(((net, following), segment))
+        net = following
+    return found
+
+
+PASSIVES = {"rppd": resistor, "cap_cmim": capacitor, "ladder": ladder}
+BLOCKING = {"cap_cmim"}  # passives whose via stacks hold Metal4
 
 
 def row(sheet, kind, base, devices, passives=()):
@@ -250,10 +380,10 @@ def row(sheet, kind, base, devices, passives=()):
     # PASSIVES
     # They lie on the substrate, clear of the row's well and thick oxide.
     extents = []
-    x = actives[-1].right + 1.6 + WELL + 4.0
+    x = actives[-1].right + 1.6 + WELL + 4.0 if actives else 0.0
     for device in passives:
         extent, found = PASSIVES[device.model](sheet, x, base, device)
-        extents.append(extent)
+        extents.append((extent, device.model in BLOCKING))
         terminals += found
         x = extent.right + 4.0
     return actives, extents, terminals
@@ -271,33 +401,82 @@ class Device:
     m: int
 
 
-def netlist(cell):
-    """The devices of a cell's schematic, in their order there."""
-    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", f"{cell}.sp")
-    lines = []
-    for line in open(path):
-        line = line.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+@dataclasses.dataclass
+class Ladder:
+    devices: list
+    exported: set
+    dummy: str
+    model: str = "ladder"
 
-    ports, devices, inside = [], [], False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-            ports = words[2:] if inside else ports
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower().startswith("x"):
-            values = dict(word.split("=") for word in words if "=" in word)
-            nodes = [word for word in words[1:] if "=" not in word]
-            model = nodes.pop()
-            size = {key: float(values.get(key, "0u").rstrip("u")) for key in ("w", "l")}
-            devices.append(Device(words[0], model, nodes, size["w"], size["l"],
-                                  int(values.get("ng", 1)), int(values.get("m", 1))))
-    return ports, devices
+
+SCALE = {"u": 1.0, "n": 1e-3, "m": 1e3}
+
+
+def size(text):
+    text = text.lower()
+    return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text) * 1e6
+
+
+def library():
+    """Every .subckt under cells/, by name: its ports and the words of its lines."""
+    folder = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
+    found = {}
+    for name in sorted(os.listdir(folder)):
+        if not name.endswith(".sp"):
+            continue
+        lines = []
+        for line in open(os.path.join(folder, name)):
+            line = line.split("$")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = words[1]
+                found[current] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current:
+                found[current][1].append(words)
+    return found
+
+
+def instances(cell, cells):
+    """The subcircuit calls of a cell: (name, model, nodes)."""
+    found = []
+    for words in cells[cell][1]:
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0].lower().startswith("x") and nodes[-1] in cells:
+            found.append((words[0], nodes[-1], nodes[:-1]))
+    return found
+
+
+def flatten(cell, cells, prefix="", nets=None):
+    """The devices of a cell with every subcircuit under it opened, named x1.x2.name, on nets x1.x2.net.
+    Ideal elements are left out, since a drawing has none."""
+    ports, lines = cells[cell]
+    nets = nets if nets is not None else {port: port for port in ports}
+
+    def net(name):
+        return nets.get(name, prefix + name)
+
+    devices = []
+    for words in lines:
+        if not words[0].lower().startswith("x"):
+            continue
+        values = dict(word.split("=") for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        if model in cells:
+            inner = dict(zip(cells[model][0], map(net, nodes)))
+            devices += flatten(model, cells, f"{prefix}{words[0]}.", inner)
+            continue
+        devices.append(Device(prefix + words[0], model, [net(node) for node in nodes], size(values.get("w", "0u")),
+                              size(values.get("l", "0u")), int(values.get("ng", 1)), int(values.get("m", 1))))
+    return devices
 
 
 def kind_of(device):
@@ -305,14 +484,16 @@ def kind_of(device):
 
 
 def matched(order, units, devices, dummy):
-    """A matched set drawn as one single-finger MOS per unit, in order, with a shorted dummy at each end."""
+    """A matched set drawn as one single-finger MOS per unit, in order, with a shorted dummy at each end.
+    A device's width is shared evenly among its units."""
     found = {letter: devices[name] for letter, name in units.items()}
-    sizes = {(device.w / device.ng, device.l) for device in found.values()}
+    counts = {letter: order.count(letter) for letter in units}
+    for letter, device in found.items():
+        if counts[letter] % (device.ng * device.m):
+            raise SystemExit(f"{order} has {counts[letter]} units of {device.name}, not a multiple of {device.ng * device.m}")
+    sizes = {(round(device.w * device.m / counts[letter], 4), device.l) for letter, device in found.items()}
     if len(sizes) != 1:
         raise SystemExit(f"{', '.join(units.values())} differ in unit size")
-    for letter, device in found.items():
-        if order.count(letter) != device.ng * device.m:
-            raise SystemExit(f"{order} has {order.count(letter)} units of {device.name}, not {device.ng * device.m}")
     (w, l), = sizes
     placed = []
     for index, letter in enumerate(order):
@@ -322,31 +503,71 @@ def matched(order, units, devices, dummy):
     return [end] + placed + [end]
 
 
-def rows_of(cell, plan):
-    """Rows for draw_rows from a cell's schematic. A row takes what its plan names: MOS outside the
-    matched sets of its kind and bulk ("mos"), and resistors or capacitors by model."""
-    ports, listed = netlist(cell)
-    devices = {device.name: device for device in listed}
-    taken = {name for _, _, sets, _ in plan for _, units in sets for name in units.values()}
-    rows = []
-    for kind, tie_net, sets, rest in plan:
-        mos_list, passives = [], []
+@dataclasses.dataclass
+class Row:
+    kind: str
+    tie: str
+    devices: list = dataclasses.field(default_factory=list)  # (name, w, l, ng, gate, drain, source)
+    passives: list = dataclasses.field(default_factory=list)
+    draw: object = None  # a row of its own kind: draw(sheet, bottom) gives terminals, top, right, extents
+    fixed: int = 0  # leading devices, the matched sets, that keep their places
+    nets: set = dataclasses.field(default_factory=set)  # those that a row of its own kind reaches
+
+
+def rows_of(devices, plan, rename, outside):
+    """Rows from a block's devices, which are named and connected as rename makes its schematic's names.
+    A plan row takes matched sets, then what its list names: the MOS of its kind and bulk ("mos") or
+    those whose names begin so ("x..."), the resistors and capacitors by model ("cap_cmim", or
+    "cap_cmim:xstart" for those whose names begin so), or the rppd ladder. Rows that name their
+    devices choose first, so a row that takes "mos" or a whole model takes what the others leave.
+    outside holds the nets that leave the block."""
+    rows, taken = {}, set()
+    by_name = {device.name: device for device in devices}
+
+    def greedy(index):
+        return not callable(plan[index]) and any(item == "mos" or not item.startswith("x") and ":" not in item
+                                                 for item in plan[index][3])
+
+    # Matched sets are claimed before any row takes free devices.
+    for index in range(len(plan)):
+        for _, units in [] if callable(plan[index]) else plan[index][2]:
+            taken |= {id(by_name[rename(name)]) for name in units.values()}
+
+    for index in sorted(range(len(plan)), key=greedy):
+        if callable(plan[index]):
+            rows[index] = plan[index](devices, rename)
+            taken |= {id(device) for device in devices}
+            continue
+        kind, tie_net, sets, rest = plan[index]
+        tie_net = rename(tie_net)
+        found = rows[index] = Row(kind, tie_net)
         for order, units in sets:
-            mos_list += matched(order, units, devices, tie_net)
-        for device in listed:
-            if device.name in taken:
+            units = {letter: rename(name) for letter, name in units.items()}
+            found.devices += matched(order, units, by_name, tie_net)
+            taken |= {id(by_name[name]) for name in units.values()}
+        found.fixed = len(found.devices)
+        for device in devices:
+            if id(device) in taken:
                 continue
-            if "mos" in rest and kind_of(device) == kind and device.nodes[3] == tie_net:
+            wanted = "mos" in rest or any(device.name.startswith(rename(item)) for item in rest if item.startswith("x"))
+            if wanted and kind_of(device) == kind and device.nodes[3] == tie_net:
                 drain, gate, source = device.nodes[:3]
-                mos_list.append((device.name, device.w * device.m, device.l, device.ng * device.m, gate, drain, source))
-                taken.add(device.name)
-            elif device.model in rest:
-                passives.append(device)
-                taken.add(device.name)
-        rows.append((kind, tie_net, mos_list, passives))
-    if missing := [name for name in devices if name not in taken]:
-        raise SystemExit(f"{cell}: no row for {', '.join(missing)}")
-    return rows, ports
+                found.devices.append((device.name, device.w * device.m, device.l, device.ng * device.m, gate, drain, source))
+                taken.add(id(device))
+            elif any(device.model == model and device.name.startswith(rename(prefix) if prefix else "")
+                     for model, _, prefix in (item.partition(":") for item in rest)):
+                found.passives.append(device)
+                taken.add(id(device))
+        if "ladder" in rest:
+            strings = [device for device in devices if device.model == "rppd" and id(device) not in taken]
+            inner = {net for device in strings for net in device.nodes[:2]}
+            ladder_ids = {id(device) for device in strings}
+            used = {net for device in devices if id(device) not in ladder_ids for net in device.nodes}
+            found.passives.append(Ladder(strings, {net for net in inner if net in used or net in outside}, rename("VSS")))
+            taken |= ladder_ids
+    if missing := [device.name for device in devices if id(device) not in taken]:
+        raise SystemExit(f"no row for {', '.join(missing)}")
+    return [rows[index] for index in range(len(plan))]
 
 
 # TRACKS
@@ -410,50 +631,35 @@ def ordered(names):
     return list(dict.fromkeys(names))
 
 
-# STACK
-STACK_ROWS = [
-    ("n", "VSS", [
-        ("xm7d2", 6, 0.45, 1, "PRE", "pre_b", "VSS"),
-        ("xm5d2", 0.5, 3, 1, "QN", "qn_mid", "VSS"),
-        ("xm5d4", 4, 0.45, 1, "qn_mid", "qn_late", "VSS"),
-        ("xm5a", 2, 0.45, 1, "QN", "nq", "VSS"),
-        ("xm5b", 18, 0.45, 2, "qn_late", "nq", "VSS"),
-        ("xm4", 40, 0.45, 4, "VMID", "nq", "CATH"),
-        ("xm8", 2, 0.45, 1, "KEEP", "na", "VDD"),
-        ("xm9", 4, 0.45, 1, "KEEP", "nr", "VDD"),
-    ]),
-    ("p", "VDD", [
-        ("xm7d1", 12, 0.4, 2, "PRE", "pre_b", "VDD"),
-        ("xm7", 60, 0.4, 6, "pre_b", "nq", "VDD"),
-        ("xm6", 1, 0.8, 1, "QN", "nq", "VDD"),
-        ("xm5d1", 2, 0.4, 1, "QN", "qn_mid", "VDD"),
-        ("xm5d3", 8, 0.4, 2, "qn_mid", "qn_late", "VDD"),
-    ]),
-    ("p", "VQ", [
-        ("xm1", 0.6, 6, 1, "VBR", "na", "VQ"),
-        ("xm3a", 1, 0.4, 1, "VMID", "CATH", "na"),
-        ("xm2", 120, 0.4, 12, "RCH_B", "nr", "VQ"),
-        ("xm3r", 120, 0.4, 12, "VMID", "CATH", "nr"),
-    ]),
-]
-STACK_PORTS = ["CATH", "VQ", "VDD", "VSS", "VMID", "VBR", "QN", "PRE", "KEEP", "RCH_B"]
-
-
-def lay_row(sheet, kind, tie_net, devices, passives, tie_bottom):
-    """The tie, the MOS and the passives of one row, under one thick oxide and, for PMOS, one well."""
+def lay_row(sheet, plan, tie_bottom):
+    """The tie, the MOS and the passives of one row, under one thick oxide and, for PMOS, one well.
+    Returns its terminals, top, right end and the extents that risers must avoid."""
+    if plan.draw:
+        part = Sheet(sheet.cell, sheet.x, sheet.y + tie_bottom)
+        terminals, top, right, extents = plan.draw(part)
+        moved = [dataclasses.replace(terminal, y=terminal.y + tie_bottom) for terminal in terminals]
+        return moved, top + tie_bottom, right, [box.moved(db.DVector(0, tie_bottom)) for box in extents]
+    kind = plan.kind
+    if not plan.devices:
+        _, extents, terminals = row(sheet, kind, tie_bottom, [], plan.passives)
+        top = max(extent.top for extent, _ in extents)
+        right = max(extent.right for extent, _ in extents)
+        return terminals, top, right, [extent for extent, blocks in extents if blocks]
     base = tie_bottom + tie_height(kind) + 1.3
-    actives, extents, terminals = row(sheet, kind, base, devices, passives)
-    tie_active, tie_terminal = tie(sheet, kind, 0.0, tie_bottom, snap(actives[-1].right + 1.6), tie_net)
-    top = max(box.top for box in actives + extents)
-    right = max([box.right for box in extents] + [tie_active.right + 0.6])
+    actives, extents, terminals = row(sheet, kind, base, plan.devices, plan.passives)
+    tie_active, tie_terminal = tie(sheet, kind, 0.0, tie_bottom, snap(actives[-1].right + 1.6), plan.tie)
+    top = max(box.top for box in actives + [extent for extent, _ in extents])
+    right = max([extent.right for extent, _ in extents] + [tie_active.right + 0.6])
     sheet.rect(THICKOX, -0.6, tie_bottom - 0.5, tie_active.right + 0.6, top + 0.9)
     if kind == "p":
         sheet.rect(NWELL, -WELL, tie_bottom - WELL, tie_active.right + WELL, top + WELL)
-    return terminals + [tie_terminal], top, right, extents
+    return terminals + [tie_terminal], top, right, [extent for extent, blocks in extents if blocks]
 
 
-def draw_rows(sheet, rows, ports):
-    """Rows of MOS stacked upwards, each between a channel of tracks below and one above."""
+def draw_rows(sheet, rows, ports, pins=(), downwards=False):
+    """Rows stacked upwards, each between a channel of tracks below and one above. The nets in pins
+    leave on Metal4 at the top edge, or at the bottom edge when downwards. Returns the labels of the
+    ports, the x of every pin and the y of the edge that the pins reach."""
 
     # SKETCH
     # The rows are first drawn on a scratch sheet to learn where their terminals lie along x.
@@ -461,29 +667,35 @@ def draw_rows(sheet, rows, ports):
     scratch.technology_name = sheet.layout.technology_name
     scratch.dbu = sheet.layout.dbu
     probe = Sheet(scratch.create_cell("probe"))
-    sketches = [lay_row(probe, *plan, 0.0) for plan in rows]
+    sketches = [lay_row(probe, plan, 0.0) for plan in rows]
     groups = [[terminal for terminal in terminals if terminal.up is up] for terminals, _, _, _ in sketches
               for up in (False, True)]
     everywhere = [net for group in groups for net in ordered(terminal.net for terminal in group)]
-    shared = [net for net in ordered(everywhere) if everywhere.count(net) > 1]
+    shared = [net for net in ordered(everywhere) if everywhere.count(net) > 1 or net in pins]
+    edge_group = -1 if downwards else len(groups)
 
     # RISERS
-    # A net met in more than one channel climbs on Metal4, where its tracks overlap if they do,
-    # and never over the passives, whose via stacks hold Metal4 pads.
+    # A net met in more than one channel climbs on Metal4 from its lowest channel to its highest,
+    # where its tracks overlap if they do. Risers keep clear of each other where their reaches overlap,
+    # and of the passives with via stacks in the rows that they cross.
     limit = max(right for _, _, right, _ in sketches)
-    blocked = [(box.left - 1.0, box.right + 1.0) for _, _, _, extents in sketches for box in extents]
-    risers = {}
-    for net in shared:
+    risers, reaches = {}, {}
+    for net in sorted(shared, key=lambda net: -sum(any(t.net == net for t in group) for group in groups)):
         spans = [[terminal.x for terminal in group if terminal.net == net] for group in groups]
+        present = [index for index, xs in enumerate(spans) if xs]
+        reach = (min(present + [edge_group] * (net in pins)), max(present + [edge_group] * (net in pins)))
         lows = [min(xs) for xs in spans if xs]
         highs = [max(xs) for xs in spans if xs]
+        blocked = [(box.left - 1.0, box.right + 1.0) for index, (_, _, _, extents) in enumerate(sketches)
+                   if reach[0] <= 2 * index and reach[1] >= 2 * index + 1 for box in extents]
         aim = min((max(lows) + min(highs)) / 2, limit)
-        for step in range(400):
+        for step in range(4000):
             x = snap(aim + (step + 1) // 2 * (1 if step % 2 else -1) * 0.2)
-            clear = all(abs(x - other) >= (width(net) + width(taken)) / 2 + SPACE for taken, other in risers.items())
+            clear = all(abs(x - other) >= (width(net) + width(taken)) / 2 + RISER_SPACE for taken, other in risers.items()
+                        if reaches[taken][0] <= reach[1] and reach[0] <= reaches[taken][1])
             clear = clear and not any(low <= x <= high for low, high in blocked)
-            if clear and 0.0 <= x <= limit:
-                risers[net] = x
+            if clear and -5.0 <= x <= limit:
+                risers[net], reaches[net] = x, reach
                 break
         else:
             raise SystemExit(f"no room for a riser of {net}")
@@ -498,11 +710,13 @@ def draw_rows(sheet, rows, ports):
     for plan, (sketched, _, _, _) in zip(rows, sketches):
         below = lanes_of([terminal for terminal in sketched if not terminal.up], risers)
         above = lanes_of([terminal for terminal in sketched if terminal.up], risers)
-        kind, tie_net = plan[:2]
+        kind, tie_net = plan.kind, plan.tie
+        lift = height(below) + 1.0 if below else 0.0
         if previous and "p" in (kind, previous[0]) and (kind, tie_net) != previous[:2]:
-            edge = y + height(below) + 1.0 - (WELL if kind == "p" else 0.0)
-            y += max(0.0, previous[2] + HV_GAP - edge)
-        terminals, top, _, _ = lay_row(sheet, *plan, y + height(below) + 1.0)
+            edge = y + lift - (WELL if kind == "p" else 0.0)
+            gap = HV_GAP if "VQ" in (tie_net, previous[1]) else GAP
+            y += max(0.0, previous[2] + gap - edge)
+        terminals, top, _, _ = lay_row(sheet, plan, y + lift)
         previous = (kind, tie_net, top + (WELL if kind == "p" else 0.0))
         for group, lanes, base in (([terminal for terminal in terminals if not terminal.up], below, y),
                                    ([terminal for terminal in terminals if terminal.up], above, top + 1.4)):
@@ -510,51 +724,41 @@ def draw_rows(sheet, rows, ports):
                 tracks_of.setdefault(net, []).append(track)
         y = top + 1.4 + height(above) + 1.5
 
+    pin_y = -1.0 if downwards else y
     for net, x in risers.items():
-        ys = [y for _, y in tracks_of[net]]
+        ys = [y for _, y in tracks_of[net]] + [pin_y] * (net in pins)
         reach = width(net) / 2 + 0.05
         sheet.rect(METAL[4], x - width(net) / 2, min(ys) - reach, x + width(net) / 2, max(ys) + reach)
 
     labels = {}
     for net in ports:
+        if net not in tracks_of:
+            raise SystemExit(f"the port {net} reaches no device")
         left, y = tracks_of[net][0]
         labels[net] = (3, left + 0.3, y)
-    return labels
-
-
-def draw_stack(sheet):
-    return draw_rows(sheet, [(kind, tie_net, devices, []) for kind, tie_net, devices in STACK_ROWS], STACK_PORTS)
-
-
-# COMPARATOR
-# The tail, hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
-COMPARATOR = [
-    ("n", "VSS", [("TTHTRHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], ["cap_cmim"]),
-    ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["mos"]),
-    ("p", "VQ", [], ["mos", "rppd"]),
-]
-
-# SHIFT DOWN
-# The VDD well sits below the substrate row and the VQ well above it.
-SHIFT_DN = [
-    ("p", "VDD", [], ["mos"]),
-    ("n", "VSS", [], ["mos", "cap_cmim"]),
-    ("p", "VQ", [], ["mos"]),
-]
-
-
-def from_schematic(cell, plan):
-    def draw(sheet):
-        rows, ports = rows_of(cell, plan)
-        return draw_rows(sheet, rows, ports)
-    return draw
+    return labels, {net: risers[net] for net in pins}, pin_y
 
 
 # MIDRAIL
-def draw_midrail(sheet):
-    length = 110.0
+def midrail(devices, rename):
+    """The divider and its decoupling as one row, with VQ, VMID and VSS leaving upwards on Metal2."""
+    top, middle, bottom = rename("VQ"), rename("VMID"), rename("VSS")
+    strings = {tuple(device.nodes[:2]): device for device in devices if device.model == "rhigh"}
+    plates = {tuple(device.nodes[:2]): device for device in devices if device.model == "cap_cmim"}
+    if set(strings) != {(top, middle), (middle, bottom)} or set(plates) != {(top, middle), (middle, bottom)}:
+        raise SystemExit("dacq_midrail: the drawing holds two rhigh strings and two cap_cmim, VQ to VMID to VSS")
+    if len({(device.w, device.l) for device in strings.values()}) > 1 or len({(d.w, d.l) for d in plates.values()}) > 1:
+        raise SystemExit("dacq_midrail: the drawing holds equal strings and equal plates")
+    string, plate = strings[top, middle], plates[top, middle]
+
+    def draw(sheet):
+        return draw_midrail(sheet, string.w, string.l, plate.w, plate.l, top, middle, bottom)
+
+    return Row("n", bottom, draw=draw, nets={top, middle, bottom})
+
+
+def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, vss):
     pitch = 2.0
-    cap = 58.0
     cap_gap = 3.0
     cap_bottom = 17.0
     bus_bottom, bus_top = 13.0, 15.0
@@ -564,12 +768,13 @@ def draw_midrail(sheet):
     # Turned a quarter, each string runs along x from 0 to its length. The outer two are dummies on VSS.
     ends = []
     for index in range(4):
-        placed = sheet.place("rhigh", {"w": "0.5u", "l": f"{length}u", "b": 0}, 0.0, 3.0 + index * pitch, rotation=3)
+        placed = sheet.place("rhigh", {"w": um(string_width), "l": um(length), "b": 0}, 0.0, 3.0 + index * pitch,
+                             rotation=3)
         pads = placed.boxes(METAL[1])
         ends.append((pads[0], pads[-1]))
     dummy_low, bottom_string, top_string, dummy_high = ends
     for bottom in ties:
-        sheet.place("ptap1", {"w": f"{length + 15}u", "l": "0.78u"}, -2.0, bottom)
+        sheet.place("ptap1", {"w": um(length + 15), "l": "0.78u"}, -2.0, bottom)
 
     # STRAPS
     left_x = ends[0][0].center().x
@@ -583,16 +788,17 @@ def draw_midrail(sheet):
     sheet.rect(METAL[1], right_x - 0.15, dummy_high[1].bottom, right_x + 0.15, tie_high)
 
     # CAPACITORS
-    # xctop (VQ over VMID) on the left, xcbot (VMID over VSS) on the right
-    right_cap = cap + cap_gap
+    # The upper one (VQ over VMID) on the left, the lower one (VMID over VSS) on the right
+    right_cap = cap_width + cap_gap
     for left in (0.0, right_cap):
-        sheet.place("cmim", {"w": f"{cap}u", "l": f"{cap}u"}, left, cap_bottom)
+        sheet.place("cmim", {"w": um(cap_width), "l": um(cap_length)}, left, cap_bottom)
 
     # VMID
-    # A Metal5 bus below both plates joins the bottom plate of xctop to the top plate of xcbot.
+    # A Metal5 bus below both plates joins the bottom plate of the upper capacitor to the top plate
+    # of the lower one.
     riser = length + 3.0
     sheet.rect(METAL[5], 4.0, bus_bottom, riser + 1.0, bus_top)
-    sheet.rect(METAL[5], 4.0, bus_bottom, cap - 4.0, cap_bottom - 0.6)
+    sheet.rect(METAL[5], 4.0, bus_bottom, cap_width - 4.0, cap_bottom - 0.6)
     sheet.rect(METAL[6], right_cap + 4.0, bus_bottom - 0.4, riser + 2.0, cap_bottom + 1.0)
     for x in range(int(right_cap) + 6, int(riser), 2):
         sheet.via(5, 6, x, (bus_bottom + bus_top) / 2)
@@ -611,21 +817,286 @@ def draw_midrail(sheet):
     sheet.rect(METAL[6], vq_x - 0.82, bus_bottom + 0.18, 3.0, cap_bottom + 1.0)
 
     # VSS
-    vss_x = right_cap + cap + 3.0
+    vss_x = right_cap + cap_width + 3.0
     sheet.rect(METAL[1], vss_x - 0.3, tie_high - 0.2, vss_x + 0.3, cap_bottom + 0.5)
     sheet.via(1, 5, vss_x, cap_bottom + 0.5, 2, 2)
-    sheet.rect(METAL[5], right_cap + cap, cap_bottom - 0.6, vss_x + 1.0, cap_bottom + 1.5)
+    sheet.rect(METAL[5], right_cap + cap_width, cap_bottom - 0.6, vss_x + 1.0, cap_bottom + 1.5)
 
-    return {"VQ": (6, vq_x + 3.0, bus_bottom + 2.0), "VMID": (5, 30.0, (bus_bottom + bus_top) / 2),
-            "VSS": (1, length / 2, ties[1] + 0.4)}
-
-
-BLOCKS = {"dacq_midrail": draw_midrail, "dacq_stack": draw_stack,
-          "dacq_comparator": from_schematic("dacq_comparator", COMPARATOR),
-          "dacq_shift_dn": from_schematic("dacq_shift_dn", SHIFT_DN)}
+    top = cap_bottom + cap_length + 0.6
+    terminals = [Terminal(vq, vq_x, bus_bottom + 1.0, True, on_metal2=True),
+                 Terminal(vmid, riser, bus_bottom + 1.0, True, on_metal2=True),
+                 Terminal(vss, vss_x, cap_bottom + 0.5, True, on_metal2=True)]
+    return terminals, top, vss_x + 1.0, [db.DBox(vq_x - 1.0, 0.0, vss_x + 1.0, top)]
 
 
-def picture(layout_path, png_path):
+# PLANS
+SEQUENCER = ["xt3", "xa", "xq", "xf", "xar", "xl", "xr1", "xr2", "xhr", "xrun"]
+TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
+
+# Rows from the bottom up: (kind, tie net, matched sets, what else the row takes).
+PLANS = {
+    "dacq_midrail": [midrail],
+
+    # The VSS row holds the quench switch and the NMOS keepers, the VDD well the pre-charge and the
+    # M5 delay, the VQ well the active resistor and the recharge switch.
+    "dacq_stack": [
+        ("n", "VSS", [], ["mos"]),
+        ("p", "VDD", [], ["mos"]),
+        ("p", "VQ", [], ["mos", "cap_cmim"]),
+    ],
+
+    # The tail, hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
+    "dacq_comparator": [
+        ("p", "VQ", [], ["mos"]),
+        ("n", "VSS", [], ["mos"]),
+        ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
+                                                                  "rppd:xrref", "cap_cmim:xcref"]),
+        ("n", "VSS", [("TTHTRHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
+    ],
+
+    # The VDD well sits below the substrate row and the VQ well above it.
+    "dacq_shift_dn": [
+        ("p", "VDD", [], ["mos"]),
+        ("n", "VSS", [], ["mos", "cap_cmim"]),
+        ("p", "VQ", [], ["mos"]),
+    ],
+    "dacq_shift_up": [
+        ("n", "VSS", [], ["xrch.", "cap_cmim:xrch."]),
+        ("n", "VSS", [], ["mos", "cap_cmim"]),
+        ("p", "VDD", [], ["mos"]),
+        ("p", "VQ", [], ["mos"]),
+    ],
+
+    # Not part of the channel. The channel bench feeds IB through it, as dacq_top does.
+    "dacq_bias": [
+        ("n", "VSS", [("AB", {"A": "xmin", "B": "xmfold"})], []),
+        ("p", "VDD", [("abDcd", {"a": "xmp0", "b": "xmp1", "D": "xmpd", "c": "xmp2", "d": "xmp3"})], []),
+    ],
+
+    # The ladder lies alone at the bottom, outside, and the bias units above it sit around xbias
+    # with the ramp legs and the trip legs alternating. The trip comparators' tails and sources
+    # follow. The ramp's devices fill the next three rows, the VDD well with the ramp sources and
+    # the second comparator's pair, the tail1 well with the first pair and the ramp capacitor, and
+    # the NMOS clear switch, each pair interdigitated. The sequencer and the output drivers lie at
+    # the top, next to the corridor.
+    "dacq_holdoff": [
+        ("n", "VSS", [], ["ladder"]),
+        ("n", "VSS", [], ["cap_cmim:xlevel", "cap_cmim:xhold", "cap_cmim:xthold"]),
+        ("n", "VSS", [("aAbBXcCdD", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias",
+                                     "c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
+        ("p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], TRIP_BIAS),
+        ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xempty", "xtrip1.", "xtrip3."]),
+        ("p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], ["cap_cmim:xcap"]),
+        ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xtrip3."]),
+        ("n", "VSS", [], SEQUENCER + ["cap_cmim:xstart"]),
+        ("p", "VDD", [], SEQUENCER),
+        ("n", "VSS", [], ["mos"]),
+        ("p", "VDD", [], ["mos"]),
+        ("p", "VDDD", [], ["mos"]),
+    ],
+}
+
+
+def block_rows(cell, cells, devices, entry, outside):
+    """The rows of one block of cell, named and connected as in cell."""
+    model = entry.rstrip("~")
+    found = {block: (name, nodes) for name, block, nodes in instances(cell, cells)}
+    name, nodes = found[model]
+    nets = dict(zip(cells[model][0], nodes))
+
+    def rename(text):
+        return nets.get(text, f"{name}.{text}")
+
+    inside = [device for device in devices if device.name.startswith(name + ".")]
+    used = {net for device in devices if not device.name.startswith(name + ".") for net in device.nodes}
+    plan = PLANS[model][::-1] if entry.endswith("~") else PLANS[model]
+    return rows_of(inside, plan, rename, outside | used), {net for device in inside for net in device.nodes}
+
+
+def terminal_nets(rows):
+    nets = set()
+    for plan in rows:
+        nets.add(plan.tie)
+        nets |= {net for entry in plan.devices for net in entry[4:]}
+        for device in plan.passives:
+            nets |= set(getattr(device, "nodes", [])[:2]) | set(getattr(device, "exported", ()))
+        nets |= plan.nets
+    return nets
+
+
+def assemble(top, cell, cells):
+    """The channel: its columns drawn as cells of their own, placed around the corridor, and flattened."""
+    layout = top.layout()
+    ports = cells[cell][0]
+    blocks = [entry.rstrip("~") for column in BELOW + ABOVE for entry in column]
+    models = [model for _, model, _ in instances(cell, cells)]
+    if sorted(blocks) != sorted(models):
+        raise SystemExit(f"{cell}: the floorplan holds {', '.join(sorted(blocks))}, the schematic {', '.join(sorted(models))}")
+    devices = flatten(cell, cells)
+
+    # COLUMNS
+    columns, mirrored = [], []
+    for band, entries in [(0, column) for column in BELOW] + [(1, column) for column in ABOVE]:
+        mirrored.append(any(entry.rstrip("~") in MIRRORED for entry in entries))
+        rows, nets = [], set()
+        for entry in entries:
+            found, inside = block_rows(cell, cells, devices, entry, set(ports))
+            rows += found
+            nets |= inside
+        columns.append((band, rows, nets))
+    pins_of = []
+    for index, (band, rows, nets) in enumerate(columns):
+        others = {net for other, (_, _, found) in enumerate(columns) if other != index for net in found}
+        pins_of.append(sorted(nets & others & terminal_nets(rows)))
+
+    tiles = []
+    for index, ((band, rows, nets), pins) in enumerate(zip(columns, pins_of)):
+        tile = layout.create_cell(f"{cell}_column{index}")
+        labels, xs, pin_y = draw_rows(Sheet(tile), arrange(rows), [net for net in ports if net in nets], pins,
+                                      downwards=band == 1)
+        tiles.append((band, tile, labels, xs, pin_y))
+
+    # PLACEMENT
+    # The lower columns hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
+    # A mirrored column is turned over about its vertical axis, to bring its pins to its right side.
+    offsets, cursors = [], [0.0, 0.0]
+    for (band, tile, _, _, _), flip in zip(tiles, mirrored):
+        box = tile.dbbox().transformed(db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0))
+        offsets.append(db.DVector(snap(cursors[band] - box.left), snap(-box.top if band == 0 else -box.bottom)))
+        cursors[band] += box.width() + COLUMN_GAP
+    pins = [(net, offset.x + (-xs[net] if flip else xs[net]), pin_y + offset.y, band)
+            for (band, _, _, xs, pin_y), offset, flip in zip(tiles, offsets, mirrored) for net in xs]
+
+    # The upper band slides along the lower one to the place where the corridor's timing nets are shortest.
+    def cost(shift):
+        spans = {}
+        for net, x, _, band in pins:
+            x += shift if band == 1 else 0.0
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        return sum((high - low) * (TIMING_WEIGHT if timing(net) else 1.0) for net, (low, high) in spans.items())
+
+    slack = cursors[0] - cursors[1]
+    shift = min((snap(step * 0.5) for step in range(round(2 * min(0.0, slack)), round(2 * max(0.0, slack)) + 1)), key=cost)
+    offsets = [offset + db.DVector(shift if band == 1 else 0.0, 0) for offset, (band, *_) in zip(offsets, tiles)]
+    pins = [(net, x + (shift if band == 1 else 0.0), y, band) for net, x, y, band in pins]
+    lanes = corridor_lanes(pins)
+    floor = 1.0
+    roof = max(floor + height(lanes) + 1.0, HV_GAP)
+    for (band, tile, _, _, _), offset, flip in zip(tiles, offsets, mirrored):
+        lift = db.DVector(0, roof if band == 1 else 0.0)
+        top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, offset + lift)))
+
+    # CORRIDOR
+    sheet = Sheet(top)
+    track_y, edge = {}, floor
+    for lane_width, lane in lanes:
+        y = edge + lane_width / 2
+        edge += lane_width + SPACE
+        for net, left, right in lane:
+            sheet.rect(METAL[3], left, y - width(net) / 2, right, y + width(net) / 2)
+            track_y[net] = (left, y)
+    # A lower and an upper pin of one net that nearly meet share one via and a bar at their track.
+    vias = {}
+    for net, x, y, band in sorted(pins, key=lambda pin: pin[1]):
+        y += roof if band == 1 else 0.0
+        reach = width(net) / 2 + 0.05
+        track = track_y[net][1]
+        sheet.rect(METAL[4], x - width(net) / 2, min(y, track) - reach, x + width(net) / 2, max(y, track) + reach)
+        if net in vias and x - vias[net] < width(net) + 0.7:
+            sheet.rect(METAL[4], vias[net] - width(net) / 2, track - reach, x + width(net) / 2, track + reach)
+            continue
+        sheet.via(3, 4, x, track, *((2, 2) if net in WIDE else (1, 1)))
+        vias[net] = x
+
+    labels = {}
+    for (band, _, found, _, _), offset, flip in zip(tiles, offsets, mirrored):
+        for net, (level, x, y) in found.items():
+            labels.setdefault(net, (level, offset.x + (-x if flip else x), y + offset.y + (roof if band == 1 else 0.0)))
+    for net in ports:
+        if net in track_y:
+            labels[net] = (3, track_y[net][0] + 0.3, track_y[net][1])
+    top.flatten(1, True)
+    return labels
+
+
+def corridor_lanes(pins):
+    """Corridor tracks in lanes, bottom up. Where a lower and an upper column's pins of two nets would
+    meet on Metal4, the lower one's track lies below the upper one's."""
+    spans = {}
+    for net, x, _, _ in pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    below = collections.defaultdict(set)
+    for net, x, _, band in pins:
+        for other, other_x, _, other_band in pins:
+            if band == 0 and other_band == 1 and net != other \
+                    and abs(x - other_x) < (width(net) + width(other)) / 2 + RISER_SPACE:
+                below[other].add(net)
+    order, waiting = [], sorted(spans, key=lambda net: spans[net])
+    while waiting:
+        ready = [net for net in waiting if not below[net] - set(order)]
+        if not ready:
+            raise SystemExit(f"the corridor cannot order {', '.join(waiting)}")
+        order.append(ready[0])
+        waiting.remove(ready[0])
+    lanes, lane_of = [], {}
+    for net in order:
+        low, high = spans[net][0] - 0.6, spans[net][1] + 0.6
+        first = max([lane_of[other] + 1 for other in below[net]], default=0)
+        for index in range(first, len(lanes)):
+            lane_width, tracks = lanes[index]
+            if all(high + SPACE <= left or right + SPACE <= low for _, left, right in tracks):
+                lanes[index] = (max(lane_width, width(net)), sorted(tracks + [(net, low, high)], key=lambda t: t[1]))
+                lane_of[net] = index
+                break
+        else:
+            lane_of[net] = len(lanes)
+            lanes.append((width(net), [(net, low, high)]))
+    return lanes
+
+
+def arrange(rows, rounds=12):
+    """Order the free MOS of every row so that each lies near the mean place of the devices that share
+    its nets, which shortens the tracks. Passives count as lying at their row's end."""
+
+    def pitch(entry):
+        _, _, l, ng, *_ = entry
+        return 0.9 + ng * l + (ng + 1) * 0.35 + DEVICE_GAP
+
+    counts = collections.Counter(net for plan in rows for entry in plan.devices for net in set(entry[4:]))
+    for _ in range(rounds):
+        places = collections.defaultdict(list)
+        for plan in rows:
+            x = 0.0
+            for entry in plan.devices:
+                for net in set(entry[4:]):
+                    places[net].append(x + pitch(entry) / 2)
+                x += pitch(entry)
+            for device in plan.passives:
+                for net in getattr(device, "nodes", [])[:2]:
+                    places[net].append(x + 10.0)
+        for plan in rows:
+            free, x, keys = plan.devices[plan.fixed:], sum(map(pitch, plan.devices[:plan.fixed])), []
+            for entry in free:
+                nets = [net for net in set(entry[4:]) if 1 < counts[net] <= RAIL]
+                weights = [TIMING_WEIGHT if timing(net) else 1.0 for net in nets]
+                keys.append(sum(weight * sum(places[net]) / len(places[net]) for net, weight in zip(nets, weights))
+                            / sum(weights) if nets else x)
+                x += pitch(entry)
+            plan.devices[plan.fixed:] = [entry for _, entry in sorted(zip(keys, free), key=lambda pair: pair[0])]
+    return rows
+
+
+def draw(sheet, cell):
+    cells = library()
+    ports = cells[cell][0]
+    if cell in PLANS:
+        return draw_rows(sheet, arrange(rows_of(flatten(cell, cells), PLANS[cell], str, set(ports))), ports)[0]
+    return assemble(sheet.cell, cell, cells)
+
+
+def picture(layout_path, png_path, box):
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -633,12 +1104,13 @@ def picture(layout_path, png_path):
     view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png_path, 640, 640)
+    scale = 800 / max(box.width(), box.height())
+    view.save_image(png_path, max(320, round(box.width() * scale)), max(320, round(box.height() * scale)))
 
 
 def arguments():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--block", choices=sorted(BLOCKS))
+    parser.add_argument("--block", choices=sorted(PLANS))
     parser.add_argument("--png")
     parser.add_argument("gds")
     given = sys.argv[1:]
@@ -652,15 +1124,13 @@ def arguments():
 def main():
     options = arguments()
     name = options.block or "dacq_channel"
-    if name == "dacq_channel" and (missing := [block for block in CHANNEL if block not in BLOCKS]):
-        raise SystemExit(f"dacq_channel needs blocks that are not drawn yet: {', '.join(missing)}")
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     top = layout.create_cell(name)
     sheet = Sheet(top)
-    for net, (level, x, y) in BLOCKS[name](sheet).items():
+    for net, (level, x, y) in draw(sheet, name).items():
         sheet.label(level, net, x, y)
 
     os.makedirs(os.path.dirname(os.path.abspath(options.gds)), exist_ok=True)
@@ -668,7 +1138,7 @@ def main():
     box = top.dbbox()
     print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
     if options.png:
-        picture(options.gds, options.png)
+        picture(options.gds, options.png, box)
 
 
 if __name__ == "__main__":

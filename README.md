@@ -88,6 +88,9 @@ on the pending list.
 
 - `make` builds the logic for ngspice and runs the whole circuit at typical (the top
   bench, then the channel bench), printing their figures.
+- `make layout` draws the channel into `build/layout/dacq_channel.gds`, which
+  `signoff/channel.toml` checks, so it must run before `make test` (its `PYTHON_EXE` needs
+  the klayout module).
 - `make test` is the test command: it runs the Python tests and `signoff run` on each
   configuration in `signoff/`, then prints `signoff/pending`. CI calls it from `.ci/run`.
 - `make crossings`, `make powerup` and `make top12` are runs outside CI
