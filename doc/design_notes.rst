@@ -259,7 +259,10 @@ Each attempt below was run with the channel or arrivals bench.
   single-ramp timer RCH waits for KEEP to release, about 1 ns after QN falls, and the
   ordered up-shifter takes 1.2 ns from RCH to RCH_B at slow_hot. Restoring the old
   8 um PMOS in the up-shifter's first inverter gave 3.22 ns but 3.91 V across the
-  shifter's PMOS cascode at typical.
+  shifter's PMOS cascode at typical. With the single-ramp hold-off, M2 and M3r at
+  180 um instead of 120 um gave 3.06 ns at slow_hot (from 3.35 ns), but the cathode
+  then rested 39 mV above VQ at fast_cold, because M2's turn-off charge outgrew its
+  compensation, and the quench delay grew to 2.36 ns. Not kept.
 - stress_gate, the hold-off's xset3. In the arrivals run at typical, qn_settled
   rose to 3.68 V when DET fell at the end of a quench. DET sat at the bottom of the
   RCH NAND, so its fall let every inner node of the stack follow rch_n up, and the
@@ -711,4 +714,14 @@ instead of 0.16 ns. The capacitor is sized so that the schematic's dead time is
 9.08 ns (fast_cold) to 11.04 ns (slow_hot), which leaves 0.95 ns for the ramp's wiring
 at slow_hot (``signoff sim ... channel`` at the four corners). The clear switch is
 2 um wide to hold the ramp at the larger current. The extra 10 uA from VDD costs
-about 33 uW. The floorplan is being redrawn so that the timing nets are short.
+about 33 uW (power 3.36 mW at typical, ``signoff sim ... power``).
+
+The channel was then redrawn in two bands of columns around one corridor of tracks
+(313 by 359 um). Extracted, the dead time is 13.1 to 16.2 ns, the quench delay 2.4 to
+3.8 ns and the recharge 3.1 to 9.4 ns at the four corners, and the keeper non-overlap
+is 0.05 ns at typical (doc/layout.rst has the per-net wiring). The ramp still carries
+29.6 fF of wiring, about 12 fF of it inside the drawn devices, QN 62 fF and RCH_B 52 fF.
+The circuit is sized for the schematic, so the extracted rows are open. The next step
+is to size the ramp capacitor and the DET, DET_HI, QN and RCH_B drivers against the
+extracted netlist, and only then to simulate the extracted channel in
+signoff/dacq.toml.
