@@ -277,6 +277,17 @@ Each attempt below was run with the channel or arrivals bench.
   lands on a latch node left near 1.5 V. A 7 um kick with the late branch two stages
   later still gave 3.70 V there. A defined power-up state of that latch is the next
   attempt.
+- stress_gate at slow_hot, the down-shifter's core latch at the end of the power-up.
+  The supplies reach their levels at 5 ns, while the upper chain (u3, u4) is still
+  settling, and its 150 fF kick capacitors carry the latch nodes with it: db stands
+  0.8 V above VDD at 5 ns and da near 1.4 V, so the last kick lifts da to 3.9 V. A
+  short arrivals run (two arrivals, slow_hot) read 3.98 V on xld at 5.29 ns. With
+  the latch devices three times as strong (1.5 um NMOS, 2 um PMOS) it read 3.93 V on
+  xlb at 5.00 ns, because the ramp's own kick still lifts db above VDD, so this was
+  not kept. The same short run showed M3a at 4.00 V drain-source at 5.86 ns, in the
+  power-up quench. A latch whose nodes are clamped to the rails during the ramps, or
+  a slower VQ ramp in the benches with the stress judged from its end, is still to
+  be tried.
 
 Hold-off timer
 --------------
