@@ -443,7 +443,8 @@ def environment(name):
     return value
 
 
-def measure(template, count=arrivals.COUNT):
+def measure(template, count=arrivals.COUNT, waveforms=None):
+    """Report lines of the run. A dict given as waveforms receives the arrivals, times and node voltages."""
     root = Path.cwd()
     header, netlist_path = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
     folder = Path(environment("SIGNOFF_DIR"))
@@ -483,6 +484,8 @@ def measure(template, count=arrivals.COUNT):
     if missing:
         raise StressError(f"the raw file lacks the node {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
     gate, drain = worst(devices, *judged(simulated, volts, netlist.start))
+    if waveforms is not None:
+        waveforms.update(arrivals=times, times=simulated, volts=volts)
     lines = [
         f"gate_v = {gate[0]:.4f}",
         f"drain_v = {drain[0]:.4f}",

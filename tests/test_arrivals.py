@@ -87,3 +87,53 @@ def test_bad_values_raise():
         arrivals.arrival_times(10, rate=0)
     with pytest.raises(ValueError):
         arrivals.pwl_source(np.array([]))
+
+
+# MODEL AGAINST CHANNEL
+
+def test_dout_edges_at_half_vddd():
+    times = np.arange(0.0, 10.0, 1.0) * 1e-9
+    dout = np.array([0.0, 1.2, 1.2, 0.0, 0.0, 0.3, 0.9, 0.0, 1.2, 1.2])
+    vddd = np.full(times.size, 1.2)
+    assert (arrivals.dout_edges(times, dout, vddd, 0.0) * 1e9).tolist() == pytest.approx([0.5, 5.5, 7.5])
+    assert (arrivals.dout_edges(times, dout, vddd, 5e-9) * 1e9).tolist() == pytest.approx([5.5, 7.5])
+
+    # The level is half of VDDD at each time, so a steady 0.5 V crosses it as VDDD falls
+    falling = arrivals.dout_edges(times[:4], np.full(4, 0.5), np.array([2.4, 2.4, 0.8, 0.8]), 0.0)
+    assert (falling * 1e9).tolist() == pytest.approx([1.875])
+
+
+@pytest.mark.parametrize("times, dout, message", [
+    (np.array([0.0, 1.0]), np.array([0.0]), "one value"),
+    (np.array([0.0, 1.0, 1.0]), np.zeros(3), "rise"),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0]), "not finite"),
+])
+def test_bad_dout_fails(times, dout, message):
+    with pytest.raises(ValueError, match=message):
+        arrivals.dout_edges(times * 1e-9, dout, np.full(times.size, 1.2), 0.0)
+
+
+def test_rate_error_sign_and_size():
+    assert arrivals.rate_error_pct(95, 100) == pytest.approx(-5.0)
+    assert arrivals.rate_error_pct(100, 95) == pytest.approx(100 * 5 / 95)
+    assert arrivals.rate_error_pct(89, 89) == 0.0
+    with pytest.raises(ValueError):
+        arrivals.rate_error_pct(3, 0)
+
+
+@pytest.mark.parametrize("options", [
+    ["--bench", "benches/arrivals.sp"],
+    ["--bench", "benches/arrivals.sp", "--timing", "benches/channel.sp", "--seed", "2"],
+    ["--bench", "benches/arrivals.sp", "--out", "x.inc"],
+])
+def test_bad_bench_options_fail(options):
+    done = subprocess.run([sys.executable, "benches/arrivals.py", *options], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+
+
+def test_bench_without_signoff_fails(tmp_path):
+    done = subprocess.run([sys.executable, "benches/arrivals.py", "--bench", "benches/arrivals.sp", "--timing",
+                           "benches/channel.sp"], cwd=ROOT, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1
+    assert "SIGNOFF_HEADER is not set" in done.stderr
