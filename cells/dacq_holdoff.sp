@@ -138,11 +138,11 @@ xrl7 released released_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xrl8 released released_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * RCH OUTPUT
-xrc9 rch_n DET rc2 VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ DET on top, so its fall leaves the inner nodes low and kicks no input
-xrc1 rc2 qn_settled rc3 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc2 rc3 trip1 rc4 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc3 rc4 released_n rc9 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc4 rc9 trip3_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc1 rch_n qn_settled rc2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc2 rc2 trip1 rc3 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc3 rc3 released_n rc4 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc4 rc4 trip3_n rc9 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xrc9 rc9 DET VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ at the bottom, so its fall cannot kick an inner node below ground
 xrc5 rch_n qn_settled VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrc6 rch_n trip1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrc7 rch_n released_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
@@ -170,7 +170,8 @@ xlowp qn_low QN VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
 xset1 qn_low_n qn_low VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 $ slow fall
 xset2 qn_low_n qn_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xset3 qn_settled qn_low_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xset4 qn_settled qn_low_n VDD VDD sg13_hv_pmos w=0.8u l=0.4u ng=1 $ slow rise
+xset4 qn_settled qn_low_n VDD VDD sg13_hv_pmos w=1.6u l=0.4u ng=1 $ slow rise, with xset5
+xset5 qn_settled VSS cap_cmim w=2.6u l=2.6u $ holds qn_settled within the rails when DET falls and lifts the RCH stack
 
 * PRE OUTPUT
 xpr1 pre_n trip1 pr2 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
