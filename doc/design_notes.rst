@@ -267,9 +267,14 @@ Each attempt below was run with the channel or arrivals bench.
   rose to 3.68 V when DET fell at the end of a quench. DET sat at the bottom of the
   RCH NAND, so its fall let every inner node of the stack follow rch_n up, and the
   channel charge of the input devices kicked qn_settled, which only a 0.8 um PMOS
-  holds. DET now sits at the top of the stack, so the inner nodes stay low when it
-  falls. The channel bench's timing did not move (recharge 2.55 ns typical, 3.35 ns
-  slow_hot).
+  holds. With DET moved to the top of the stack the inner nodes stayed low, but the
+  arrivals runs at typical and fast_cold then read 3.87 V on xrc1 and 3.91 V
+  drain-source on xrc9: the falling DET gate kicked the node below it under ground
+  whenever a lower input was off. DET is back at the bottom, and qn_settled now has
+  10 fF of cap_cmim to VSS, with its slow PMOS doubled to 1.6 um so that its delay
+  stays, which should roughly halve the kick. The channel bench's timing did not
+  move (recharge 2.55 ns typical, 3.35 ns slow_hot, non-overlap 0.27 ns at
+  fast_cold). No arrivals run has been made on this version before the sign-off run.
 - stress_gate (typical 3.79 V, slow_hot 3.89 V). The drain figure is met at the
   four corners since the shifters order their edges. The gate figure at typical
   and fast_cold comes from the hold-off's latch devices (xset3) and at slow_hot from
