@@ -1,0 +1,226 @@
+DACQ datasheet
+==============
+
+DACQ is a four-channel active-quench front end for external single-photon avalanche
+diodes on IHP SG13G2. Each channel holds its SPAD cathode at the quench rail VQ, twice
+the core supply, and switches it over the whole 6.0 to 6.6 V with sg13_hv devices
+rated for 3.3 V, each behind a cascode gated at VMID = VQ/2. A channel detects an
+avalanche as a 200 mV drop, quenches it, holds off, pre-charges and recharges the
+cathode and re-arms within 8 to 12 ns. The decision logic latches each channel's
+detections over a 20 ns bit and declares a one when k of the four channels fired.
+
+Every figure below names its source: the schematic (transistors with junction areas,
+no wiring), the extracted layout, or the Python model. Figures from ``signoff sim``
+were taken on the circuit of commit 1c31581 unless a row says otherwise. The limits are
+the specification's, and open items are listed in ``signoff/pending``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Domain
+     - Function
+   * - CATH0 to CATH3
+     - VSS to VQ
+     - SPAD cathodes. The SPAD anode is biased below ground by the excess bias, outside the IP
+   * - VQ
+     - supply
+     - Quench rail, 6.0 to 6.6 V
+   * - VDD
+     - supply
+     - Core supply, 3.0 to 3.3 V, and the floor of the upper domain
+   * - VDDD
+     - supply
+     - Logic supply of the standard cells and the DOUT buffers, 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - Ground and substrate
+   * - IBIAS
+     - VDD
+     - 20 uA bias current into the pin
+   * - KSEL0, KSEL1
+     - VSS to VDDD
+     - k = 4 - KSEL. Pulled to VSS inside (dacq_ksel), so open pins give k = 4
+   * - DOUT0 to DOUT3
+     - VDDD
+     - One pulse a detection, the channel's DET input to dacq_decision
+   * - CLK, RST_N
+     - VDDD
+     - Bit clock (rising edge at each bit boundary) and asynchronous reset of dacq_decision
+   * - BIT, HIT[3:0]
+     - VDDD
+     - Decision of the previous bit and the channels that fired in it (doc/logic.rst)
+
+Supplies and start-up
+---------------------
+
+VQ must stay at most 2 VDD + 0.3 V at all times, so VDD comes up first and goes down
+last. Every bench powers the circuit up from 0 V without an operating point (VDD in
+4 ns, VQ from 1 to 5 ns) and checks that every channel is armed at its first photon.
+A channel that finds its cathode low at power-up quenches once and re-arms through its
+hold-off, 18 ns after the start (threshold bench, fast_cold sample 18). The
+channel bench and the top bench place their first photon 300 ns and 100 ns after the
+start. The power-up and power-down ramps at 1 and 10 us (``make powerup``) have not
+been run on this circuit.
+
+The upper domain returns its current into VDD. In the power run at typical one channel
+and the bias block draw 90 uA from VDD at rest, but VDD takes back spikes of up to
+9.0 mA for a few hundred picoseconds at the quench and recharge edges
+(``vdd_sink_peak_ma``), so VDD needs local decoupling next to the IP. In the top run at typical of commit
+3ff99f1 four armed channels returned 27.5 uA into VDD at rest, so VDD's regulator must
+be able to sink current, or VDD must be loaded by other circuits on the chip.
+
+Operation
+---------
+
+The cathode rests at VQ behind the PMOS active resistor. A photon starts an avalanche
+and the comparator, which senses the cathode through a PMOS clamp, fires at about
+200 mV below VQ. DET_HI is shifted down to DET, which starts the hold-off ramp and
+raises QN, so the NMOS quench switch pulls the cathode to ground behind its cascode. At
+the ramp's first trip QN falls, PRE lifts the cathode to about VMID - Vtn through the
+NMOS cascode, the keepers of the inner nodes release and the recharge switch closes.
+RCH_B opens the recharge switch once DET has fallen, and the channel re-arms at the
+ramp's last trip. A photon that arrives while the cathode is still recharging is
+counted with a fresh DOUT pulse.
+
+.. image:: event.png
+
+The figure shows the cathode, QN, RCH_B and DOUT over one event at typical, slow_hot
+and fast_cold (schematic, ``doc/plot_event.py`` on the channel runs of commit a901c6d,
+whose timing differs from 1c31581 only in the ramp, by 0.6 ns of dead time).
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 26 20
+
+   * - Figure
+     - Limit
+     - Typical
+     - Range over the corners
+     - Source
+   * - Detection threshold below VQ
+     - 140 to 260 mV
+     - 184 to 218 mV
+     - 162 mV (fast_cold) to 242 mV (slow_hot), 30 mismatch samples at each of the four corners, all completed
+     - schematic, threshold bench, 120 samples, commit a901c6d
+   * - Detection to quench onset
+     - at most 2.5 ns
+     - 1.77 ns
+     - 1.49 ns (fast_cold) to 2.30 ns (slow_hot)
+     - schematic, channel bench
+   * - Dead time
+     - 8 to 12 ns
+     - 10.1 ns
+     - 9.08 ns (fast_cold) to 11.04 ns (slow_hot)
+     - schematic, channel bench
+   * - Dead time, extracted
+     - 8 to 12 ns
+     - 14.6 ns
+     - 13.06 ns (fast_cold) to 16.17 ns (slow_hot), missed
+     - extracted, ``signoff run signoff/channel.toml``
+   * - Recharge to within 50 mV of VQ
+     - at most 3.0 ns
+     - 2.55 ns
+     - 2.11 ns (fast_cold) to 3.35 ns (slow_hot), missed at slow_hot
+     - schematic, channel bench
+   * - Keeper lead before QN
+     - at least 0.1 ns
+     - 0.68 ns
+     - 0.56 to 0.93 ns
+     - schematic, channel bench
+   * - Keeper non-overlap before M2
+     - at least 0.1 ns
+     - 0.34 ns
+     - 0.29 to 0.46 ns
+     - schematic, channel bench
+   * - Cathode at M2 closing
+     - at least 1.5 V
+     - 2.03 V
+     - 1.74 to 2.08 V
+     - schematic, channel bench
+   * - Cathode offset 5 ns after re-arm
+     - within 20 mV
+     - -1 mV
+     - -14.3 to +4.7 mV
+     - schematic, channel bench
+   * - Power per channel at 20 Mcounts/s
+     - at most 3.5 mW
+     - 3.36 mW
+     - typical only
+     - schematic, power bench
+   * - Four channels and logic, errors
+     - 0
+     - 0
+     - 0 at the four corners and in 5 mismatch samples at each
+     - schematic with the RTL in d_cosim, top bench, CI run of commit 3ff99f1
+   * - MOS gate voltage over 100 events
+     - at most 3.6 V
+     - 3.69 V, missed
+     - 3.40 V (slow_cold) to 3.89 V (slow_hot), missed
+     - schematic, arrivals bench, CI run of commit 3ff99f1
+   * - MOS drain-source voltage over 100 events
+     - at most 4.0 V
+     - 3.83 V
+     - 3.60 to 3.89 V
+     - schematic, arrivals bench, CI run of commit 3ff99f1
+   * - Nodes outside their domain at rest
+     - 0
+     - 0
+     - 0 in the armed, quench and recharge states
+     - schematic, rest bench
+   * - Logic bench failures
+     - 0
+     - 0 of 1278 checked bits
+     - one zero-delay run
+     - RTL, logic_bench
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - KSEL undriven
+     - RTL, logic_reset
+   * - Logic setup and hold slack
+     - at least 0
+     - 0.122 ns setup (slow), 0.118 ns hold (fast)
+     - 5 % derate, no route violation
+     - routed logic, logic_flow
+
+The channel bench splits the dead time at typical into detection to DET (1.46 ns),
+the ramp from DET to the last trip (8.34 ns) and the last trip to re-arm (0.34 ns).
+The recovery bench places photons by the cathode's state (early and late in
+recharge, in nine 50 ps steps around the last trip, and 0.5 ns after re-arm), and each
+gives exactly two DOUT pulses and re-arms at the four corners, with no runt on QN or
+RCH_B. The crossings of the supply, temperature and passive corners are in
+doc/crossings.rst.
+
+Stretch rows. A dead time under 9 ns for 100 Mbit/s is not reached (9.08 to 11.04 ns,
+schematic). The photons per one at a bit-error ratio of 2e-3 come from the model
+(doc/model.rst).
+
+Layout
+------
+
+.. image:: ../layout/dacq_channel.png
+
+One channel is drawn flat (313 by 359 um, 112,383 um2) from the schematics by
+``layout/dacq_channel.py``. It has no DRC error in the kit's KLayout deck and matches
+its schematic in LVS (369 devices). Its extracted timing misses (doc/layout.rst has the
+wiring of each timing net), so the rows above marked schematic are not yet met on the
+drawn channel.
+
+Open items
+----------
+
+- The extracted channel's timing: dead time, quench delay, recharge, keeper
+  non-overlap and the cathode offset.
+- Recharge at slow_hot (3.35 ns), schematic.
+- Gate voltage over 100 events: the hold-off's latch devices at typical and fast_cold
+  (a fix for the largest is in, not yet run through the arrivals bench), and the
+  down-shifter's core latch at the end of the power-up at slow_hot.
+- The power-up and power-down ramps at 1 and 10 us.
