@@ -200,8 +200,36 @@ RCH_B. The crossings of the supply, temperature and passive corners are in
 doc/crossings.rst.
 
 Stretch rows. A dead time under 9 ns for 100 Mbit/s is not reached (9.08 to 11.04 ns,
-schematic). The photons per one at a bit-error ratio of 2e-3 come from the model
-(doc/model.rst).
+schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
+6.98 mean detected photons per channel per one at typical and 6.98 to 7.19 over the
+four corners, against at most 8 and a Poisson limit of 6.91 (model with the reference
+SPAD, ``ber`` bench, 60,000 bits, timing from the channel run at each corner, commit
+1c31581).
+
+Model
+-----
+
+The Python model of one channel (doc/model.rst) takes its timing from a channel run at
+each corner and its SPAD figures from the reference documents. On the arrivals bench's
+100 seeded arrivals at 20 Mcounts/s it counts 89, 84, 89 and 90 against the transistor
+channel's 89, 85, 88 and 90 (typical, slow_hot, slow_cold, fast_cold), within 1.2 %.
+Those runs were made while the ramp changed, typical and slow_hot on the hold-off
+before the 58 fF ramp capacitor. The comparator's input noise from .noise gives a
+threshold spread of about 0.2 mV rms and a jitter under 0.1 ps rms, printed as
+estimates, because ngspice has no periodic noise analysis.
+
+.. image:: count_rate.png
+
+Counted rate against photon rate (model with the bench SPAD and the typical timing of
+the ``ber`` run, with the transistor channel's count on 100 arrivals at 20 Mcounts/s,
+``doc/plot_model.py``). Above about 30 Mcounts/s the model counts more than a
+non-paralysable counter, because a photon in late recharge is counted once M2 lets go,
+before a whole dead time has passed.
+
+.. image:: bit_errors.png
+
+Bit-error ratio against the mean detected photons per one (model, reference SPAD,
+20,000 bits a point, same script).
 
 Layout
 ------
