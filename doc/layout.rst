@@ -89,8 +89,8 @@ corridor. The comparator has its VQ row at the corridor and its mirror units at 
      - trip ladder, level and bias capacitors, bias units, trip comparator bias and the
        second input pair, ramp sources, tail1 well, ramp NMOS, two sequencer rows, NMOS
        and VDD drivers, VDDD well
-     - 160.9 x 254.0
-     - 40,874
+     - 172.0 x 254.0
+     - 43,693
    * - dacq_shift_up
      - two NMOS rows, VDD well, VQ well
      - 137.9 x 95.0
@@ -109,14 +109,16 @@ corridor. The comparator has its VQ row at the corridor and its mirror units at 
      - 7,554
    * - dacq_channel
      - all of the above
-     - 313.0 x 359.0
-     - 112,383
+     - 324.1 x 358.0
+     - 116,044
    * - dacq_bias
      - mirror units, NMOS and PMOS (not in the channel)
      - 71.5 x 26.5
      - 1,893
 
-The single column that came before was 219.4 x 620.9 um (136,242 um2).
+The single column that came before was 219.4 x 620.9 um (136,242 um2). The hold-off grew by
+the 10 fF capacitor on qn_settled after the extracted runs below, which were made on the
+313.0 x 359.0 um drawing (112,383 um2); the new drawing passed DRC and LVS again.
 
 Matching
 --------
