@@ -43,6 +43,7 @@ vtrig3 trig3 0 pwl(0 0 {t_light+1.6n} 0 {t_light+1.62n} 1 {t_light+1.72n} 1 {t_l
 
 .control
 set num_threads=1
+set xtrtol=7
 save bit hit0 hit1 hit2 hit3 dout0 dout1 dout2 dout3 trig0 vq vdd i(vdd)
 + xdut.xchannel0.rch_b xdut.xchannel1.rch_b xdut.xchannel2.rch_b xdut.xchannel3.rch_b
 + xdut.xchannel0.qn xdut.xchannel1.qn xdut.xchannel2.qn xdut.xchannel3.qn

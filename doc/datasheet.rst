@@ -159,17 +159,17 @@ Results
      - 0
      - 0
      - 0 at the four corners and in 5 mismatch samples at each
-     - schematic with the RTL in d_cosim, top bench, CI run of commit 3ff99f1
+     - schematic with the RTL in d_cosim, top bench, 24 runs of the clean-clone CI run of commit a901c6d
    * - MOS gate voltage over 100 events
      - at most 3.6 V
-     - 3.69 V, missed
-     - 3.40 V (slow_cold) to 3.89 V (slow_hot), missed
-     - schematic, arrivals bench, CI run of commit 3ff99f1
+     - 3.87 V, missed
+     - 3.57 V (slow_cold) to 3.98 V (slow_hot), missed
+     - schematic, arrivals bench, runs made with the model's rate (typical and slow_hot before the 58 fF ramp), before the last change of the RCH gate
    * - MOS drain-source voltage over 100 events
      - at most 4.0 V
-     - 3.83 V
-     - 3.60 to 3.89 V
-     - schematic, arrivals bench, CI run of commit 3ff99f1
+     - 3.91 V
+     - 3.64 to 3.99 V
+     - schematic, arrivals bench, the same runs
    * - Nodes outside their domain at rest
      - 0
      - 0
@@ -248,7 +248,7 @@ Open items
 - The extracted channel's timing: dead time, quench delay, recharge, keeper
   non-overlap and the cathode offset.
 - Recharge at slow_hot (3.35 ns), schematic.
-- Gate voltage over 100 events: the hold-off's latch devices at typical and fast_cold
-  (a fix for the largest is in, not yet run through the arrivals bench), and the
-  down-shifter's core latch at the end of the power-up at slow_hot.
+- Gate voltage over 100 events: the hold-off's RCH gate at typical and fast_cold (a
+  change is in, not yet run through the arrivals bench), and the down-shifter's core
+  latch at the end of the power-up at slow_hot.
 - The power-up and power-down ramps at 1 and 10 us.

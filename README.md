@@ -24,49 +24,33 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 
 ## Results
 
-Figures come from schematic runs with estimated wire loads. Four blocks are drawn
-(layout/), but the channel is not, so nothing is extracted yet. The figures below are
-from `signoff sim` runs of each bench at the four corners made on the circuit of
-commit 3ff99f1 before its CI run, or from the clean-clone CI run of that commit where
-the row says so. The limits are the specification's. Open rows are in
-`signoff/pending`.
+The datasheet (`doc/datasheet.rst`) gives every figure with its source and run. The
+schematic figures below come from `signoff sim` runs of each bench at the four corners
+on the circuit of commit 1c31581 or later, as the datasheet names them. The schematics
+carry no wiring since the channel is drawn. The drawn channel passes DRC and LVS, but
+its extracted timing misses (dead time 13.1 to 16.2 ns), so those rows are open in
+`signoff/pending` with the recharge at slow_hot and the gate voltage.
 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
-| Detection threshold below VQ | 140 to 260 mV | 184 to 218 mV, 30 samples | 162 mV fast_cold to 242 mV slow_hot in 118 of 120 samples; 2 fast_cold samples stopped (see below) | threshold bench, schematic, clean-clone CI run of 3ff99f1 |
-| Detection to quench onset | at most 2.5 ns | 1.81 ns | 1.53 ns fast_cold to 2.35 ns slow_hot | channel bench, schematic |
-| Dead time | 8 to 12 ns | 10.73 ns | 9.67 ns fast_cold to 11.56 ns slow_hot | channel bench, schematic |
-| Recharge to within 50 mV | at most 3.0 ns | 2.56 ns | 2.11 ns fast_cold to 3.35 ns slow_hot (missed) | channel bench, schematic |
-| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.39 mW | typical only | power bench, schematic |
-| Four channels and logic | 0 errors | 0 errors | 0 at slow_hot; the other corners and the 20 samples run in CI | top bench, schematic, d_cosim |
-| MOS gate voltage over 100 events | at most 3.6 V | 3.69 V (missed) | 3.40 V slow_cold to 3.89 V slow_hot (missed) | arrivals bench, schematic, clean-clone CI run of 3ff99f1 |
-| MOS drain-source voltage over 100 events | at most 4.0 V | 3.83 V | 3.60 V slow_cold to 3.89 V slow_hot | arrivals bench, schematic, clean-clone CI run of 3ff99f1 |
+| Detection threshold below VQ | 140 to 260 mV | 184 to 218 mV | 162 to 242 mV, 120 mismatch samples | schematic |
+| Detection to quench onset | at most 2.5 ns | 1.77 ns | 1.49 to 2.30 ns | schematic |
+| Dead time | 8 to 12 ns | 10.1 ns | 9.08 to 11.04 ns | schematic |
+| Dead time | 8 to 12 ns | 14.6 ns | 13.06 to 16.17 ns (missed) | extracted |
+| Recharge to within 50 mV | at most 3.0 ns | 2.55 ns | 2.11 to 3.35 ns (missed at slow_hot) | schematic |
+| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.36 mW | typical only | schematic |
+| Four channels and logic | 0 errors | 0 | 0 at four corners and 20 mismatch samples | schematic and RTL |
+| MOS gate voltage over 100 events | at most 3.6 V | 3.87 V (missed) | 3.57 to 3.98 V (missed) | schematic |
+| MOS drain-source voltage over 100 events | at most 4.0 V | 3.91 V | 3.64 to 3.99 V | schematic |
+| Model against channel, counted rate | within 5 % | 0 % | -1.2 to +1.1 % | model and schematic |
+| Logic bench, reset test, flow slack | 0 failures, 0 unknown, slack at least 0 | 0 of 1278, 0, +0.12 ns setup and hold | flow at slow and fast | RTL and routed logic |
+| Photons per one for 2e-3 (stretch) | at most 8 | 6.98 | 6.98 to 7.19 | model |
 
-Each bench powers up from 0 V and checks that the channel is armed before its first
-photon. In the CI run of 3ff99f1, 2 of the 30 fast_cold threshold samples stopped in
-the power-up quench (time step too small at IBIAS), so the threshold row failed there.
-The benches now put 1 pF of pad capacitance on IBIAS, with which all 30 fast_cold
-samples completed in a separate run; the design notes give the details. The gate
-figure is set by the hold-off's latch devices and, at slow_hot, by the down-shifter's
-core latch at the end of the power-up.
-
-The dead time is one ramp on cap_cmim, charged by a mirror of IBIAS, whose trips at
-1/32 and 1/2 of VDD are read by PMOS-input comparators. The channel bench prints its
-parts: detection to DET 1.47 ns, the ramp from DET to the last trip 8.92 ns and the
-last trip to re-arm 0.34 ns, all at typical. M2 opens once DET has fallen, 9.69 ns
-after detection at typical but 12.40 ns at slow_hot, 0.84 ns after re-arm there. The
-recovery bench places photons by the cathode's state (early and late in recharge, in
-nine 50 ps steps around the last trip, and 0.5 ns after re-arm). Each gives exactly two
-DOUT pulses and re-arms at the four corners, with no runt on QN or RCH_B. The
-cathode rests within 13 mV of VQ 5 ns after re-arm at every corner.
-
-Power counts VDD as zero whenever its mean current flows back into the supply, because
-the upper domain returns its current into VDD and an ordinary regulator cannot sink it.
-In the power run at typical (one channel at 20 Mcounts/s, with the bias block on VDD)
-VDD supplies a net current, but four armed channels with the bias block return
-27.5 uA into VDD at typical and 66.5 uA at slow_hot (`vdd_idle_ua` of the top bench),
-so VDD must be able to sink that much at rest. VDD also takes spikes of up to 9.6 mA
-back (`vdd_sink_peak_ma` of the power bench at typical) and needs local decoupling.
+The gate and drain figures over 100 events are from the arrivals runs made with the
+model's rate (typical and slow_hot before the last change of the ramp), before the
+last change of the hold-off's RCH gate. Power counts VDD as zero whenever its mean
+current flows back into the supply. VDD takes back spikes of up to 9.0 mA at the
+quench and recharge edges and needs local decoupling.
 
 ## Supplies
 
@@ -82,39 +66,44 @@ VQ must stay at most 2 VDD + 0.3 V at all times, so VDD comes up first and goes 
 ## Use
 
 The project needs the `signoff` command (installed on this machine), ngspice with the
-kit's OSDI models, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a run
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is
-on the pending list.
+kit's OSDI models, Icarus Verilog, KLayout with its Python module (`PYTHON_EXE`),
+yosys, OpenROAD with its flow (`FLOW_HOME`) and the IHP SG13G2 kit under `PDK_ROOT`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
+failure is on the pending list.
 
 - `make` builds the logic for ngspice and runs the whole circuit at typical (the top
   bench, then the channel bench), printing their figures.
 - `make layout` draws the channel into `build/layout/dacq_channel.gds`, which
-  `signoff/channel.toml` checks, so it must run before `make test` (its `PYTHON_EXE` needs
-  the klayout module).
-- `make test` is the test command: it runs the Python tests and `signoff run` on each
-  configuration in `signoff/`, then prints `signoff/pending`. CI calls it from `.ci/run`.
+  `signoff/channel.toml` checks.
+- `make test` is the test command: it runs the Python tests, draws the layout and runs
+  `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. CI
+  calls it from `.ci/run`.
 - `make crossings`, `make powerup` and `make top12` are runs outside CI
   (benches/recorded.toml): the channel and threshold benches at the four crossings of
   the supply, temperature, transistor and passive corners that the sign-off corners
-  leave out, the power-up and power-down ramps in both orders at 1 and 10 us, and the
-  top bench with twelve bits.
+  leave out (doc/crossings.rst), the power-up and power-down ramps in both orders at 1
+  and 10 us, and the top bench with twelve bits.
+- `doc/plot_event.py` and `doc/plot_model.py` make the datasheet's plots from channel,
+  `ber` and `arrivals` run folders.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the levels above (`dacq_channel`, `dacq_top`) |
-| `benches/` | ngspice decks, the power-up supplies, the bench SPAD, the stress, rest and power-up commands, the arrival generator and the configuration of the runs outside CI |
-| `layout/` | the klayout.db script that draws the channel's blocks, and pictures of them |
+| `benches/` | ngspice decks, the power-up supplies, the bench SPAD, the stress, rest, power-up and logic commands, the arrival generator and the configuration of the runs outside CI |
+| `model/` | the channel model, its timing from a channel run, the bit-error search and the model's decision function |
 | `rtl/` | `dacq_decision` and its d_cosim wrapper |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | pytest for the stress, rest and power-up commands, the arrivals and the logic; the planted faults |
-| `doc/` | design review table and design notes |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the decision logic |
+| `layout/` | the klayout.db script that draws the channel, and pictures of it |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `tests/` | pytest for the commands, the model and the logic; test cases; the planted faults |
+| `doc/` | datasheet, design review table, design notes, layout, logic, model and crossing notes |
 
 ## Run times
 
-The sign-off run of this landing in CI is the timed run. Before the commit, with eight
-runs at once on 8 cores, the top bench took about 14 minutes a run for its four bits,
-the recovery bench about 12 minutes, the channel bench about 3 minutes and the power
-bench about 8 minutes, and an arrivals run took over 30 minutes. The whole sign-off is
-therefore well over the 30-minute aim (pending).
+A clean-clone sign-off ran for over 100 minutes on 8 cores, against the 30-minute aim
+(pending). The 24 top runs take about 10 minutes each, the four arrivals runs 35 to 45
+minutes each with the model's timing run, and the 120 threshold samples 40 seconds
+each. The arrivals and top benches are listed first in `signoff/dacq.toml` so that
+they start first.
