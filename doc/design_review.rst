@@ -84,14 +84,16 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - moderate
      - dacq_ksel rhigh pull-downs, KSEL registered through two flops.
      - top bench with KSEL open; logic_reset
-     - top bench built, logic_reset pending
+     - top bench with KSEL open, 0 errors; logic_reset prints 0 unknown outputs
+       with KSEL undriven
    * - DR-9
      - Keeper and recharge switch overlap at mid-swing.
      - moderate
      - Non-overlap measured at the device thresholds (KEEP at VDD + 1.0 V, RCH_B at
        VQ - 0.6 V).
      - channel prints ``nonoverlap_ns``
-     - 0.29 ns typical, 0.24 to 0.38 ns at the four corners
+     - 0.34 ns typical, 0.27 to 0.46 ns at the four corners (schematic); the
+       extracted channel reads 0.05 ns at typical (open)
    * - DR-10
      - VMID kick is about 1.1 pC per edge.
      - moderate
@@ -120,7 +122,8 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - The CLK-referenced ramp is kept as the fallback. The crossings are dead-time
        cases of ``make crossings`` (benches/recorded.toml).
      - crossing runs
-     - built, not run on the present circuit (pending)
+     - run (doc/crossings.rst): every row holds at the four crossings except recharge
+       at ss_fast_passives (3.37 ns), which misses as at slow_hot
    * - R2-2
      - Upper-domain current returns into VDD, which an ordinary regulator cannot
        sink, and ideal bench supplies hide it.
@@ -138,9 +141,11 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        only operating point solved is the one with every supply at 0 V. Each bench
        checks that the channel is armed when its stimulus starts. reltol=1e-4.
      - every run of every bench at every corner and sample
-     - reopened: 2 of 120 threshold samples stopped in the power-up quench of the
-       single-ramp hold-off (CI run of 3ff99f1). 1 pF of pad capacitance on IBIAS
-       in the benches; all 30 fast_cold samples then completed
+     - 2 of 120 threshold samples stopped in the power-up quench of the
+       single-ramp hold-off (CI run of 3ff99f1). Cause: the trip comparators' tail
+       bias was decoupled to VDD and starved them at power-up. Decoupled to VSS;
+       all 120 samples completed in the clean-clone CI run of a901c6d (162 to
+       242 mV), with 1 pF of pad capacitance on IBIAS in the benches
    * - FL-2
      - Dead time 8.04 ns at fast_cold to 14.67 ns at slow_hot, from inverter trip
        points, starved delay chains and a PMOS ramp source with little headroom.
@@ -148,9 +153,9 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - One bias-current ramp on cap_cmim with trips at rppd-ratio fractions of VDD,
        read by PMOS-input comparators, re-arm within 0.5 ns of the last trip.
      - dead_time at every corner; the channel bench prints each interval; crossings
-     - met at the four corners: 10.73 ns typical, 9.67 ns fast_cold to 11.56 ns
-       slow_hot; ramp 8.14 to 9.20 ns, detection to DET 1.26 to 1.88 ns, last trip
-       to re-arm 0.27 to 0.48 ns. The crossings are not run yet
+     - met on the schematic at the four corners and the crossings: 10.1 ns typical,
+       9.08 ns fast_cold to 11.04 ns slow_hot with the 20 uA ramp into 58 fF. The
+       extracted channel reads 13.1 to 16.2 ns (open, ramp wiring)
    * - FL-3
      - The PMOS cascode of the recharge up-shifter sees 4.83 V drain-source at
        slow_hot as its latch flips.
@@ -193,17 +198,16 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - moderate
      - Aim at 2.8 mW; the datasheet states the VDD decoupling.
      - power bench
-     - 3.39 mW at typical with the comparator tail cut from 120 to 100 uA; the
-       new timer and ordered shifters had taken it to 3.61 mW. The 2.8 mW goal is
-       not reached. VDD sinks up to 9.6 mA in spikes (power bench prints
-       ``vdd_sink_peak_ma``)
+     - 3.36 mW at typical (comparator tail cut from 120 to 100 uA, ramp raised to
+       20 uA). The 2.8 mW goal is not reached. VDD sinks up to 9.0 mA in spikes
+       (power bench prints ``vdd_sink_peak_ma``)
    * - FL-8
      - CI took 10 minutes with nothing drawn at reltol=1e-3, before the power-up
        starts, extraction, the model and the faults.
      - moderate
      - Time each bench and shorten stimulus before cutting a case (RV-5).
      - CI log times in the README
-     - open: the sign-off takes about an hour on 8 cores (README)
+     - open: the sign-off takes over 100 minutes on 8 cores (README, pending)
    * - FL-9
      - benches/stress.py is 517 lines, most of it a SPICE reader and flattener.
      - minor
@@ -218,9 +222,9 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - Ramp centred near 8.5 ns to the last trip; only detection to DET and last
        trip to re-arm in series.
      - dead_time at the four corners; crossings; the channel bench's intervals
-     - ramp 8.9 ns typical to the last trip; dead time inside 8 to 12 ns at the four
-       corners on the schematic. Slow_hot (11.56 ns) leaves 0.44 ns for extraction.
-       Crossings not run
+     - ramp 8.34 ns typical to the last trip; dead time inside 8 to 12 ns at the
+       four corners and the crossings on the schematic. Slow_hot (11.04 ns) leaves
+       0.96 ns for extraction, which the drawn channel exceeds (open)
    * - RV-2
      - A decision at the last trip cannot tell a photon from a slow recovery, so an
        early trip re-quenches for ever at slow_hot and a late one leaves M2 on at
@@ -230,8 +234,8 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        slowest recovery; the trip samples DET through a mutual-exclusion latch.
      - no-light case at every corner; photons placed so that DET rises at the last
        trip in 50 ps steps
-     - met at the four corners. At slow_hot the last trip comes only about 0.35 ns
-       after DET falls, and M2 opens 0.8 ns after re-arm
+     - met at the four corners (recovery bench, CI run of a901c6d). At slow_hot M2
+       opens about 1 ns after re-arm
    * - RV-3
      - A re-quench from RECHARGE has no fresh DET_HI edge, so M5 pulls the cathode
        down while M2 still holds NR near VQ and the keepers are off.
@@ -240,9 +244,9 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        least 100 ps later.
      - recharge cases print the three margins and the peak drain-source voltage of
        M3r, M3a and the clamp
-     - recovery bench margins at the four corners: M2 off to keepers on at least
-       0.92 ns, keepers to QN at least 0.66 ns; M3r peaks at 3.59 V drain-source
-       in the recharge cases
+     - recovery bench margins at the four corners (CI run of a901c6d): M2 off to
+       keepers on at least 0.99 ns, keepers to QN at least 0.78 ns; M3r peaks at
+       3.58 V drain-source in the recharge cases
    * - RV-4
      - A power-up start with uic hides a floating node, which coupling carries to
        about 6 V and gmin holds there.
@@ -259,5 +263,6 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - Stress and the model comparison share one 100-arrival run a corner; the top
        bench keeps four bits in CI and twelve as a make target.
      - CI log times in the README
-     - arrivals bench shared with the model's comparison; top keeps four bits in CI
-       and twelve in ``make top12``. The 30-minute budget is open
+     - arrivals bench shared with the model's comparison (model_rate within 1.2 %);
+       top keeps four bits in CI and twelve in ``make top12``. The 30-minute budget
+       is open
