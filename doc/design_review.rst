@@ -56,22 +56,22 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        high, so DET falls early in a normal recharge.
      - recovery bench cases by the cathode's state; model_rate
      - no hang at the four corners: every recovery case gives two pulses and
-       re-arms; model_rate waits for the model
+       re-arms; model_rate within 1.2 % at the four corners
    * - DR-5
      - The dead-time budget does not close at the slow and fast corners.
      - serious
      - One ramp from DET, charged by a mirror of the exact bias current, with
        trips at rppd-ratio fractions of VDD read by PMOS-input comparators (FL-2).
      - dead_time at every corner; crossing runs
-     - met on the schematic: 10.73 ns typical, 9.67 ns fast_cold to 11.56 ns
-       slow_hot. Crossings not run
+     - met on the schematic: 10.1 ns typical, 9.08 ns fast_cold to 11.04 ns
+       slow_hot, and at the four crossings (doc/crossings.rst)
    * - DR-6
      - A 50 uA comparator and nine gates give 2.6 to 3.2 ns to quench at slow_hot.
      - serious
      - 100 uA comparator with current-mirror output stage, one Schmitt trigger and a
        two-stage buffer. DET to QN through the hold-off's fast path.
      - quench_delay at every corner; power
-     - 1.81 ns typical, 1.53 to 2.35 ns at the four corners; 3.39 mW at typical
+     - 1.77 ns typical, 1.49 to 2.30 ns at the four corners; 3.36 mW at typical
    * - DR-7
      - VDD falls first while VQ stays up, so M4 sees over 4 V.
      - moderate
