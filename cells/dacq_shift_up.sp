@@ -4,7 +4,7 @@
 * rch_lo is kicked down as RCH rises, so the chain starts there.
 xrch RCH rch_hi rch_lo VQ VDD VSS VMID dacq_upshift
 xrb1 rb1 rch_lo VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
-xrb2 rb1 rch_lo VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrb2 rb1 rch_lo VDD VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ wide, so a latch node that lags the VQ ramp at power-up still reads as high
 xrb3 rb2 rb1 VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xrb4 rb2 rb1 VDD VSS sg13_hv_nmos w=3u l=0.45u ng=1
 xrb5 rb3 rb2 VQ VQ sg13_hv_pmos w=24u l=0.4u ng=3

@@ -741,3 +741,23 @@ The circuit is sized for the schematic, so the extracted rows are open. The next
 is to size the ramp capacitor and the DET, DET_HI, QN and RCH_B drivers against the
 extracted netlist, and only then to simulate the extracted channel in
 signoff/dacq.toml.
+
+M2 closing at the end of the power-up
+-------------------------------------
+
+A short arrivals run at slow_hot (two arrivals, the circuit of commit 4b76f06) read
+4.18 V drain-source on M3a at 5.85 ns, over the 4.0 V limit. At the end of the VQ
+ramp the recharge up-shifter's latch node rch_lo lagged VQ by about 1.2 V, because
+only the 1 um latch PMOS lifts it against its 96 fF kick capacitor. Its first
+inverter, rb1, read the lagging node as low, so RCH_B fell to VDD for about 0.4 ns
+while QN was high. M2 pulled the cathode up to 3.8 V against M5, the keepers let go
+(RCH_B gates them off), and when M2 opened again NA was left near 4.5 V with the
+cathode pulled down behind M3a.
+
+Two cures were tried with the same short run at the four corners. Latch PMOS of 2 um
+in both up-shifters removed the glitch, but the shifters' PMOS cascode then saw
+3.95 V drain-source at fast_cold as the stronger latch fought each flip. A 3 um NMOS
+in rb1 instead of 1 um moves the inverter's threshold toward VDD, so a latch node
+that lags the ramp still reads as high, and leaves the latch alone. With it the short
+runs read 3.98 V (slow_hot, the down-shifter's latch at 5.29 ns), 3.84 V (typical),
+3.59 V (slow_cold) and 3.86 V (fast_cold) drain-source. This one was kept.
