@@ -11,7 +11,7 @@ detections over a 20 ns bit and declares a one when k of the four channels fired
 
 Every figure below names its source: the schematic (transistors with junction areas,
 no wiring), the extracted layout, or the Python model. Figures from ``signoff sim``
-were taken on the circuit of commit 1c31581 unless a row says otherwise. The limits are
+were taken on the circuit of commit 170f8c4 unless a row says otherwise. The limits are
 the specification's, and open items are listed in ``signoff/pending``.
 
 Pins
@@ -113,12 +113,12 @@ Results
    * - Detection to quench onset
      - at most 2.5 ns
      - 1.77 ns
-     - 1.49 ns (fast_cold) to 2.30 ns (slow_hot)
+     - 1.50 ns (fast_cold) to 2.30 ns (slow_hot)
      - schematic, channel bench
    * - Dead time
      - 8 to 12 ns
-     - 10.1 ns
-     - 9.08 ns (fast_cold) to 11.04 ns (slow_hot)
+     - 10.14 ns
+     - 9.08 ns (fast_cold) to 11.05 ns (slow_hot)
      - schematic, channel bench
    * - Dead time, extracted
      - 8 to 12 ns
@@ -127,28 +127,28 @@ Results
      - extracted, ``signoff run signoff/channel.toml``
    * - Recharge to within 50 mV of VQ
      - at most 3.0 ns
-     - 2.55 ns
-     - 2.11 ns (fast_cold) to 3.35 ns (slow_hot), missed at slow_hot
+     - 2.58 ns
+     - 2.13 ns (fast_cold) to 3.39 ns (slow_hot), missed at slow_hot
      - schematic, channel bench
    * - Keeper lead before QN
      - at least 0.1 ns
-     - 0.68 ns
-     - 0.56 to 0.93 ns
+     - 0.69 ns
+     - 0.56 to 0.94 ns
      - schematic, channel bench
    * - Keeper non-overlap before M2
      - at least 0.1 ns
-     - 0.34 ns
-     - 0.29 to 0.46 ns
+     - 0.37 ns
+     - 0.31 to 0.51 ns
      - schematic, channel bench
    * - Cathode at M2 closing
      - at least 1.5 V
-     - 2.03 V
-     - 1.74 to 2.08 V
+     - 2.04 V
+     - 1.75 to 2.08 V
      - schematic, channel bench
    * - Cathode offset 5 ns after re-arm
      - within 20 mV
-     - -1 mV
-     - -14.3 to +4.7 mV
+     - -1.6 mV
+     - -14.5 to +3.2 mV
      - schematic, channel bench
    * - Power per channel at 20 Mcounts/s
      - at most 3.5 mW
@@ -192,14 +192,14 @@ Results
      - routed logic, logic_flow
 
 The channel bench splits the dead time at typical into detection to DET (1.46 ns),
-the ramp from DET to the last trip (8.34 ns) and the last trip to re-arm (0.34 ns).
+the ramp from DET to the last trip (8.35 ns) and the last trip to re-arm (0.34 ns).
 The recovery bench places photons by the cathode's state (early and late in
 recharge, in nine 50 ps steps around the last trip, and 0.5 ns after re-arm), and each
 gives exactly two DOUT pulses and re-arms at the four corners, with no runt on QN or
 RCH_B. The crossings of the supply, temperature and passive corners are in
 doc/crossings.rst.
 
-Stretch rows. A dead time under 9 ns for 100 Mbit/s is not reached (9.08 to 11.04 ns,
+Stretch rows. A dead time under 9 ns for 100 Mbit/s is not reached (9.08 to 11.05 ns,
 schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
 6.98 mean detected photons per channel per one at typical and 6.98 to 7.19 over the
 four corners, against at most 8 and a Poisson limit of 6.91 (model with the reference
@@ -247,7 +247,7 @@ Open items
 
 - The extracted channel's timing: dead time, quench delay, recharge, keeper
   non-overlap and the cathode offset.
-- Recharge at slow_hot (3.35 ns), schematic.
+- Recharge at slow_hot (3.39 ns), schematic.
 - Gate voltage over 100 events: the hold-off's RCH gate at typical and fast_cold (a
   change is in, not yet run through the arrivals bench), and the down-shifter's core
   latch at the end of the power-up at slow_hot.

@@ -26,7 +26,7 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 
 The datasheet (`doc/datasheet.rst`) gives every figure with its source and run. The
 schematic figures below come from `signoff sim` runs of each bench at the four corners
-on the circuit of commit 1c31581 or later, as the datasheet names them. The schematics
+on the circuit of commit 170f8c4 unless the datasheet names another run. The schematics
 carry no wiring since the channel is drawn. The drawn channel passes DRC and LVS, but
 its extracted timing misses (dead time 13.1 to 16.2 ns), so those rows are open in
 `signoff/pending` with the recharge at slow_hot and the gate voltage.
@@ -34,10 +34,10 @@ its extracted timing misses (dead time 13.1 to 16.2 ns), so those rows are open 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
 | Detection threshold below VQ | 140 to 260 mV | 184 to 218 mV | 162 to 242 mV, 120 mismatch samples | schematic |
-| Detection to quench onset | at most 2.5 ns | 1.77 ns | 1.49 to 2.30 ns | schematic |
-| Dead time | 8 to 12 ns | 10.1 ns | 9.08 to 11.04 ns | schematic |
+| Detection to quench onset | at most 2.5 ns | 1.77 ns | 1.50 to 2.30 ns | schematic |
+| Dead time | 8 to 12 ns | 10.14 ns | 9.08 to 11.05 ns | schematic |
 | Dead time | 8 to 12 ns | 14.6 ns | 13.06 to 16.17 ns (missed) | extracted |
-| Recharge to within 50 mV | at most 3.0 ns | 2.55 ns | 2.11 to 3.35 ns (missed at slow_hot) | schematic |
+| Recharge to within 50 mV | at most 3.0 ns | 2.58 ns | 2.13 to 3.39 ns (missed at slow_hot) | schematic |
 | Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.36 mW | typical only | schematic |
 | Four channels and logic | 0 errors | 0 | 0 at four corners and 20 mismatch samples | schematic and RTL |
 | MOS gate voltage over 100 events | at most 3.6 V | 3.87 V (missed) | 3.57 to 3.98 V (missed) | schematic |
