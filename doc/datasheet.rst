@@ -26,7 +26,7 @@ Pins
      - Function
    * - CATH0 to CATH3
      - VSS to VQ
-     - SPAD cathodes. The SPAD anode is biased below ground by the excess bias, outside the IP
+     - SPAD cathodes. Each anode is held outside the IP at VQ less the breakdown voltage and the excess bias
    * - VQ
      - supply
      - Quench rail, 6.0 to 6.6 V
@@ -62,7 +62,8 @@ VQ must stay at most 2 VDD + 0.3 V at all times, so VDD comes up first and goes 
 last. Every bench powers the circuit up from 0 V without an operating point (VDD in
 4 ns, VQ from 1 to 5 ns) and checks that every channel is armed at its first photon.
 A channel that finds its cathode low at power-up quenches once and re-arms through its
-hold-off, 18 ns after the start (threshold bench, fast_cold sample 18). The
+hold-off (18 ns after the start in the threshold run of fast_cold sample 18, on the
+hold-off of commit a901c6d). The
 channel bench and the top bench place their first photon 300 ns and 100 ns after the
 start. The power-up and power-down ramps at 1 and 10 us (``make powerup``) have not
 been run on this circuit.
