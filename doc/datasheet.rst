@@ -163,14 +163,14 @@ Results
      - schematic with the RTL in d_cosim, top bench, 24 runs of the clean-clone CI run of commit a901c6d
    * - MOS gate voltage over 100 events
      - at most 3.6 V
-     - 3.87 V, missed
-     - 3.57 V (slow_cold) to 3.98 V (slow_hot), missed
-     - schematic, arrivals bench, runs made with the model's rate (typical and slow_hot before the 58 fF ramp), before the last change of the RCH gate
+     - 3.61 V, missed
+     - 3.30 V (slow_cold) to 3.98 V (slow_hot), missed
+     - schematic, arrivals bench, clean-clone CI run of commit 170f8c4 (fast_cold not finished when this was written)
    * - MOS drain-source voltage over 100 events
      - at most 4.0 V
-     - 3.91 V
-     - 3.64 to 3.99 V
-     - schematic, arrivals bench, the same runs
+     - 3.84 V
+     - 3.60 V (slow_cold) to 3.98 V (slow_hot)
+     - schematic, arrivals bench, the same run
    * - Nodes outside their domain at rest
      - 0
      - 0
@@ -212,10 +212,10 @@ Model
 
 The Python model of one channel (doc/model.rst) takes its timing from a channel run at
 each corner and its SPAD figures from the reference documents. On the arrivals bench's
-100 seeded arrivals at 20 Mcounts/s it counts 89, 84, 89 and 90 against the transistor
-channel's 89, 85, 88 and 90 (typical, slow_hot, slow_cold, fast_cold), within 1.2 %.
-Those runs were made while the ramp changed, typical and slow_hot on the hold-off
-before the 58 fF ramp capacitor. The comparator's input noise from .noise gives a
+100 seeded arrivals at 20 Mcounts/s its count equals the transistor channel's at
+typical, slow_hot and slow_cold (rate_error_pct 0, clean-clone CI run of commit
+170f8c4). Earlier runs on the hold-off before the 58 fF ramp were within 1.2 % at the
+four corners. The comparator's input noise from .noise gives a
 threshold spread of about 0.2 mV rms and a jitter under 0.1 ps rms, printed as
 estimates, because ngspice has no periodic noise analysis.
 
@@ -249,7 +249,7 @@ Open items
 - The extracted channel's timing: dead time, quench delay, recharge, keeper
   non-overlap and the cathode offset.
 - Recharge at slow_hot (3.39 ns), schematic.
-- Gate voltage over 100 events: the hold-off's RCH gate at typical and fast_cold (a
-  change is in, not yet run through the arrivals bench), and the down-shifter's core
-  latch at the end of the power-up at slow_hot.
+- Gate voltage over 100 events: the down-shifter's core latch at the end of the
+  power-up at slow_hot (3.98 V), and the hold-off's released latch in the power-up
+  re-arm at typical (3.61 V).
 - The power-up and power-down ramps at 1 and 10 us.

@@ -40,15 +40,14 @@ its extracted timing misses (dead time 13.1 to 16.2 ns), so those rows are open 
 | Recharge to within 50 mV | at most 3.0 ns | 2.58 ns | 2.13 to 3.39 ns (missed at slow_hot) | schematic |
 | Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.36 mW | typical only | schematic |
 | Four channels and logic | 0 errors | 0 | 0 at four corners and 20 mismatch samples | schematic and RTL |
-| MOS gate voltage over 100 events | at most 3.6 V | 3.87 V (missed) | 3.57 to 3.98 V (missed) | schematic |
-| MOS drain-source voltage over 100 events | at most 4.0 V | 3.91 V | 3.64 to 3.99 V | schematic |
-| Model against channel, counted rate | within 5 % | 0 % | -1.2 to +1.1 % | model and schematic |
+| MOS gate voltage over 100 events | at most 3.6 V | 3.61 V (missed) | 3.30 to 3.98 V (missed) | schematic |
+| MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.60 to 3.98 V | schematic |
+| Model against channel, counted rate | within 5 % | 0 % | 0 % at typical, slow_hot and slow_cold | model and schematic |
 | Logic bench, reset test, flow slack | 0 failures, 0 unknown, slack at least 0 | 0 of 1278, 0, +0.12 ns setup and hold | flow at slow and fast | RTL and routed logic |
 | Photons per one for 2e-3 (stretch) | at most 8 | 6.98 | 6.98 to 7.19 | model |
 
-The gate and drain figures over 100 events are from the arrivals runs made with the
-model's rate (typical and slow_hot before the last change of the ramp), before the
-last change of the hold-off's RCH gate. Power counts VDD as zero whenever its mean
+The figures over 100 events and the model's rate are from the clean-clone CI run of
+commit 170f8c4, whose fast_cold arrivals run had not finished when this was written. Power counts VDD as zero whenever its mean
 current flows back into the supply. VDD takes back spikes of up to 9.0 mA at the
 quench and recharge edges and needs local decoupling.
 
