@@ -163,9 +163,10 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - Middle node of each shifter branch kept within VQ/2 + 0.7 V of both ends
        through the flip.
      - stress_drain at every corner
-     - the shifters order every edge (release, kick, then close). Drain-source at
-       most 3.89 V at the four corners (3.83 V typical, arrivals, CI run of
-       3ff99f1), against 4.86 to 5.19 V before
+     - the shifters order every edge (release, kick, then close). Drain-source
+       3.84 V typical, 3.60 V slow_cold and 3.98 V slow_hot (the down-shifter latch
+       at the end of the power-up), arrivals in the CI run of 170f8c4, against 4.86
+       to 5.19 V before
    * - FL-4
      - Upper-domain nodes held by nothing (the comparator's s_p, post_quench_p2) sit
        wherever rshunt or leakage leaves them, 5.5 V under VQ in one operating point.
