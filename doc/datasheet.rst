@@ -71,9 +71,11 @@ been run on this circuit.
 The upper domain returns its current into VDD. In the power run at typical one channel
 and the bias block draw 90 uA from VDD at rest, but VDD takes back spikes of up to
 9.0 mA for a few hundred picoseconds at the quench and recharge edges
-(``vdd_sink_peak_ma``), so VDD needs local decoupling next to the IP. In the top run at typical of commit
-3ff99f1 four armed channels returned 27.5 uA into VDD at rest, so VDD's regulator must
-be able to sink current, or VDD must be loaded by other circuits on the chip.
+(``vdd_sink_peak_ma``), so VDD needs local decoupling next to the IP. At rest, four
+armed channels and the bias block draw 10 uA from VDD at typical but return 34 uA into
+it at slow_hot (``vdd_idle_ua`` of the top bench, clean-clone CI run of commit
+170f8c4), so VDD's regulator must be able to sink current, or VDD must be loaded by
+other circuits on the chip.
 
 Operation
 ---------
@@ -153,7 +155,7 @@ Results
      - schematic, channel bench
    * - Power per channel at 20 Mcounts/s
      - at most 3.5 mW
-     - 3.36 mW
+     - 3.37 mW
      - typical only
      - schematic, power bench
    * - Four channels and logic, errors
@@ -165,11 +167,11 @@ Results
      - at most 3.6 V
      - 3.61 V, missed
      - 3.30 V (slow_cold) to 3.98 V (slow_hot), missed
-     - schematic, arrivals bench, clean-clone CI run of commit 170f8c4 (fast_cold not finished when this was written)
+     - schematic, arrivals bench, clean-clone CI run of commit 170f8c4
    * - MOS drain-source voltage over 100 events
      - at most 4.0 V
      - 3.84 V
-     - 3.60 V (slow_cold) to 3.98 V (slow_hot)
+     - 3.60 V (slow_cold) to 3.98 V (slow_hot), 3.87 V at fast_cold
      - schematic, arrivals bench, the same run
    * - Nodes outside their domain at rest
      - 0
@@ -202,10 +204,10 @@ doc/crossings.rst.
 
 Stretch rows. A dead time under 9 ns for 100 Mbit/s is not reached (9.08 to 11.05 ns,
 schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
-6.98 mean detected photons per channel per one at typical and 6.98 to 7.19 over the
+6.95 mean detected photons per channel per one at typical and 6.95 to 7.17 over the
 four corners, against at most 8 and a Poisson limit of 6.91 (model with the reference
-SPAD, ``ber`` bench, 60,000 bits, timing from the channel run at each corner, commit
-1c31581).
+SPAD, ``ber`` bench, 60,000 bits, timing from the channel run at each corner,
+clean-clone CI run of commit 170f8c4).
 
 Model
 -----
@@ -213,8 +215,7 @@ Model
 The Python model of one channel (doc/model.rst) takes its timing from a channel run at
 each corner and its SPAD figures from the reference documents. On the arrivals bench's
 100 seeded arrivals at 20 Mcounts/s its count equals the transistor channel's at
-typical, slow_hot and slow_cold (rate_error_pct 0, clean-clone CI run of commit
-170f8c4). Earlier runs on the hold-off before the 58 fF ramp were within 1.2 % at the
+the four corners (rate_error_pct 0, clean-clone CI run of commit 170f8c4). Earlier runs on the hold-off before the 58 fF ramp were within 1.2 % at the
 four corners. The comparator's input noise from .noise gives a
 threshold spread of about 0.2 mV rms and a jitter under 0.1 ps rms, printed as
 estimates, because ngspice has no periodic noise analysis.

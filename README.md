@@ -38,16 +38,16 @@ its extracted timing misses (dead time 13.1 to 16.2 ns), so those rows are open 
 | Dead time | 8 to 12 ns | 10.14 ns | 9.08 to 11.05 ns | schematic |
 | Dead time | 8 to 12 ns | 14.6 ns | 13.06 to 16.17 ns (missed) | extracted |
 | Recharge to within 50 mV | at most 3.0 ns | 2.58 ns | 2.13 to 3.39 ns (missed at slow_hot) | schematic |
-| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.36 mW | typical only | schematic |
+| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.37 mW | typical only | schematic |
 | Four channels and logic | 0 errors | 0 | 0 at four corners and 20 mismatch samples | schematic and RTL |
 | MOS gate voltage over 100 events | at most 3.6 V | 3.61 V (missed) | 3.30 to 3.98 V (missed) | schematic |
 | MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.60 to 3.98 V | schematic |
-| Model against channel, counted rate | within 5 % | 0 % | 0 % at typical, slow_hot and slow_cold | model and schematic |
+| Model against channel, counted rate | within 5 % | 0 % | 0 % at the four corners | model and schematic |
 | Logic bench, reset test, flow slack | 0 failures, 0 unknown, slack at least 0 | 0 of 1278, 0, +0.12 ns setup and hold | flow at slow and fast | RTL and routed logic |
-| Photons per one for 2e-3 (stretch) | at most 8 | 6.98 | 6.98 to 7.19 | model |
+| Photons per one for 2e-3 (stretch) | at most 8 | 6.95 | 6.95 to 7.17 | model |
 
-The figures over 100 events and the model's rate are from the clean-clone CI run of
-commit 170f8c4, whose fast_cold arrivals run had not finished when this was written. Power counts VDD as zero whenever its mean
+The figures over 100 events, the model's rate, the power and the photons per one are
+from the clean-clone CI run of commit 170f8c4. Power counts VDD as zero whenever its mean
 current flows back into the supply. VDD takes back spikes of up to 9.0 mA at the
 quench and recharge edges and needs local decoupling.
 
