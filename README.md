@@ -101,8 +101,7 @@ failure is on the pending list.
 
 ## Run times
 
-A clean-clone sign-off ran for over 100 minutes on 8 cores, against the 30-minute aim
-(pending). The 24 top runs take about 10 minutes each, the four arrivals runs 35 to 45
-minutes each with the model's timing run, and the 120 threshold samples 40 seconds
-each. The arrivals and top benches are listed first in `signoff/dacq.toml` so that
-they start first.
+The clean-clone sign-off of commit 170f8c4 ran for 108 minutes on 8 cores, against the
+30-minute aim (pending). The four arrivals runs took 48 to 58 minutes of ngspice each,
+the 24 top runs about 10 minutes each and the 120 threshold samples 40 seconds each. The arrivals and top benches are listed first in `signoff/dacq.toml`, but signoff
+still started the threshold samples first.
