@@ -771,3 +771,18 @@ minutes, but the second run was stopped to leave the cores to the sign-off run, 
 there is no twelve-bit result yet. ``make powerup`` was started at typical and slow_hot
 and stopped as well: the runs with 10 us ramps take about an hour each on one core.
 Both stay in signoff/pending.
+
+Sign-off run time
+-----------------
+
+The arrivals deck of the clean-clone run at typical was run again by hand for its first
+700 ns (the power-up and the first eight arrivals), with ``rusage all``. ngspice took
+131 s for 8,826 time points (6,545 accepted, 2,281 rejected) and 29,883 Newton
+iterations, about 3.4 an accepted point. The matrix load, which is the evaluation of the
+345 PSP devices, took 111 s of it, the factor and solve 13 s. The whole 100-arrival run
+has 102,564 points, about 1,000 an arrival, and four fifths of them lie between 1 and
+12 ns after each photon. There the steps follow the sequencer's own edges one after the
+other (the down-shifter, the hold-off latches, both up-shifters, the trip comparators
+and the re-arm), each taking 20 to 90 points at reltol 1e-4. No node rings and no
+source forces a small step. A shorter run would need fewer events or fewer devices, and
+both are fixed by the rows, so the sign-off stays near 100 minutes on 8 cores.
