@@ -162,7 +162,12 @@ Results
      - 0
      - 0
      - 0 at the four corners and in 5 mismatch samples at each
-     - schematic with the RTL in d_cosim, top bench, 24 runs of the clean-clone CI run of commit a901c6d
+     - schematic with the RTL in d_cosim, top bench, 24 runs of the clean-clone CI run of commit 170f8c4
+   * - Four channels and logic, twelve bits, errors
+     - 0
+     - 0
+     - typical only
+     - schematic with the RTL in d_cosim, ``make top12`` on the circuit of commit 170f8c4
    * - MOS gate voltage over 100 events
      - at most 3.6 V
      - 3.61 V, missed

@@ -762,15 +762,16 @@ that lags the ramp still reads as high, and leaves the latch alone. With it the 
 runs read 3.98 V (slow_hot, the down-shifter's latch at 5.29 ns), 3.84 V (typical),
 3.59 V (slow_cold) and 3.86 V (fast_cold) drain-source. This one was kept.
 
-Runs outside CI not completed
------------------------------
+Runs outside CI
+---------------
 
-``make top12`` ran into its 60-minute limit while eight other simulations shared the
-machine. Its deck now sets the same trtol as the four-bit deck and its limit is 120
-minutes, but the second run was stopped to leave the cores to the sign-off run, so
-there is no twelve-bit result yet. ``make powerup`` was started at typical and slow_hot
-and stopped as well: the runs with 10 us ramps take about an hour each on one core.
-Both stay in signoff/pending.
+``make top12`` first ran into its 60-minute limit while eight other simulations shared
+the machine. Its deck now sets the same trtol as the four-bit deck and its limit is 120
+minutes. Run again on the circuit of commit 170f8c4 (schematic, typical, one core beside
+three other simulations), it took 28 minutes and read 0 errors over the twelve bits,
+with 2.25 ns from the first photon to its count and 10 uA drawn by VDD at rest.
+``make powerup`` was started at typical and slow_hot and stopped: the runs with 10 us
+ramps take about an hour each on one core, so it stays in signoff/pending.
 
 Sign-off run time
 -----------------

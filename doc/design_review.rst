@@ -265,5 +265,5 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        bench keeps four bits in CI and twelve as a make target.
      - CI log times in the README
      - arrivals bench shared with the model's comparison (model_rate within 1.2 %);
-       top keeps four bits in CI and twelve in ``make top12``. The 30-minute budget
-       is open
+       top keeps four bits in CI and twelve in ``make top12`` (0 errors at typical on the
+       schematic of 170f8c4, design notes). The 30-minute budget is open
