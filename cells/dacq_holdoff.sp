@@ -97,8 +97,8 @@ xstart_q quench VSS cap_cmim w=1.5u l=1.5u $ start in ARMED
 xstart_qn quench_n VDD cap_cmim w=1.5u l=1.5u
 
 * QN DRIVER
-xqnn QN quench_n VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
-xqnp QN quench_n VDD VDD sg13_hv_pmos w=6u l=0.4u ng=2 $ about 80 fF of switch gates and wire
+xqnn QN quench_n VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
+xqnp QN quench_n VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2 $ about 60 fF of wire in the drawing and 40 fF of switch gates
 
 * READY LATCH
 xr1a ready_n arm r1b VDD sg13_hv_pmos w=2u l=0.4u ng=1
@@ -217,6 +217,6 @@ xsnap d2 out2 VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
 xpreset out2 RUN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ drops the latch at once when idle
 
 * OUTPUT
-xon TRIP out2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xop TRIP out2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xon TRIP out2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xop TRIP out2 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ trip1 fans out to eight gates across the sequencer rows
 .ends dacq_trip

@@ -30,6 +30,7 @@ CUT_SPACE = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42}
 PAD = 0.4  # a single cut's pad, above the minimum area of Metal2 to Metal5
 WIRE = 0.4
 SPACE = 0.6  # between straight tracks
+TIMING_SPACE = 1.2  # between a lane that holds a timing net and the next, where coupling would load the net
 WIDE = {"VQ", "VDD", "VSS", "CATH"}
 DEVICE_GAP = 2.6
 WELL = 0.62  # NWell around thick-oxide P+ and ties (NW.c1, NW.e1)
@@ -575,8 +576,22 @@ def width(net):
     return 1.0 if net in WIDE else WIRE
 
 
+def lane_gap(lower, upper):
+    return TIMING_SPACE if any(timing(net) for _, tracks in (lower, upper) for net, _, _ in tracks) else SPACE
+
+
+def lane_centres(lanes, base):
+    """The y of each lane's centre from base upwards, and the top edge of the last."""
+    centres, edge = [], base
+    for index, (lane_width, _) in enumerate(lanes):
+        edge += lane_gap(lanes[index - 1], lanes[index]) if index else 0.0
+        centres.append(edge + lane_width / 2)
+        edge += lane_width
+    return centres, edge
+
+
 def height(lanes):
-    return sum(width + SPACE for width, _ in lanes) - SPACE
+    return lane_centres(lanes, 0.0)[1]
 
 
 def drop(sheet, terminal, track_y):
@@ -613,10 +628,7 @@ def lanes_of(terminals, risers):
 def channel(sheet, terminals, lanes, base, risers):
     """The lanes of Metal3 tracks, from base upwards; returns {net: (left end, y)}."""
     tracks = {}
-    edge = base
-    for lane_width, lane in lanes:
-        y = edge + lane_width / 2
-        edge += lane_width + SPACE
+    for y, (lane_width, lane) in zip(lane_centres(lanes, base)[0], lanes):
         for net, left, right in lane:
             if net in risers:
                 sheet.via(3, 4, risers[net], y, *((2, 2) if net in WIDE else (1, 1)))
@@ -830,7 +842,8 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
 
 
 # PLANS
-SEQUENCER = ["xt3", "xa", "xq", "xf", "xar", "xl", "xr1", "xr2", "xhr", "xrun"]
+SEQUENCER = ["xt3", "xa", "xf", "xar", "xr1", "xr2", "xhr", "xrun"] + [f"xq{index}" for index in range(1, 7)] \
+    + [f"xl{index}" for index in range(1, 9)]
 TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
 
 # Rows from the bottom up: (kind, tie net, matched sets, what else the row takes).
@@ -949,37 +962,59 @@ def assemble(top, cell, cells):
         others = {net for other, (_, _, found) in enumerate(columns) if other != index for net in found}
         pins_of.append(sorted(nets & others & terminal_nets(rows)))
 
-    tiles = []
-    for index, ((band, rows, nets), pins) in enumerate(zip(columns, pins_of)):
-        tile = layout.create_cell(f"{cell}_column{index}")
-        labels, xs, pin_y = draw_rows(Sheet(tile), arrange(rows), [net for net in ports if net in nets], pins,
-                                      downwards=band == 1)
-        tiles.append((band, tile, labels, xs, pin_y))
+    pin_column = []
 
-    # PLACEMENT
-    # The lower columns hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
-    # A mirrored column is turned over about its vertical axis, to bring its pins to its right side.
-    offsets, cursors = [], [0.0, 0.0]
-    for (band, tile, _, _, _), flip in zip(tiles, mirrored):
-        box = tile.dbbox().transformed(db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0))
-        offsets.append(db.DVector(snap(cursors[band] - box.left), snap(-box.top if band == 0 else -box.bottom)))
-        cursors[band] += box.width() + COLUMN_GAP
-    pins = [(net, offset.x + (-xs[net] if flip else xs[net]), pin_y + offset.y, band)
-            for (band, _, _, xs, pin_y), offset, flip in zip(tiles, offsets, mirrored) for net in xs]
+    def place(targets):
+        """The columns drawn and placed side by side, with the upper band slid into place."""
+        tiles = []
+        for index, ((band, rows, nets), pins) in enumerate(zip(columns, pins_of)):
+            tile = layout.create_cell(f"{cell}_column{index}")
+            labels, xs, pin_y = draw_rows(Sheet(tile), arrange(rows, targets[index]), [net for net in ports if net in nets],
+                                          pins, downwards=band == 1)
+            tiles.append((band, tile, labels, xs, pin_y))
 
-    # The upper band slides along the lower one to the place where the corridor's timing nets are shortest.
-    def cost(shift):
-        spans = {}
-        for net, x, _, band in pins:
-            x += shift if band == 1 else 0.0
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        return sum((high - low) * (TIMING_WEIGHT if timing(net) else 1.0) for net, (low, high) in spans.items())
+        # PLACEMENT
+        # The lower columns hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
+        # A mirrored column is turned over about its vertical axis, to bring its pins to its right side.
+        offsets, cursors = [], [0.0, 0.0]
+        for (band, tile, _, _, _), flip in zip(tiles, mirrored):
+            box = tile.dbbox().transformed(db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0))
+            offsets.append(db.DVector(snap(cursors[band] - box.left), snap(-box.top if band == 0 else -box.bottom)))
+            cursors[band] += box.width() + COLUMN_GAP
+        pins = [(net, offset.x + (-xs[net] if flip else xs[net]), pin_y + offset.y, band)
+                for (band, _, _, xs, pin_y), offset, flip in zip(tiles, offsets, mirrored) for net in xs]
+        pin_column[:] = [index for index, (_, _, _, xs, _) in enumerate(tiles) for _ in xs]
 
-    slack = cursors[0] - cursors[1]
-    shift = min((snap(step * 0.5) for step in range(round(2 * min(0.0, slack)), round(2 * max(0.0, slack)) + 1)), key=cost)
-    offsets = [offset + db.DVector(shift if band == 1 else 0.0, 0) for offset, (band, *_) in zip(offsets, tiles)]
-    pins = [(net, x + (shift if band == 1 else 0.0), y, band) for net, x, y, band in pins]
+        # The upper band slides along the lower one to the place where the corridor's timing nets are shortest.
+        def cost(shift):
+            spans = {}
+            for net, x, _, band in pins:
+                x += shift if band == 1 else 0.0
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+            return sum((high - low) * (TIMING_WEIGHT if timing(net) else 1.0) for net, (low, high) in spans.items())
+
+        slack = cursors[0] - cursors[1]
+        shift = min((snap(step * 0.5) for step in range(round(2 * min(0.0, slack)), round(2 * max(0.0, slack)) + 1)),
+                    key=cost)
+        offsets = [offset + db.DVector(shift if band == 1 else 0.0, 0) for offset, (band, *_) in zip(offsets, tiles)]
+        pins = [(net, x + (shift if band == 1 else 0.0), y, band) for net, x, y, band in pins]
+        return tiles, offsets, pins
+
+    # A first placement shows where each net's other pins lie. The columns are then drawn again with
+    # their devices on such nets drawn towards those pins, and placed again.
+    tiles, offsets, pins = place([{} for _ in columns])
+    targets = []
+    for index, ((band, tile, _, xs, _), offset, flip) in enumerate(zip(tiles, offsets, mirrored)):
+        found = {}
+        for net in xs:
+            others = [x for other, (name, x, _, _) in enumerate(pins) if name == net and pin_column[other] != index]
+            if others:
+                middle = sum(others) / len(others) - offset.x
+                found[net] = -middle if flip else middle
+        targets.append(found)
+        layout.prune_cell(tile.cell_index(), -1)
+    tiles, offsets, pins = place(targets)
     lanes = corridor_lanes(pins)
     floor = 1.0
     roof = max(floor + height(lanes) + 1.0, HV_GAP)
@@ -989,10 +1024,8 @@ def assemble(top, cell, cells):
 
     # CORRIDOR
     sheet = Sheet(top)
-    track_y, edge = {}, floor
-    for lane_width, lane in lanes:
-        y = edge + lane_width / 2
-        edge += lane_width + SPACE
+    track_y = {}
+    for y, (lane_width, lane) in zip(lane_centres(lanes, floor)[0], lanes):
         for net, left, right in lane:
             sheet.rect(METAL[3], left, y - width(net) / 2, right, y + width(net) / 2)
             track_y[net] = (left, y)
@@ -1056,9 +1089,10 @@ def corridor_lanes(pins):
     return lanes
 
 
-def arrange(rows, rounds=12):
+def arrange(rows, targets=None, rounds=12):
     """Order the free MOS of every row so that each lies near the mean place of the devices that share
-    its nets, which shortens the tracks. Passives count as lying at their row's end."""
+    its nets, which shortens the tracks. Passives count as lying at their row's end. A net in targets
+    leaves the column, and its pin's place there pulls as hard as its devices."""
 
     def pitch(entry):
         _, _, l, ng, *_ = entry
@@ -1076,6 +1110,8 @@ def arrange(rows, rounds=12):
             for device in plan.passives:
                 for net in getattr(device, "nodes", [])[:2]:
                     places[net].append(x + 10.0)
+        for net, x in (targets or {}).items():
+            places[net] += [x] * len(places[net])
         for plan in rows:
             free, x, keys = plan.devices[plan.fixed:], sum(map(pitch, plan.devices[:plan.fixed])), []
             for entry in free:
