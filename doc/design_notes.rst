@@ -742,6 +742,52 @@ is to size the ramp capacitor and the DET, DET_HI, QN and RCH_B drivers against 
 extracted netlist, and only then to simulate the extracted channel in
 signoff/dacq.toml.
 
+Wiring of the drawn channel cut by placement
+--------------------------------------------
+
+Against the two-band drawing, three placement changes were kept, each checked with
+``signoff run signoff/channel.toml --only lvs,pex -j 2`` and the extracted netlist:
+
+- Lanes that hold a timing net keep 1.2 um from their neighbours instead of 0.6 um.
+  At 1.6 um this gave 2 to 4 fF on the ramp, QN, DET and DET_HI (QN 64 to 60 fF), 1.2 um
+  gave about the same in less height, and 2.4 um gave less, because the columns grew.
+- The hold-off's sequencer rows took the QN driver and its level detector by their names
+  (xq, xl), so QN met five rows. They now sit in the driver rows, and QN fell to 54 fF.
+- The columns are drawn twice, and a net that leaves a column pulls its devices towards
+  its pins in the other columns. QN fell to 43 fF, PRE from 25 to 19 fF, DET_HI from 33
+  to 30 fF and xstack.nr from 46 to 41 fF, but DET rose from 41 to 46 fF. Pulling every
+  such net to the column's inner edge instead cost QP 12 fF and was dropped.
+
+Tried and not kept: the second comparator's input pair in the ramp source row, the empty
+detector's PMOS moved into the row of that pair, a BAAB order for both trip pairs (the ramp
+stayed at 28 to 30 fF in each case), and the hysteresis switch xmhys1 in the comparator's
+logic row (DET -1 fF, RCH_B +3 fF).
+
+The DET_HI, DET and QN output stages and the trip comparators' output inverters were
+widened, most of them to twice their width (xb2, xb3, xb4, xo2, xo3, xo4, xqnp, xon,
+xop, and xqnn by half). On the first
+drawing they took the extracted quench delay from 2.88 to 2.71 ns at typical and
+detect_to_det from 2.35 to 2.23 ns, so the delay lies mostly in the comparator's and the
+down-shifter's inner nodes (out2 26 fF, d1 and d2 20 fF, the latch nodes da and db 34 and
+28 fF), not in the last stages. In the schematic at the four corners (``signoff sim
+signoff/dacq.toml channel``) the dead time is 9.08 to 10.99 ns and the quench delay 1.46
+to 2.22 ns (9.08 to 11.05 ns and 1.50 to 2.30 ns before), every other row holds, and the
+recharge at slow_hot stays at the pending 3.39 ns.
+
+With all of it, the extracted channel at typical gives a dead time of 14.28 ns (14.59
+before), a quench delay of 2.70 ns, a recharge of 3.80 ns (7.49), a keeper non-overlap
+of 0.44 ns (0.21) and a cathode offset of -23.9 mV (-35.5), and the dead time is 12.78
+to 15.78 ns over the four corners (doc/layout.rst has every figure). The ramp keeps
+27.7 fF of wiring, because its devices sit in four rows of three wells. Bringing it under
+5 fF takes a compact drawing of the ramp alone, or a larger ramp capacitor with a
+proportionally larger source current, so that the same wiring moves the dead time less.
+
+The extracted recharge and cathode offset come from M2's turn-off at the re-arm. The
+cathode has settled while M2 is on, then rises by about 90 mV as RCH_B opens M2, and
+drops to VQ - 55 mV when rch_n, about 0.1 ns behind RCH_B, couples xm2c3 into the
+floating node. The recharge figure counts that dip. The balance follows the wiring of
+nr to RCH_B and to rch_n, so it is to be set in dacq_stack against the extracted netlist.
+
 M2 closing at the end of the power-up
 -------------------------------------
 

@@ -22,13 +22,16 @@ the substrate, or fill a row of their own. Gates leave on Metal2 from a tab left
 active, drains on a Metal2 bar, and sources on a Metal1 bus below. Both plates of a
 capacitor leave upwards. Every terminal drops on Metal2 to its net's Metal3 track in the
 channel of tracks below or above its row, and a net that meets more than one channel
-climbs between them on one Metal4 riser.
+climbs between them on one Metal4 riser. Tracks of one lane stand 0.6 um apart, and a lane
+that holds a timing net keeps 1.2 um from its neighbours, because sidewall coupling to
+the next lane was the largest part of a track's load after the substrate.
 
 The devices of a row that belong to no matched set are placed so that each lies near
 the mean position of the devices that share its nets. Rails (nets on more than 12
 devices) do not steer the placement, and the timing nets (the ramp, QN, DET, DET_HI,
 KEEP, RCH_B, QP, RCH, PRE, CATH and the comparator's sense node) pull twelve times as
-hard as the others.
+hard as the others. A net that leaves the column also pulls its devices towards the
+place of its pins in the other columns (see below).
 
 The midrail keeps a drawing of its own, with the two rhigh strings side by side between
 two dummy strings and its two 58 um cap_cmim plates above them. Its VQ, VMID and VSS
@@ -69,10 +72,19 @@ upside down, so its VQ row with M2 lies on the up-shifter's VQ row and its NMOS 
 M5 and the keepers lies at the corridor. The upper band slides along the lower one to
 the position where the timing nets' corridor tracks are shortest.
 
+The columns are drawn twice. The first placement gives, for every net that leaves a
+column, the mean position of its pins in the other columns. The columns are then drawn
+again with that position counted in the placement of their rows as often as the net has
+devices in the column, so a driver and its loads move towards the side where the net
+leaves, and the columns are placed again. This shortened the Metal4 risers of QN, PRE and
+xstack.nr most.
+
 Inside the hold-off, the ladder, the level and bias capacitors and the bias units lie at
 the bottom, away from the corridor. The ramp's devices fill three neighbouring rows, and
 the sequencer, the output drivers and the small VDDD well lie at the top, next to the
-corridor. The comparator has its VQ row at the corridor and its mirror units at the top.
+corridor. The QN driver and its level detector (xqnn, xqnp, xlown, xlowp) sit in the
+driver rows with the DOUT buffer, not in the sequencer rows, so QN meets only the top
+three rows of the column. The comparator has its VQ row at the corridor and its mirror units at the top.
 
 .. list-table::
    :header-rows: 1
@@ -89,36 +101,36 @@ corridor. The comparator has its VQ row at the corridor and its mirror units at 
      - trip ladder, level and bias capacitors, bias units, trip comparator bias and the
        second input pair, ramp sources, tail1 well, ramp NMOS, two sequencer rows, NMOS
        and VDD drivers, VDDD well
-     - 172.0 x 254.0
-     - 43,693
+     - 162.8 x 266.6
+     - 43,392
    * - dacq_shift_up
      - two NMOS rows, VDD well, VQ well
-     - 137.9 x 95.0
-     - 13,094
+     - 137.9 x 99.2
+     - 13,673
    * - dacq_stack
      - NMOS, VDD well, VQ well
-     - 60.4 x 64.9
-     - 3,918
+     - 60.4 x 67.9
+     - 4,099
    * - dacq_comparator
      - VQ well, NMOS logic, input pair and reference, mirror units
-     - 142.0 x 86.7
-     - 12,312
+     - 142.0 x 92.3
+     - 13,107
    * - dacq_shift_dn
      - VDD well, NMOS, VQ well
-     - 116.3 x 65.0
-     - 7,554
+     - 116.3 x 68.6
+     - 7,972
    * - dacq_channel
      - all of the above
-     - 324.1 x 358.0
-     - 116,044
+     - 314.9 x 391.6
+     - 123,308
    * - dacq_bias
      - mirror units, NMOS and PMOS (not in the channel)
      - 71.5 x 26.5
      - 1,893
 
-The single column that came before was 219.4 x 620.9 um (136,242 um2). The hold-off grew by
-the 10 fF capacitor on qn_settled after the extracted runs below, which were made on the
-313.0 x 359.0 um drawing (112,383 um2); the new drawing passed DRC and LVS again.
+The single column that came before was 219.4 x 620.9 um (136,242 um2), and the first
+two-band drawing 324.1 x 358.0 um (116,044 um2). The wider timing lanes made the channel
+taller by 34 um.
 
 Matching
 --------
@@ -205,12 +217,11 @@ ideal capacitors and the extraction now gives the wiring.
 What was run
 ------------
 
-After ``make layout``, the floorplan was tried with ``signoff run signoff/channel.toml
---only lvs,pex -j 2`` and its extracted netlist read net by net. The final drawing was
-checked with ``signoff run signoff/channel.toml -j 2`` (run channel, 3 min 54 s on two
-cores), which ended in SIGNOFF FAIL on the dead-time row alone. It ran against the
-hold-off schematic with 8u/2u ramp sources, a 2u clear switch and a 6.2 um ramp
-capacitor.
+After ``make layout``, each change to the placement was tried with ``signoff run
+signoff/channel.toml --only lvs,pex -j 2`` and the extracted netlist read net by net. The
+final drawing was checked with ``signoff run signoff/channel.toml -j 2`` (3 min 41 s on
+two cores), which ended in SIGNOFF OPEN with only the dead-time row open, as listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -220,86 +231,95 @@ capacitor.
    * - drc
      - no violation in dacq_channel or dacq_bias (the kit's KLayout deck, one thread)
    * - lvs
-     - dacq_channel: 369 devices and 7 ports match; dacq_bias: 7 devices and 7 ports
+     - dacq_channel: 361 devices and 7 ports match; dacq_bias: 7 devices and 7 ports
    * - pex
-     - 2,953 fF of wiring in dacq_channel and 58 fF in dacq_bias, capacitance only
+     - 2,996 fF of wiring in dacq_channel and 58 fF in dacq_bias, capacitance only
    * - spec, dead_time
-     - 13.06 ns (fast_cold) to 16.17 ns (slow_hot) against 8 to 12 ns, missed at every corner
+     - 12.78 ns (fast_cold) to 15.78 ns (slow_hot) against 8 to 12 ns, missed at every corner
    * - faults
-     - m5_half_fingers caught by LVS (xstack/xm5b W=18 in the schematic, W=9 in the layout)
+     - m5_half_fingers caught by LVS
 
-The schematic reference below comes from ``signoff sim signoff/channel.toml channel
---corner typical --schematic`` on the same schematics. Antenna and density rules were not
-run, nor was resistance extracted.
+The figures of every row of the channel bench come from ``signoff sim signoff/channel.toml
+channel --corner typical,slow_hot,slow_cold,fast_cold -j 2``, and the schematic reference
+from ``signoff sim signoff/dacq.toml channel`` at the same corners. Antenna and density
+rules were not run, nor was resistance extracted.
 
 Wiring of the timing nets
 -------------------------
 
 Each figure is the sum of the extracted wiring capacitors on the net, to every other
-net, without the devices' own capacitance. The single column's figures are from its last
-run, when the ramp capacitor was 4.4 um square.
+net, without the devices' own capacitance. The first two-band figures are from the
+drawing before the QN driver moved, the lanes were spaced and the columns were drawn
+twice.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Single column (fF)
-     - Two bands (fF)
+     - Two bands, first (fF)
+     - Two bands, now (fF)
      - Aim (fF)
    * - xholdoff.ramp
-     - 31.9
      - 29.6
+     - 27.7
      - under 5
    * - QN
-     - 102.1
-     - 62.2
+     - 62.9
+     - 42.6
      - under 30
    * - DET
-     - 86.7
-     - 43.5
+     - 42.1
+     - 45.9
      - under 20
    * - DET_HI
-     - 44.0
-     - 32.1
+     - 34.5
+     - 29.5
      - under 15
    * - KEEP
-     - 35.5
-     - 21.8
+     - 21.7
+     - 21.6
      - under 20
    * - RCH_B
-     - 61.2
-     - 52.3
+     - 51.9
+     - 52.4
      - under 30
    * - QP
-     - 42.5
-     - 28.4
+     - 28.3
+     - 30.1
      - under 20
    * - RCH
-     - 29.9
-     - 42.7
+     - 38.5
+     - 36.9
      - under 20
    * - PRE
-     - 36.3
-     - 32.7
+     - 28.0
+     - 19.3
      -
    * - CATH
-     - 35.1
-     - 33.7
+     - 33.6
+     - 32.9
      -
    * - xcomparator.sense
-     - 18.3
      - 18.6
+     - 20.2
      - as small as possible
    * - xstack.nr
-     - 43.6
      - 46.0
+     - 41.3
      -
 
-No net meets its aim yet, and KEEP comes closest. About 12 fF of the ramp's wiring lies in the devices' own
-drawing, where the ramp couples to pbias in the source units (3.4 fF), to tail1 in the
-first input pair (2.9 fF) and to the drains of both input pairs (6.7 fF). The rest is the
-ramp's tracks in three channels and the riser between them, because its devices sit in
-three wells. RCH rose because the up-shifter takes it in its bottom rows, under the stack.
+No timing net meets its aim. At about 0.1 fF per micron of Metal3 or Metal4 track, half
+of it to the substrate, the aims call for tracks a few tens of microns long, and the
+row and channel drawing cannot give that to nets that cross rows. The ramp is the
+clearest case. Its devices sit in four rows of three wells (the second comparator's pair
+and the sources in VDD wells, the first pair and xcap in the tail1 well, the clear switch
+and the empty detector on the substrate), so it runs 86 um of Metal3 in four channels and
+a 50 um Metal4 riser. Of its 27.7 fF, 10.3 fF goes to VSS and 4.8 fF to VDD, and the rest
+to pbias, tail1 and the drains of both input pairs, mostly where their tracks share a
+channel. Moving the second pair into the source row, moving the empty detector, and a
+BAAB order for the pairs each left the ramp within 1 fF of where it was. DET grew
+because the hold-off became taller by its wider lanes, and it still climbs from the
+sequencer rows to the corridor.
 
 Extracted timing
 ----------------
@@ -311,48 +331,71 @@ The channel bench on the extracted channel gives, at typical and over the four c
 
    * - Figure
      - Schematic, typical
-     - Extracted, typical
-     - Extracted, four corners
+     - Extracted, first, typical
+     - Extracted, now, typical
+     - Extracted, now, four corners
      - Limit
    * - quench_delay_ns
-     - 1.77
-     - 2.86
-     - 2.40 to 3.77
+     - 1.72
+     - 2.88
+     - 2.70
+     - 2.27 to 3.53
      - at most 2.5
    * - dead_time_ns
-     - 10.14
+     - 10.12
      - 14.59
-     - 13.06 to 16.17
+     - 14.28
+     - 12.78 to 15.78
      - 8 to 12
    * - ramp_ns (DET to the last trip)
-     - 8.34
-     - 11.62
-     - 10.58 to 12.23
+     - 8.37
+     - 11.63
+     - 11.41
+     - 10.39 to 11.97
      -
    * - detect_to_det_ns
-     - 1.46
-     - 2.34
-     - 1.99 to 3.01
+     - 1.42
+     - 2.35
+     - 2.25
+     - 1.91 to 2.89
      -
    * - recharge_ns
-     - 2.55
-     - 7.96
-     - 3.05 to 9.41
+     - 2.58
+     - 7.49
+     - 3.80
+     - 3.25 to 7.82
      - at most 3.0
    * - nonoverlap_ns
-     - 0.34
-     - 0.05
-     - -0.05 to 0.09
+     - 0.38
+     - 0.21
+     - 0.44
+     - 0.36 to 0.44
      - at least 0.1
    * - cath_offset_mv
-     - -1.0
-     - -35.0
-     - -46.7 to -19.6
+     - 2.2
+     - -35.5
+     - -23.9
+     - -39.1 to -9.0
      - -20 to 20
 
-The single column gave 3.32 ns, 20.32 ns, 7.73 ns, -0.27 ns and -30.9 mV for the same
-figures at typical, with the smaller ramp capacitor and sources. The ramp's wiring is now
-about half of the 57.7 fF of xcap, so the ramp still runs about 40 % long. The keepers
-release only about 0.05 ns before M2 closes. We have not traced the cathode offset and
-the slow recharge. The nets nearest to them are xstack.nr (46 fF) and RCH_B, which M2's
-compensation (xm2c1 to xm2c3) balances in the schematic.
+The schematic column is the present schematic, with the stronger DET_HI, DET, QN and trip
+drivers. The first extracted column is the first two-band drawing against the same
+schematic before those drivers, run again with the bench of today (``signoff sim
+signoff/channel.toml channel --corner typical``). The keeper non-overlap now holds at
+every corner. The ramp's wiring is still half of the 57.7 fF of xcap, so the ramp runs
+about 36 % long, and the dead time misses at every corner.
+
+The recharge and the cathode offset have one cause. A trace of the first extracted
+drawing at typical (cathode, nr, RCH_B and xstack.rch_n saved every 0.1 ns) shows the
+cathode settled at VQ - 1 mV while M2 is on, so the recharge itself is as fast as in the
+schematic. When M2 opens at the re-arm, RCH_B rises in about 0.15 ns and lifts the
+cathode by about 90 mV, but rch_n, which drives the compensation capacitor xm2c3, falls
+about 0.1 ns later, once M2 is nearly off. Most of its charge then lands on the floating
+cathode, which drops to VQ - 55 mV and recovers through M1 only to VQ - 36 mV. The
+recharge figure is the last time the cathode rises through VQ - 50 mV, so it counts that
+dip, not the recharge (7.49 ns against 2.58 ns). In the present drawing nr carries 5.5 fF
+to RCH_B and 1.3 fF to rch_n (3.2 fF and 3.4 fF before), which tips the balance towards
+M2's own kick, and at typical the dip stays above VQ - 50 mV. At the slow corners it
+still crosses. The balance depends on the wiring of nr, so it has to be set in the
+stack's schematic against the extracted netlist, by the size of xm2c3 or by the timing of
+rch_n against RCH_B.
