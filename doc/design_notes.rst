@@ -783,10 +783,13 @@ to 15.78 ns over the four corners (doc/layout.rst has every figure). The ramp ke
 proportionally larger source current, so that the same wiring moves the dead time less.
 
 The extracted recharge and cathode offset come from M2's turn-off at the re-arm. The
-cathode has settled while M2 is on, then rises by about 90 mV as RCH_B opens M2, and
-drops to VQ - 55 mV when rch_n, about 0.1 ns behind RCH_B, couples xm2c3 into the
-floating node. The recharge figure counts that dip. The balance follows the wiring of
-nr to RCH_B and to rch_n, so it is to be set in dacq_stack against the extracted netlist.
+cathode has settled while M2 is on. As RCH_B opens M2 the cathode rises by 85 to 90 mV
+(126 mV in the schematic), and when rch_n, about 0.1 ns behind RCH_B in both, couples
+xm2c3 into the floating node, it drops to VQ - 42 mV (VQ - 55 mV on the first drawing)
+instead of returning to VQ as in the schematic. It rests at VQ - 24 mV, about 30 fC short,
+and the recharge figure counts the dip where it crosses VQ - 50 mV. xm2c3 is balanced
+against the schematic, so it has to be set again in dacq_stack against the extracted
+netlist.
 
 M2 closing at the end of the power-up
 -------------------------------------

@@ -23,8 +23,8 @@ active, drains on a Metal2 bar, and sources on a Metal1 bus below. Both plates o
 capacitor leave upwards. Every terminal drops on Metal2 to its net's Metal3 track in the
 channel of tracks below or above its row, and a net that meets more than one channel
 climbs between them on one Metal4 riser. Tracks of one lane stand 0.6 um apart, and a lane
-that holds a timing net keeps 1.2 um from its neighbours, because sidewall coupling to
-the next lane was the largest part of a track's load after the substrate.
+that holds a timing net keeps 1.2 um from its neighbours, to cut the coupling between
+parallel tracks.
 
 The devices of a row that belong to no matched set are placed so that each lies near
 the mean position of the devices that share its nets. Rails (nets on more than 12
@@ -385,17 +385,18 @@ signoff/channel.toml channel --corner typical``). The keeper non-overlap now hol
 every corner. The ramp's wiring is still half of the 57.7 fF of xcap, so the ramp runs
 about 36 % long, and the dead time misses at every corner.
 
-The recharge and the cathode offset have one cause. A trace of the first extracted
-drawing at typical (cathode, nr, RCH_B and xstack.rch_n saved every 0.1 ns) shows the
+The recharge and the cathode offset have one cause. Traces at typical (cathode, nr, RCH_B
+and xstack.rch_n saved every 0.1 ns, the schematic and both extracted drawings) show the
 cathode settled at VQ - 1 mV while M2 is on, so the recharge itself is as fast as in the
 schematic. When M2 opens at the re-arm, RCH_B rises in about 0.15 ns and lifts the
-cathode by about 90 mV, but rch_n, which drives the compensation capacitor xm2c3, falls
-about 0.1 ns later, once M2 is nearly off. Most of its charge then lands on the floating
-cathode, which drops to VQ - 55 mV and recovers through M1 only to VQ - 36 mV. The
-recharge figure is the last time the cathode rises through VQ - 50 mV, so it counts that
-dip, not the recharge (7.49 ns against 2.58 ns). In the present drawing nr carries 5.5 fF
-to RCH_B and 1.3 fF to rch_n (3.2 fF and 3.4 fF before), which tips the balance towards
-M2's own kick, and at typical the dip stays above VQ - 50 mV. At the slow corners it
-still crosses. The balance depends on the wiring of nr, so it has to be set in the
-stack's schematic against the extracted netlist, by the size of xm2c3 or by the timing of
-rch_n against RCH_B.
+cathode, and rch_n, which drives the compensation capacitor xm2c3, falls about 0.1 ns
+behind it, in the schematic as in the drawing. In the schematic the cathode rises by
+126 mV and is back at VQ within 0.2 ns. Extracted, it rises by only 85 to 90 mV, drops
+to VQ - 42 mV (VQ - 55 mV on the first drawing) and recovers through M1 to VQ - 24 mV
+(VQ - 36 mV) in 5 ns, so about 30 to 40 fC more is taken out than M2 puts in. The recharge
+figure is the last time the cathode rises through VQ - 50 mV, so on the first drawing
+and at the slow corners it counts that dip, not the recharge. In the present drawing nr
+carries 5.5 fF to RCH_B and 1.3 fF to rch_n (3.2 fF and 3.4 fF before), which explains
+part of the change between the two drawings. The balance is set by the size of xm2c3 in
+the stack's schematic, which now cancels M2's kick only without wiring, so it has to be
+set against the extracted netlist once signoff/dacq.toml simulates the drawn channel.
