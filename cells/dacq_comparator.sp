@@ -52,7 +52,7 @@ xs7 s_p out2 VDD VSS sg13_hv_nmos w=0.3u l=2u ng=1
 * OUTPUT BUFFER
 xb1 schmitt_b schmitt VQ VQ sg13_hv_pmos w=3u l=0.4u ng=1
 xb2 schmitt_b schmitt VDD VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ pulls xb3 on at a detection
-xb3 DET_HI schmitt_b VQ VQ sg13_hv_pmos w=24u l=0.4u ng=4 $ about 35 fF of wire to the down-shifter in the drawing
+xb3 DET_HI schmitt_b VQ VQ sg13_hv_pmos w=24u l=0.4u ng=4 $ about 30 fF of wire to the down-shifter in the drawing
 xb4 DET_HI schmitt_b VDD VSS sg13_hv_nmos w=12u l=0.45u ng=2
 
 * KEEPER ENABLE

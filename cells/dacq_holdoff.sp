@@ -98,7 +98,7 @@ xstart_qn quench_n VDD cap_cmim w=1.5u l=1.5u
 
 * QN DRIVER
 xqnn QN quench_n VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
-xqnp QN quench_n VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2 $ about 60 fF of wire in the drawing and 40 fF of switch gates
+xqnp QN quench_n VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2 $ about 45 fF of wire in the drawing and 40 fF of switch gates
 
 * READY LATCH
 xr1a ready_n arm r1b VDD sg13_hv_pmos w=2u l=0.4u ng=1
