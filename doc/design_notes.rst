@@ -789,7 +789,9 @@ xm2c3 into the floating node, it drops to VQ - 42 mV (VQ - 55 mV on the first dr
 instead of returning to VQ as in the schematic. It rests at VQ - 24 mV, about 30 fC short,
 and the recharge figure counts the dip where it crosses VQ - 50 mV. xm2c3 is balanced
 against the schematic, so it has to be set again in dacq_stack against the extracted
-netlist.
+netlist. In hand runs of the present extracted netlist at typical, with only xm2c3
+changed, a 5.2 um square left the cathode at VQ - 5.8 mV and a 4.9 um square at
+VQ + 4.3 mV, 5 ns after M2 opens (5.7 um gives VQ - 24 mV).
 
 M2 closing at the end of the power-up
 -------------------------------------
