@@ -84,7 +84,8 @@ the bottom, away from the corridor. The ramp's devices fill three neighbouring r
 the sequencer, the output drivers and the small VDDD well lie at the top, next to the
 corridor. The QN driver and its level detector (xqnn, xqnp, xlown, xlowp) sit in the
 driver rows with the DOUT buffer, not in the sequencer rows, so QN meets only the top
-three rows of the column. The comparator has its VQ row at the corridor and its mirror units at the top.
+three rows of the column. The comparator has its VQ row at the corridor and its mirror
+units at the top.
 
 .. list-table::
    :header-rows: 1
