@@ -763,7 +763,7 @@ detector's PMOS moved into the row of that pair, a BAAB order for both trip pair
 stayed at 28 to 30 fF in each case), and the hysteresis switch xmhys1 in the comparator's
 logic row (DET -1 fF, RCH_B +3 fF). The pin's pull at half the weight of a net's devices
 stopped the script (the corridor could not order VDD, VQ and DET_HI), and at twice the
-weight QN, DET and RCH_B grew by 1 to 2 fF. Counting the inner nodes of the quench path
+weight QN, DET and RCH_B grew by 1.1 to 2.3 fF. Counting the inner nodes of the quench path
 as timing nets (out2, d1, d2, schmitt, da, db, det_b, quench_n, go, trip1, trip3) cut
 quench_n from 44 to 32 fF and gave a quench delay of 2.60 ns at typical, but QN and DET
 grew by 2 to 5 fF and the keeper non-overlap fell to -0.19 ns (``signoff sim
