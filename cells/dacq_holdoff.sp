@@ -132,8 +132,8 @@ xrl1 released_n trip1 rl2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xrl2 rl2 det_low VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xrl3 rl2 released VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xrl4 released_n trip1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-xrl5 released_n det_low rl6 VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xrl6 rl6 released VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrl5 rl5 det_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ at VDD, so the det_low edge does not kick released_n
+xrl6 released_n released rl5 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrl7 released released_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xrl8 released released_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 

@@ -21,8 +21,19 @@ xu7n u7 u6 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * EDGE KICKS
 * Large, because at the end of the power-up a smaller kick left the latch near
 * its trip point while the branch pulled the middle node to VQ.
-xkick_a u4 da cap_cmim w=10u l=10u
-xkick_b u3 db cap_cmim w=10u l=10u
+xkick_a u4 kick_a cap_cmim w=10u l=10u
+xkick_b u3 kick_b cap_cmim w=10u l=10u
+
+* Each kick reaches its latch node through an NMOS with its gate at VDD, which
+* passes a falling kick whole but lifts the node no higher than VDD - Vtn, so a
+* kick that lands on a node left off its rail, or rides the VQ ramp, cannot carry
+* the latch over VDD. The latch finishes the rising side. A PMOS diode holds each
+* plate below VDD + |Vtp|, because a plate left high by the VQ ramp would take
+* the next falling kick.
+xlimit_a da VDD kick_a VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xlimit_b db VDD kick_b VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xclamp_a VDD VDD kick_a VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xclamp_b VDD VDD kick_b VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
 * PULL-UP BRANCHES
 * Each switch is a NOR of an early and a late input, and each inner node is
