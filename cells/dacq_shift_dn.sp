@@ -55,9 +55,9 @@ xpb mb VMID pb VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xnb mb VMID db VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * CORE LATCH
-xla da db VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xla da db VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 $ strong, it finishes every rising kick from VDD - Vtn
 xlb da db VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1            $ weak, so a branch can flip it
-xlc db da VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xlc db da VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
 xld db da VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * OUTPUT
