@@ -24,12 +24,9 @@ xu7n u7 u6 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xkick_a u4 kick_a cap_cmim w=10u l=10u
 xkick_b u3 kick_b cap_cmim w=10u l=10u
 
-* Each kick reaches its latch node through an NMOS with its gate at VDD, which
-* passes a falling kick whole but lifts the node no higher than VDD - Vtn, so a
-* kick that lands on a node left off its rail, or rides the VQ ramp, cannot carry
-* the latch over VDD. The latch finishes the rising side. A PMOS diode holds each
-* plate below VDD + |Vtp|, because a plate left high by the VQ ramp would take
-* the next falling kick.
+* Each kick reaches its latch node through an NMOS gated by VDD, so a rising kick
+* stops at VDD - Vtn and the latch finishes it. The PMOS diodes hold each plate under
+* VDD + |Vtp|, because a plate left high by the VQ ramp would blunt the next falling kick.
 xlimit_a da VDD kick_a VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xlimit_b db VDD kick_b VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xclamp_a VDD VDD kick_a VDD sg13_hv_pmos w=4u l=0.4u ng=1
@@ -55,7 +52,7 @@ xpb mb VMID pb VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xnb mb VMID db VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * CORE LATCH
-xla da db VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 $ strong, it finishes every rising kick from VDD - Vtn
+xla da db VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 $ strong, finishes each limited rising kick
 xlb da db VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1            $ weak, so a branch can flip it
 xlc db da VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
 xld db da VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1

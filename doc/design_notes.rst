@@ -290,9 +290,8 @@ Each attempt below was run with the channel or arrivals bench.
   the latch devices three times as strong (1.5 um NMOS, 2 um PMOS) it read 3.93 V on
   xlb at 5.00 ns, because the ramp's own kick still lifts db above VDD, so this was
   not kept. The same short run showed M3a at 4.00 V drain-source at 5.86 ns, in the
-  power-up quench. A latch whose nodes are clamped to the rails during the ramps, or
-  a slower VQ ramp in the benches with the stress judged from its end, is still to
-  be tried.
+  power-up quench. Attempts 6 to 10 are under Gate voltage at the end of the
+  power-up and in the release.
 
 Hold-off timer
 --------------
@@ -467,13 +466,12 @@ its middle node to VQ while the latch node is near 2 V. With 73 fF kicks this
 gave 4.06 V on xshift_dn.xna at typical and 3.96 V at fast_cold. The kicks are
 now 150 fF (10 x 10 um), which brings fast_cold under 3.7 V in a power-up run.
 
-This is not closed at slow_hot. The same large kick, landing on a latch node
-that starts near 1.5 V, lifts it to 3.9 V, 0.9 V over VDD, at 5.3 ns. The
-output inverter and the latch NMOS then see 3.89 V gate-source. A 7 um kick,
-with the late branch two stages later still, gives 3.70 V. The latch node must start at its rail before the first
-kick, for example with a defined power-up state of the core latch, or the late
-branch must wait until the latch has resolved. From 50 ns on, the worst
-slow_hot figures of these cells are 3.25 V gate and 3.58 V drain.
+At slow_hot the same large kick, landing on a latch node that starts near 1.5 V,
+lifted it to 3.9 V, 0.9 V over VDD, at 5.3 ns, and the output inverter and the
+latch NMOS saw 3.89 V gate-source. A 7 um kick, with the late branch two stages
+later still, gave 3.70 V. Each kick now reaches its latch node through an NMOS with
+its gate at VDD, and a PMOS diode holds each plate under VDD + |Vtp| (see Gate
+voltage at the end of the power-up and in the release).
 
 Inner nodes of stacks
 ~~~~~~~~~~~~~~~~~~~~~
@@ -761,6 +759,66 @@ in rb1 instead of 1 um moves the inverter's threshold toward VDD, so a latch nod
 that lags the ramp still reads as high, and leaves the latch alone. With it the short
 runs read 3.98 V (slow_hot, the down-shifter's latch at 5.29 ns), 3.84 V (typical),
 3.59 V (slow_cold) and 3.86 V (fast_cold) drain-source. This one was kept.
+
+Gate voltage at the end of the power-up and in the release
+-----------------------------------------------------------
+
+Two edges set the gate figure of the clean-clone run. At slow_hot the down-shifter's
+core latch was kicked while its nodes were off their rails. DET_HI falls for about
+0.3 ns at 4.4 ns, during the VQ ramp, and the falling kick of that short pulse, only
+2.2 V high, left da at 1.4 V. The next rising kick, a full 3.0 V, then lifted da to
+3.98 V against VSS (xld gate-source, xlb drain-source). A kick plate that rides the
+VQ ramp also draws about 250 uA, more than the latch can sink, so db stood 0.8 V over
+VDD at 5 ns. At typical and fast_cold the released latch of the hold-off read 3.61 V
+on xrl7 at the end of every quench. DET falls, det_low rises within 50 ps, and its
+gate charge went through xrl5 straight onto released_n, which is then held by
+nothing and stood 0.27 V over VDD before xrl1 pulled it down. The same edge comes in
+every event, so the short run shows the 3397 ns figure of the fast_cold run (3.605 V
+on xrl7 at 361.3 ns).
+
+Attempts 6 to 9 were checked with the short arrivals run at the corner named
+(``signoff sim build/short.toml stress2 --corner CORNER --out build/st_...``), and
+attempt 10 with the channel bench.
+
+6. An NMOS with its gate at VDD (2 um) between each kick capacitor and its latch
+   node. A falling kick passes whole, a rising one lifts the node to VDD - Vtn at
+   most. Slow_hot read 3.46 V gate, but the drain figure moved to the NMOS cascodes,
+   3.98 V on xna at slow_hot and 4.17 V on xnb at 12.7 ns at fast_cold. The plate
+   of da's kick rode the ramp to 5.56 V while da sat at VDD, so the first falling
+   kick took the plate only to 2.3 V, the latch stayed between states and the late
+   branch pulled mb to VQ over db at 2.3 V.
+7. The same, with a 1 um inverter from the other latch node driving each plate to
+   its rail. The restore devices then saw the plate's overshoot, 4.17 V gate-drain at
+   5.26 ns at slow_hot, and the fast_cold run stopped at 8.77 ns (time step too
+   small, node ibias). Not kept.
+8. A PMOS diode (4 um, gate and drain at VDD) on each plate instead, which takes the
+   ramp current and holds the plate under VDD + |Vtp|. In the hold-off, xrl5 moved to
+   the VDD side of the series pair and cut to 1 um, so the det_low edge reaches only
+   the inner node. Gate 3.36 V (slow_hot), 3.59 V (typical), 3.28 V (slow_cold) and
+   3.59 V (fast_cold), with xrl7 at 3.44 V. The drain figure at fast_cold was 3.98 V
+   on xna at 5.06 ns: DET_HI rises at 4.2 ns, a falling kick of 2.2 V from a plate at
+   4.1 V left db at 1.8 V, and the 1 um latch PMOS lifted da from 2.1 V too slowly
+   for the late branch.
+9. Latch PMOS xla and xlc at 3 um instead of 1 um, so the latch finishes a limited
+   rising kick at once. Kept. The table gives the short runs.
+10. Limiters at 4 um instead of 2 um gave a quench delay of 1.84 ns at typical
+    against 1.85 ns. Not kept.
+
+=========  ======  =========  ==========================================
+Corner     Gate    Drain      Worst gate device
+=========  ======  =========  ==========================================
+typical    3.59 V  3.84 V     xholdoff.xar3 at 359.8 ns
+slow_hot   3.36 V  3.52 V     xholdoff.xrl7 at 364.9 ns
+slow_cold  3.28 V  3.59 V     xholdoff.xar3 at 360.3 ns
+fast_cold  3.59 V  3.86 V     xholdoff.xar3 at 359.0 ns
+=========  ======  =========  ==========================================
+
+The down-shifter's own devices now stay under 3.57 V gate at the four corners, and
+xrl7 under 3.44 V. The limited rising kick costs about 70 ps from DET_HI to DET in
+both directions. In the channel bench the quench delay reads 1.85 ns at typical
+against 1.77 ns, and 2.41 ns at slow_hot against 2.30 ns, within the 2.5 ns limit.
+The next figure to watch is m2_safe, which safe2's rising edge at the start of a
+recharge lifts 0.26 V over VDD (xar3, 3.59 V at typical and fast_cold).
 
 Runs outside CI not completed
 -----------------------------
