@@ -814,7 +814,9 @@ fast_cold  3.59 V  3.86 V     xholdoff.xar3 at 359.0 ns
 =========  ======  =========  ==========================================
 
 The down-shifter's own devices now stay under 3.57 V gate at the four corners, and
-xrl7 under 3.44 V. The limited rising kick costs about 70 ps from DET_HI to DET in
+xrl7 under 3.44 V. The arrivals run cut to its first 52 arrivals at fast_cold,
+which takes in the event at 3397 ns, read 3.59 V gate (xar3 at 2440 ns) and 3.87 V
+drain (the recharge up-shifter's xpa at 3395 ns), with xrl7 at 3.44 V. The limited rising kick costs about 70 ps from DET_HI to DET in
 both directions. In the channel bench the quench delay reads 1.85 ns at typical
 against 1.77 ns, and 2.41 ns at slow_hot against 2.30 ns, within the 2.5 ns limit.
 The next figure to watch is m2_safe, which safe2's rising edge at the start of a
