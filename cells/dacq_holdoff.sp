@@ -161,6 +161,7 @@ xms3 safe2 safe1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xms4 safe2 safe1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xms5 m2_safe safe2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xms6 m2_safe safe2 VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 $ slow rise
+xms7 m2_safe VSS cap_cmim w=1.5u l=1.5u $ holds m2_safe within the rails when safe2 rises
 
 * QUENCH END
 * qn_settled rises about 0.2 ns after qn_low, so the keepers let go of the

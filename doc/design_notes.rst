@@ -803,6 +803,11 @@ attempt 10 with the channel bench.
    rising kick at once. Kept. The table gives the short runs.
 10. Limiters at 4 um instead of 2 um gave a quench delay of 1.84 ns at typical
     against 1.85 ns. Not kept.
+11. The full arrivals run at typical on attempt 9 read 3.61 V on xar3 (5071 ns), with
+    xrl7 at 3.44 V and the down-shifter at 3.57 V. When RCH rises, safe2 rises within
+    30 ps and its gate charge lifts m2_safe, held only by the slow 0.5 um PMOS, about
+    0.3 V over VDD. m2_safe now has 3.4 fF of cap_cmim to VSS (xms7), which brought
+    xar3 from 3.59 V to 3.49 V in the short run at typical.
 
 =========  ======  =========  ==========================================
 Corner     Gate    Drain      Worst gate device
