@@ -800,32 +800,37 @@ attempt 10 with the channel bench.
    4.1 V left db at 1.8 V, and the 1 um latch PMOS lifted da from 2.1 V too slowly
    for the late branch.
 9. Latch PMOS xla and xlc at 3 um instead of 1 um, so the latch finishes a limited
-   rising kick at once. Kept. The table gives the short runs.
+   rising kick at once. Gate 3.59 V (typical and fast_cold, xar3), 3.36 V (slow_hot)
+   and 3.28 V (slow_cold), drain 3.84, 3.86, 3.52 and 3.59 V. Kept.
 10. Limiters at 4 um instead of 2 um gave a quench delay of 1.84 ns at typical
     against 1.85 ns. Not kept.
 11. The full arrivals run at typical on attempt 9 read 3.61 V on xar3 (5071 ns), with
     xrl7 at 3.44 V and the down-shifter at 3.57 V. When RCH rises, safe2 rises within
     30 ps and its gate charge lifts m2_safe, held only by the slow 0.5 um PMOS, about
     0.3 V over VDD. m2_safe now has 3.4 fF of cap_cmim to VSS (xms7), which brought
-    xar3 from 3.59 V to 3.49 V in the short run at typical.
+    xar3 from 3.59 V to 3.49 V in the short run at typical. Kept. The table gives the
+    short runs of this circuit.
 
-=========  ======  =========  ==========================================
+=========  ======  =========  ==================================================
 Corner     Gate    Drain      Worst gate device
-=========  ======  =========  ==========================================
-typical    3.59 V  3.84 V     xholdoff.xar3 at 359.8 ns
-slow_hot   3.36 V  3.52 V     xholdoff.xrl7 at 364.9 ns
-slow_cold  3.28 V  3.59 V     xholdoff.xar3 at 360.3 ns
-fast_cold  3.59 V  3.86 V     xholdoff.xar3 at 359.0 ns
-=========  ======  =========  ==========================================
+=========  ======  =========  ==================================================
+typical    3.57 V  3.84 V     xshift_dn.xsb3 at 5.06 ns (upper chain, VQ ramp)
+slow_hot   3.38 V  3.52 V     xshift_up.xqn.xlc at 5.00 ns
+slow_cold  3.26 V  3.59 V     xshift_dn.xsb3 at 5.28 ns
+fast_cold  3.56 V  3.86 V     xshift_dn.xsa3 at 361.4 ns
+=========  ======  =========  ==================================================
 
-The down-shifter's own devices now stay under 3.57 V gate at the four corners, and
-xrl7 under 3.44 V. The arrivals run cut to its first 52 arrivals at fast_cold,
-which takes in the event at 3397 ns, read 3.59 V gate (xar3 at 2440 ns) and 3.87 V
-drain (the recharge up-shifter's xpa at 3395 ns), with xrl7 at 3.44 V. The limited rising kick costs about 70 ps from DET_HI to DET in
-both directions. In the channel bench the quench delay reads 1.85 ns at typical
-against 1.77 ns, and 2.41 ns at slow_hot against 2.30 ns, within the 2.5 ns limit.
-The next figure to watch is m2_safe, which safe2's rising edge at the start of a
-recharge lifts 0.26 V over VDD (xar3, 3.59 V at typical and fast_cold).
+The down-shifter's core latch, its output and the new devices stay under 3.40 V,
+xrl7 under 3.44 V and xar3 under 3.50 V. The gate figure now comes from the upper
+chain's switches, which these changes did not touch. On attempt 9, the arrivals run
+cut to its first 52 arrivals at fast_cold, which takes in the event at 3397 ns,
+read 3.59 V gate (xar3 at 2440 ns) and 3.87 V drain (the recharge up-shifter's xpa
+at 3395 ns), with xrl7 at 3.44 V. No full run has been made on attempt 11.
+
+The limited rising kick costs about 70 ps from DET_HI to DET in both directions. In
+the channel bench the quench delay reads 1.85 ns at typical against 1.77 ns, and
+2.41 ns at slow_hot against 2.30 ns, within the 2.5 ns limit. Power at typical is
+3.38 mW against 3.37 mW.
 
 Runs outside CI not completed
 -----------------------------
