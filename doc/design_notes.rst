@@ -830,7 +830,7 @@ at 3395 ns), with xrl7 at 3.44 V. No full run has been made on attempt 11.
 The limited rising kick costs about 70 ps from DET_HI to DET in both directions. In
 the channel bench the quench delay reads 1.85 ns at typical against 1.77 ns, and
 2.41 ns at slow_hot against 2.30 ns, within the 2.5 ns limit. Power at typical is
-3.38 mW against 3.37 mW.
+3.38 mW against 3.37 mW, and the recovery bench at typical meets every row.
 
 Runs outside CI not completed
 -----------------------------
