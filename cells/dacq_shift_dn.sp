@@ -21,8 +21,16 @@ xu7n u7 u6 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * EDGE KICKS
 * Large, because at the end of the power-up a smaller kick left the latch near
 * its trip point while the branch pulled the middle node to VQ.
-xkick_a u4 da cap_cmim w=10u l=10u
-xkick_b u3 db cap_cmim w=10u l=10u
+xkick_a u4 kick_a cap_cmim w=10u l=10u
+xkick_b u3 kick_b cap_cmim w=10u l=10u
+
+* Each kick reaches its latch node through an NMOS gated by VDD, so a rising kick
+* stops at VDD - Vtn and the latch finishes it. The PMOS diodes hold each plate under
+* VDD + |Vtp|, because a plate left high by the VQ ramp would blunt the next falling kick.
+xlimit_a da VDD kick_a VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xlimit_b db VDD kick_b VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xclamp_a VDD VDD kick_a VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xclamp_b VDD VDD kick_b VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
 * PULL-UP BRANCHES
 * Each switch is a NOR of an early and a late input, and each inner node is
@@ -44,9 +52,9 @@ xpb mb VMID pb VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xnb mb VMID db VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * CORE LATCH
-xla da db VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xla da db VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 $ strong, finishes each limited rising kick
 xlb da db VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1            $ weak, so a branch can flip it
-xlc db da VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xlc db da VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
 xld db da VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * OUTPUT
