@@ -901,7 +901,7 @@ PLANS = {
         ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xempty", "xtrip1.", "xtrip3."]),
         ("p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], ["cap_cmim:xcap"]),
         ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xtrip3."]),
-        ("n", "VSS", [], SEQUENCER + ["cap_cmim:xstart", "cap_cmim:xset5"]),
+        ("n", "VSS", [], SEQUENCER + ["cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
         ("p", "VDD", [], SEQUENCER),
         ("n", "VSS", [], ["mos"]),
         ("p", "VDD", [], ["mos"]),
