@@ -163,14 +163,14 @@ xms5 m2_safe safe2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xms6 m2_safe safe2 VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 $ slow rise
 
 * QUENCH END
-* qn_settled rises about 0.2 ns after qn_low, so the keepers let go of the
-* inner nodes before RCH_B turns M2 on.
+* The keepers let go through QP, well ahead of M2, so qn_settled only
+* buffers qn_low for the RCH stack and adds about 0.1 ns.
 xlown qn_low QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ trips near 1.6 V, just below VDD/2
 xlowp qn_low QN VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
-xset1 qn_low_n qn_low VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 $ slow fall
+xset1 qn_low_n qn_low VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xset2 qn_low_n qn_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xset3 qn_settled qn_low_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xset4 qn_settled qn_low_n VDD VDD sg13_hv_pmos w=1.6u l=0.4u ng=1 $ slow rise, with xset5
+xset4 qn_settled qn_low_n VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
 xset5 qn_settled VSS cap_cmim w=2.6u l=2.6u $ holds qn_settled within the rails when DET falls and lifts the RCH stack
 
 * PRE OUTPUT

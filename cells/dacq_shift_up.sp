@@ -10,12 +10,12 @@ xrb4 rb2 rb1 VDD VSS sg13_hv_nmos w=3u l=0.45u ng=1
 xrb5 rb3 rb2 VQ VQ sg13_hv_pmos w=24u l=0.4u ng=3
 xrb6 rb3 rb2 VDD VSS sg13_hv_nmos w=12u l=0.45u ng=2
 xrb7 RCH_B rb3 VQ VQ sg13_hv_pmos w=60u l=0.4u ng=6          $ M2 gate, about 0.3 pF
-xrb8 RCH_B rb3 VDD VSS sg13_hv_nmos w=30u l=0.45u ng=3
+xrb8 RCH_B rb3 VDD VSS sg13_hv_nmos w=60u l=0.45u ng=6          $ as wide as the PMOS, body effect weakens it
 
 * QUENCH PATH
 xqn QN qn_hi qn_lo VQ VDD VSS VMID dacq_upshift
 xqp1 QP qn_lo VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
-xqp2 QP qn_lo VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xqp2 QP qn_lo VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ QP falling releases the keepers, which M2 must wait for
 .ends
 
 .subckt dacq_upshift IN OUT OUT_B VQ VDD VSS VMID
