@@ -15,7 +15,7 @@ xrb8 RCH_B rb3 VDD VSS sg13_hv_nmos w=60u l=0.45u ng=6          $ as wide as the
 * QUENCH PATH
 xqn QN qn_hi qn_lo VQ VDD VSS VMID dacq_upshift
 xqp1 QP qn_lo VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
-xqp2 QP qn_lo VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ QP falling releases the keepers, which M2 must wait for
+xqp2 QP qn_lo VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ QP falling releases the keepers, which M2 must wait for
 .ends
 
 .subckt dacq_upshift IN OUT OUT_B VQ VDD VSS VMID

@@ -82,6 +82,90 @@ that the kick pulls down, and M2 and M3r are 120 um each. M2 now closes about 1.
 after QN falls at typical. A photon 1.0 ns into recharge still meets a cathode below
 breakdown, so that case stays open.
 
+Recharge at slow_hot
+--------------------
+
+The recharge row runs from QN falling to the cathode within 50 mV of VQ, and it
+read 3.39 ns at slow_hot against 3.0 ns. We split it in hand runs of the deck that
+``signoff sim ... channel`` writes, with the sequencer and shifter nodes saved.
+Times are from QN falling through VDD/2, at slow_hot:
+
+================================  ==========  ==========
+Event                             Before      Now
+================================  ==========  ==========
+QP falls (QN up-shifter)          0.72 ns     0.55 ns
+KEEP below VDD + 1.0 V            1.19 ns     0.99 ns
+qn_settled rises                  0.35 ns     0.25 ns
+RCH rises                         0.65 ns     0.53 ns
+rch_lo kicked down                1.03 ns     0.91 ns
+RCH_B below VQ - 0.6 V (M2 on)    1.69 ns     1.58 ns
+Cathode within 300 mV of VQ       2.44 ns     2.07 ns
+Cathode within 50 mV of VQ        3.39 ns     2.86 ns
+================================  ==========  ==========
+
+About half of the time is sequencing and half is the cathode. The keepers let go
+only when QP falls, through the QN up-shifter and the comparator's AOI and NOR,
+and M2 must follow them by 0.1 ns, so the QP edge bounds how early RCH may start.
+QP was pulled down by a 1 um NMOS whose source sits at VDD over a grounded bulk,
+so 3 V of back bias left it little drive against about 10 um of comparator gates.
+RCH waited for qn_settled, which trailed qn_low by 0.25 ns so that M2 could not
+close before the keepers let go, although at slow_hot they already led M2 by
+0.51 ns. Behind the pin, the SPAD junction settles through its 1 kOhm with a time
+constant of about 0.53 ns, and the pin stays more than 50 mV below VQ until the
+switch current times the switch resistance falls under 50 mV. The last 250 mV
+took 0.95 ns, and that part shrinks only with the logarithm of the switch
+resistance.
+
+Attempts, with the figure at slow_hot unless stated:
+
+1. M2 and M3r from 60 to 120 um, on the first hold-off (typical from 3.7 to
+   3.05 ns).
+2. RCH started with PRE (2.59 ns typical) and the up-shifter's first inverter
+   moved to the node the kick pulls down (2.39 ns typical, 3.12 ns slow_hot).
+   With the single-ramp timer and the ordered up-shifter slow_hot read 3.35 ns.
+3. The old 8 um PMOS in the up-shifter's first inverter. 3.22 ns, but 3.91 V
+   across the shifter's PMOS cascode at typical. Not kept.
+4. M2 and M3r at 180 um. 3.06 ns, but the cathode rested 39 mV above VQ at
+   fast_cold because M2's turn-off charge outgrew its compensation, and the
+   quench delay grew to 2.36 ns. Not kept.
+5. The QP pull-down (xqp2) from 1 to 4 um, and in the RCH chain xrb4 from 3 to
+   8 um and xrb8 from 30 to 60 um. KEEP let go 0.2 ns earlier and the row read
+   3.35 ns (hand run). The wider xrb4 slowed rb1 by as much as it sped rb2, so
+   xrb4 went back to 3 um.
+6. qn_settled driven harder, xset1 from 0.7 to 2 um and xset4 from 1.6 to 4 um,
+   with xset5 kept. RCH rose 0.12 ns earlier and the row read 3.27 ns, with the
+   keepers 0.58 ns ahead of M2 at slow_hot and 0.38 ns at fast_cold (hand runs).
+7. M2 at 150 um, M3r at 200 um and the compensation cap_cmim from 5.7 to 6.4 um
+   square. 2.99 ns, cathode offset -11.9 mV (slow_hot) and 5.7 mV (fast_cold)
+   (hand runs). M3r's gate stays at VMID, so it can grow without adding
+   turn-off charge, and only its drain loads the cathode.
+8. M2 at 180 um, M3r at 240 um and a 7 um compensation capacitor. 2.86 ns, but
+   the offset was -19.1 mV at slow_hot (hand run).
+9. The same with a 6.6 um capacitor. Offsets of -5.1 mV (slow_hot), 6.1 mV
+   (typical), 14.6 mV (fast_cold) and -8.2 mV (slow_cold).
+10. A 6.7 um capacitor (67 fF), which centres the offsets. Kept.
+
+The kept circuit gives these channel rows (``signoff sim signoff/dacq.toml channel
+--corner CORNER``):
+
+==================  =========  =========  =========  =========
+Row                 typical    slow_hot   slow_cold  fast_cold
+==================  =========  =========  =========  =========
+recharge            2.16 ns    2.86 ns    2.44 ns    1.76 ns
+quench_delay        1.78 ns    2.32 ns    1.96 ns    1.51 ns
+dead_time           10.15 ns   11.06 ns   10.27 ns   9.09 ns
+keeper_lead         0.69 ns    0.94 ns    0.78 ns    0.56 ns
+keeper_nonoverlap   0.45 ns    0.59 ns    0.47 ns    0.38 ns
+cathode_offset      2.7 mV     -8.6 mV    -11.6 mV   11.5 mV
+precharge_level     2.02 V     1.75 V     1.73 V     2.07 V
+==================  =========  =========  =========  =========
+
+The quench delay grew by about 0.015 ns with the larger M3r drain on the cathode.
+The offset spread over the corners is wider than with the 120 um switch (-10.6 to
+3.2 mV), because the turn-off charge and its compensation follow the corners
+differently, and it is the row to watch if M2 grows again. xset4 at 4 um also holds
+qn_settled more firmly against the kick from DET falling in the RCH stack.
+
 Convergence
 -----------
 
@@ -252,17 +336,6 @@ Rows still missed
 
 Each attempt below was run with the channel or arrivals bench.
 
-- recharge (slow_hot 3.35 ns against 3.0 ns). Earlier attempts, on the first
-  hold-off: M2 and M3r from 60 to 120 um (typical from 3.7 to 3.05 ns), RCH started
-  with PRE (2.59 ns), the up-shifter's first inverter moved to the node the kick
-  pulls down (2.39 ns). Slow_hot kept about 0.7 ns more and read 3.12 ns. With the
-  single-ramp timer RCH waits for KEEP to release, about 1 ns after QN falls, and the
-  ordered up-shifter takes 1.2 ns from RCH to RCH_B at slow_hot. Restoring the old
-  8 um PMOS in the up-shifter's first inverter gave 3.22 ns but 3.91 V across the
-  shifter's PMOS cascode at typical. With the single-ramp hold-off, M2 and M3r at
-  180 um instead of 120 um gave 3.06 ns at slow_hot (from 3.35 ns), but the cathode
-  then rested 39 mV above VQ at fast_cold, because M2's turn-off charge outgrew its
-  compensation, and the quench delay grew to 2.36 ns. Not kept.
 - stress_gate, the hold-off's xset3. In the arrivals run at typical, qn_settled
   rose to 3.68 V when DET fell at the end of a quench. DET sat at the bottom of the
   RCH NAND, so its fall let every inner node of the stack follow rch_n up, and the
@@ -509,6 +582,8 @@ runs the offset 5 ns after re-arm is 3 to 4 mV at typical and -7 mV at
 slow_hot, and the inverter adds no static current. Its
 NMOS is 4 um wide, because the keeper dragging nr from VQ to VDD at detection
 otherwise pulled rch_n 0.5 V under VDD (3.8 V on its PMOS gate-drain).
+With M2 at 180 um the capacitor is 6.7 um square (67 fF), and the channel bench
+reads -11.6 to 11.5 mV over the four corners.
 
 Pre-charge edge on NQ
 ~~~~~~~~~~~~~~~~~~~~~
