@@ -93,8 +93,7 @@ Times are from QN falling through VDD/2, at slow_hot:
 ================================  ==========  ==========
 Event                             Before      Now
 ================================  ==========  ==========
-QP falls (QN up-shifter)          0.72 ns     0.55 ns
-KEEP below VDD + 1.0 V            1.19 ns     0.99 ns
+KEEP below VDD + 1.0 V            1.19 ns     1.05 ns
 qn_settled rises                  0.35 ns     0.25 ns
 RCH rises                         0.65 ns     0.53 ns
 rch_lo kicked down                1.03 ns     0.91 ns
@@ -104,17 +103,17 @@ Cathode within 50 mV of VQ        3.39 ns     2.86 ns
 ================================  ==========  ==========
 
 About half of the time is sequencing and half is the cathode. The keepers let go
-only when QP falls, through the QN up-shifter and the comparator's AOI and NOR,
-and M2 must follow them by 0.1 ns, so the QP edge bounds how early RCH may start.
-QP was pulled down by a 1 um NMOS whose source sits at VDD over a grounded bulk,
-so 3 V of back bias left it little drive against about 10 um of comparator gates.
-RCH waited for qn_settled, which trailed qn_low by 0.25 ns so that M2 could not
-close before the keepers let go, although at slow_hot they already led M2 by
-0.51 ns. Behind the pin, the SPAD junction settles through its 1 kOhm with a time
-constant of about 0.53 ns, and the pin stays more than 50 mV below VQ until the
-switch current times the switch resistance falls under 50 mV. The last 250 mV
-took 0.95 ns, and that part shrinks only with the logarithm of the switch
-resistance.
+only when QP falls (0.72 ns after QN), through the QN up-shifter and the
+comparator's AOI and NOR, and M2 must follow them by 0.1 ns, so the QP edge bounds
+how early RCH may start. QP was pulled down by a 1 um NMOS whose source sits at
+VDD over a grounded bulk, so 3 V of back bias left it little drive against about
+10 um of comparator gates. RCH waited for qn_settled, which trailed qn_low by
+0.25 ns so that M2 could not close before the keepers let go, although at slow_hot
+they already led M2 by 0.51 ns. Behind the pin, the SPAD junction settles through
+its 1 kOhm with a time constant of about 0.53 ns, and the pin stays more than
+50 mV below VQ until the switch current times the switch resistance falls under
+50 mV. The last 250 mV took 0.95 ns, and that part shrinks only with the logarithm
+of the switch resistance.
 
 Attempts, with the figure at slow_hot unless stated:
 
@@ -129,8 +128,8 @@ Attempts, with the figure at slow_hot unless stated:
    fast_cold because M2's turn-off charge outgrew its compensation, and the
    quench delay grew to 2.36 ns. Not kept.
 5. The QP pull-down (xqp2) from 1 to 4 um, and in the RCH chain xrb4 from 3 to
-   8 um and xrb8 from 30 to 60 um. KEEP let go 0.2 ns earlier and the row read
-   3.35 ns (hand run). The wider xrb4 slowed rb1 by as much as it sped rb2, so
+   8 um and xrb8 from 30 to 60 um. QP fell 0.17 ns and KEEP 0.2 ns earlier, and
+   the row read 3.35 ns (hand run). The wider xrb4 slowed rb1 by as much as it sped rb2, so
    xrb4 went back to 3 um.
 6. qn_settled driven harder, xset1 from 0.7 to 2 um and xset4 from 1.6 to 4 um,
    with xset5 kept. RCH rose 0.12 ns earlier and the row read 3.27 ns, with the
@@ -143,7 +142,14 @@ Attempts, with the figure at slow_hot unless stated:
    the offset was -19.1 mV at slow_hot (hand run).
 9. The same with a 6.6 um capacitor. Offsets of -5.1 mV (slow_hot), 6.1 mV
    (typical), 14.6 mV (fast_cold) and -8.2 mV (slow_cold).
-10. A 6.7 um capacitor (67 fF), which centres the offsets. Kept.
+10. A 6.7 um capacitor (67 fF), which centres the offsets.
+11. xqp2 back to 2 um. In the short stress run at typical (``signoff sim
+    build/short.toml stress2``, two arrivals) the QN up-shifter's PMOS cascode
+    xshift_up.xqn.xpa read 3.84 V drain-source with xqp2 at 4 um, against 3.70 V
+    before. The larger gate on qn_lo took part of the kick on the rising QN edge,
+    and the late branch closed over a latch node still near 4 V. At 2 um it reads
+    3.74 V, below the run's worst device (M1, 3.84 V, as before). The recharge
+    does not depend on xqp2. Kept.
 
 The kept circuit gives these channel rows (``signoff sim signoff/dacq.toml channel
 --corner CORNER``):
@@ -155,7 +161,7 @@ recharge            2.16 ns    2.86 ns    2.44 ns    1.76 ns
 quench_delay        1.78 ns    2.32 ns    1.96 ns    1.51 ns
 dead_time           10.15 ns   11.06 ns   10.27 ns   9.09 ns
 keeper_lead         0.69 ns    0.94 ns    0.78 ns    0.56 ns
-keeper_nonoverlap   0.45 ns    0.59 ns    0.47 ns    0.38 ns
+keeper_nonoverlap   0.40 ns    0.52 ns    0.43 ns    0.34 ns
 cathode_offset      2.7 mV     -8.6 mV    -11.6 mV   11.5 mV
 precharge_level     2.02 V     1.75 V     1.73 V     2.07 V
 ==================  =========  =========  =========  =========
@@ -165,6 +171,12 @@ The offset spread over the corners is wider than with the 120 um switch (-10.6 t
 3.2 mV), because the turn-off charge and its compensation follow the corners
 differently, and it is the row to watch if M2 grows again. xset4 at 4 um also holds
 qn_settled more firmly against the kick from DET falling in the RCH stack.
+
+The recovery bench meets every row at slow_hot and typical, and each re-quench
+margin is at least 0.94 ns at slow_hot and 0.69 ns at typical. The short stress run reads
+3.98 V gate and drain at slow_hot, on the down-shifter's core latch at the end of
+the power-up as before, and at typical 3.60 V gate (xrl7) and 3.84 V drain
+(M1), within 3 mV of the same runs on the previous circuit.
 
 Convergence
 -----------
