@@ -7,12 +7,12 @@ xm3a CATH VMID na VQ sg13_hv_pmos w=1u l=0.4u ng=1         $ carries M1 current 
 
 * RECHARGE SWITCH
 xm2 nr RCH_B VQ VQ sg13_hv_pmos w=180u l=0.4u ng=18        $ about 25 ohm with M3r, so the 1k SPAD branch settles the pin
-xm3r CATH VMID nr VQ sg13_hv_pmos w=240u l=0.4u ng=24      $ wider than M2, its gate does not switch
+xm3r CATH VMID nr VQ sg13_hv_pmos w=180u l=0.4u ng=18
 * M2 turning off couples part of its gate charge into the cathode, which only
 * M1 would drain, over about 100 ns. An inverted copy of RCH_B takes the same charge out.
 xm2c1 rch_n RCH_B VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
 xm2c2 rch_n RCH_B VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ wide, holds rch_n at VDD while the keeper drags nr down
-xm2c3 rch_n nr cap_cmim w=6.7u l=6.7u
+xm2c3 rch_n nr cap_cmim w=6.5u l=6.5u
 
 * QUENCH SWITCH
 * M5 is staged: the small half follows QN at once, the large half follows two
