@@ -6,7 +6,7 @@ xm1 na VBR VQ VQ sg13_hv_pmos w=0.6u l=6u ng=1
 xm3a CATH VMID na VQ sg13_hv_pmos w=1u l=0.4u ng=1         $ carries M1 current only
 
 * RECHARGE SWITCH
-xm2 nr RCH_B VQ VQ sg13_hv_pmos w=180u l=0.4u ng=18        $ about 25 ohm with M3r, so the 1k SPAD branch settles the pin
+xm2 nr RCH_B VQ VQ sg13_hv_pmos w=180u l=0.4u ng=18        $ about 27 ohm with M3r, so the 1k SPAD branch settles the pin
 xm3r CATH VMID nr VQ sg13_hv_pmos w=180u l=0.4u ng=18
 * M2 turning off couples part of its gate charge into the cathode, which only
 * M1 would drain, over about 100 ns. An inverted copy of RCH_B takes the same charge out.

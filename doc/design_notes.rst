@@ -88,10 +88,11 @@ Recharge at slow_hot
 The recharge row runs from QN falling to the cathode within 50 mV of VQ, and it
 read 3.39 ns at slow_hot against 3.0 ns. We split it in hand runs of the deck that
 ``signoff sim ... channel`` writes, with the sequencer and shifter nodes saved.
-Times are from QN falling through VDD/2, at slow_hot:
+Times are from QN falling through VDD/2, at slow_hot, before the changes and with
+attempt 11 below (the kept circuit reaches 50 mV at 2.94 ns):
 
 ================================  ==========  ==========
-Event                             Before      Now
+Event                             Before      Attempt 11
 ================================  ==========  ==========
 KEEP below VDD + 1.0 V            1.19 ns     1.05 ns
 qn_settled rises                  0.35 ns     0.25 ns
@@ -151,32 +152,42 @@ Attempts, with the figure at slow_hot unless stated:
     3.74 V, below the run's worst device (M1, 3.84 V, as before). The recharge
     does not depend on xqp2. Kept.
 
-The kept circuit gives these channel rows (``signoff sim signoff/dacq.toml channel
---corner CORNER``):
+12. M3r at 240 um cost power. The power bench at typical (``signoff sim
+    signoff/dacq.toml power --corner typical``) read 3.53 mW against 3.37 mW for
+    the previous circuit and the 3.5 mW limit. Most of it is the charge of the
+    larger switch's junctions, which swing with the cathode and nr on every
+    event. With M3r back at 180 um the bench read 3.49 mW, the recharge 2.94 ns
+    and the offset -16.5 mV at slow_hot, so the compensation capacitor went to
+    6.5 um square (63 fF). Kept.
+
+The kept circuit (M2 and M3r at 180 um) gives these channel rows (``signoff sim
+signoff/dacq.toml channel --corner CORNER``):
 
 ==================  =========  =========  =========  =========
 Row                 typical    slow_hot   slow_cold  fast_cold
 ==================  =========  =========  =========  =========
-recharge            2.16 ns    2.86 ns    2.44 ns    1.76 ns
-quench_delay        1.78 ns    2.32 ns    1.96 ns    1.51 ns
-dead_time           10.15 ns   11.06 ns   10.27 ns   9.09 ns
+recharge            2.23 ns    2.94 ns    2.51 ns    1.83 ns
+quench_delay        1.78 ns    2.31 ns    1.95 ns    1.50 ns
+dead_time           10.15 ns   11.05 ns   10.26 ns   9.09 ns
 keeper_lead         0.69 ns    0.94 ns    0.78 ns    0.56 ns
 keeper_nonoverlap   0.40 ns    0.52 ns    0.43 ns    0.34 ns
-cathode_offset      2.7 mV     -8.6 mV    -11.6 mV   11.5 mV
+cathode_offset      2.8 mV     -9.1 mV    -12.2 mV   12.0 mV
 precharge_level     2.02 V     1.75 V     1.73 V     2.07 V
 ==================  =========  =========  =========  =========
 
-The quench delay grew by about 0.015 ns with the larger M3r drain on the cathode.
-The offset spread over the corners is wider than with the 120 um switch (-10.6 to
+The recharge at slow_hot and the power at typical now both sit within 2 % of
+their limits, so a larger switch must come with a cut in power elsewhere. The
+offset spread over the corners is wider than with the 120 um switch (-10.6 to
 3.2 mV), because the turn-off charge and its compensation follow the corners
-differently, and it is the row to watch if M2 grows again. xset4 at 4 um also holds
-qn_settled more firmly against the kick from DET falling in the RCH stack.
+differently. xset4 at 4 um also holds qn_settled more firmly against the kick
+from DET falling in the RCH stack.
 
-The recovery bench meets every row at slow_hot and typical, and each re-quench
-margin is at least 0.94 ns at slow_hot and 0.69 ns at typical. The short stress run reads
-3.98 V gate and drain at slow_hot, on the down-shifter's core latch at the end of
-the power-up as before, and at typical 3.60 V gate (xrl7) and 3.84 V drain
-(M1), within 3 mV of the same runs on the previous circuit.
+With M3r at 240 um the recovery bench met every row at slow_hot and typical, each
+re-quench margin at least 0.94 ns at slow_hot and 0.69 ns at typical, and the
+short stress run read 3.98 V gate and drain at slow_hot, on the down-shifter's
+core latch at the end of the power-up as before, and at typical 3.60 V gate
+(xrl7) and 3.84 V drain (M1), within 3 mV of the same runs on the previous
+circuit.
 
 Convergence
 -----------
@@ -594,8 +605,8 @@ runs the offset 5 ns after re-arm is 3 to 4 mV at typical and -7 mV at
 slow_hot, and the inverter adds no static current. Its
 NMOS is 4 um wide, because the keeper dragging nr from VQ to VDD at detection
 otherwise pulled rch_n 0.5 V under VDD (3.8 V on its PMOS gate-drain).
-With M2 at 180 um the capacitor is 6.7 um square (67 fF), and the channel bench
-reads -11.6 to 11.5 mV over the four corners.
+With M2 at 180 um the capacitor is 6.5 um square (63 fF), and the channel bench
+reads -12.2 to 12.0 mV over the four corners.
 
 Pre-charge edge on NQ
 ~~~~~~~~~~~~~~~~~~~~~
