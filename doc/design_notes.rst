@@ -182,12 +182,12 @@ offset spread over the corners is wider than with the 120 um switch (-10.6 to
 differently. xset4 at 4 um also holds qn_settled more firmly against the kick
 from DET falling in the RCH stack.
 
-With M3r at 240 um the recovery bench met every row at slow_hot and typical, each
-re-quench margin at least 0.94 ns at slow_hot and 0.69 ns at typical, and the
-short stress run read 3.98 V gate and drain at slow_hot, on the down-shifter's
-core latch at the end of the power-up as before, and at typical 3.60 V gate
-(xrl7) and 3.84 V drain (M1), within 3 mV of the same runs on the previous
-circuit.
+The short stress run on the kept circuit reads 3.98 V gate and drain at slow_hot,
+on the down-shifter's core latch at the end of the power-up as before, and at
+typical 3.60 V gate (xrl7) and 3.84 V drain (M1), within 2 mV of the previous
+circuit. With M3r at 240 um the recovery bench met every row at slow_hot and
+typical, each re-quench margin at least 0.94 ns at slow_hot and 0.69 ns at
+typical.
 
 Convergence
 -----------
