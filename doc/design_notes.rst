@@ -185,9 +185,9 @@ from DET falling in the RCH stack.
 The short stress run on the kept circuit reads 3.98 V gate and drain at slow_hot,
 on the down-shifter's core latch at the end of the power-up as before, and at
 typical 3.60 V gate (xrl7) and 3.84 V drain (M1), within 2 mV of the previous
-circuit. With M3r at 240 um the recovery bench met every row at slow_hot and
-typical, each re-quench margin at least 0.94 ns at slow_hot and 0.69 ns at
-typical.
+circuit. The recovery bench meets every row at slow_hot on the kept circuit, each
+re-quench margin at least 0.94 ns. With M3r at 240 um it also met every row at
+typical, each margin at least 0.69 ns.
 
 Convergence
 -----------
