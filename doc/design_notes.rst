@@ -82,6 +82,113 @@ that the kick pulls down, and M2 and M3r are 120 um each. M2 now closes about 1.
 after QN falls at typical. A photon 1.0 ns into recharge still meets a cathode below
 breakdown, so that case stays open.
 
+Recharge at slow_hot
+--------------------
+
+The recharge row runs from QN falling to the cathode within 50 mV of VQ, and it
+read 3.39 ns at slow_hot against 3.0 ns. We split it in hand runs of the deck that
+``signoff sim ... channel`` writes, with the sequencer and shifter nodes saved.
+Times are from QN falling through VDD/2, at slow_hot, before the changes and with
+attempt 11 below (the kept circuit reaches 50 mV at 2.94 ns):
+
+================================  ==========  ==========
+Event                             Before      Attempt 11
+================================  ==========  ==========
+KEEP below VDD + 1.0 V            1.19 ns     1.05 ns
+qn_settled rises                  0.35 ns     0.25 ns
+RCH rises                         0.65 ns     0.53 ns
+rch_lo kicked down                1.03 ns     0.91 ns
+RCH_B below VQ - 0.6 V (M2 on)    1.69 ns     1.58 ns
+Cathode within 300 mV of VQ       2.44 ns     2.07 ns
+Cathode within 50 mV of VQ        3.39 ns     2.86 ns
+================================  ==========  ==========
+
+About half of the time is sequencing and half is the cathode. The keepers let go
+only when QP falls (0.72 ns after QN), through the QN up-shifter and the
+comparator's AOI and NOR, and M2 must follow them by 0.1 ns, so the QP edge bounds
+how early RCH may start. QP was pulled down by a 1 um NMOS whose source sits at
+VDD over a grounded bulk, so 3 V of back bias left it little drive against about
+10 um of comparator gates. RCH waited for qn_settled, which trailed qn_low by
+0.25 ns so that M2 could not close before the keepers let go, although at slow_hot
+they already led M2 by 0.51 ns. Behind the pin, the SPAD junction settles through
+its 1 kOhm with a time constant of about 0.53 ns, and the pin stays more than
+50 mV below VQ until the switch current times the switch resistance falls under
+50 mV. The last 250 mV took 0.95 ns, and that part shrinks only with the logarithm
+of the switch resistance.
+
+Attempts, with the figure at slow_hot unless stated:
+
+1. M2 and M3r from 60 to 120 um, on the first hold-off (typical from 3.7 to
+   3.05 ns).
+2. RCH started with PRE (2.59 ns typical) and the up-shifter's first inverter
+   moved to the node the kick pulls down (2.39 ns typical, 3.12 ns slow_hot).
+   With the single-ramp timer and the ordered up-shifter slow_hot read 3.35 ns.
+3. The old 8 um PMOS in the up-shifter's first inverter. 3.22 ns, but 3.91 V
+   across the shifter's PMOS cascode at typical. Not kept.
+4. M2 and M3r at 180 um. 3.06 ns, but the cathode rested 39 mV above VQ at
+   fast_cold because M2's turn-off charge outgrew its compensation, and the
+   quench delay grew to 2.36 ns. Not kept.
+5. The QP pull-down (xqp2) from 1 to 4 um, and in the RCH chain xrb4 from 3 to
+   8 um and xrb8 from 30 to 60 um. QP fell 0.17 ns and KEEP 0.2 ns earlier, and
+   the row read 3.35 ns (hand run). The wider xrb4 slowed rb1 by as much as it sped rb2, so
+   xrb4 went back to 3 um.
+6. qn_settled driven harder, xset1 from 0.7 to 2 um and xset4 from 1.6 to 4 um,
+   with xset5 kept. RCH rose 0.12 ns earlier and the row read 3.27 ns, with the
+   keepers 0.58 ns ahead of M2 at slow_hot and 0.38 ns at fast_cold (hand runs).
+7. M2 at 150 um, M3r at 200 um and the compensation cap_cmim from 5.7 to 6.4 um
+   square. 2.99 ns, cathode offset -11.9 mV (slow_hot) and 5.7 mV (fast_cold)
+   (hand runs). M3r's gate stays at VMID, so it can grow without adding
+   turn-off charge, and only its drain loads the cathode.
+8. M2 at 180 um, M3r at 240 um and a 7 um compensation capacitor. 2.86 ns, but
+   the offset was -19.1 mV at slow_hot (hand run).
+9. The same with a 6.6 um capacitor. Offsets of -5.1 mV (slow_hot), 6.1 mV
+   (typical), 14.6 mV (fast_cold) and -8.2 mV (slow_cold).
+10. A 6.7 um capacitor (67 fF), which centres the offsets.
+11. xqp2 back to 2 um. In the short stress run at typical (``signoff sim
+    build/short.toml stress2``, two arrivals) the QN up-shifter's PMOS cascode
+    xshift_up.xqn.xpa read 3.84 V drain-source with xqp2 at 4 um, against 3.70 V
+    before. The larger gate on qn_lo took part of the kick on the rising QN edge,
+    and the late branch closed over a latch node still near 4 V. At 2 um it reads
+    3.74 V, below the run's worst device (M1, 3.84 V, as before). The recharge
+    does not depend on xqp2. Kept.
+
+12. M3r at 240 um cost power. The power bench at typical (``signoff sim
+    signoff/dacq.toml power --corner typical``) read 3.53 mW against 3.37 mW for
+    the previous circuit and the 3.5 mW limit. Most of it is the charge of the
+    larger switch's junctions, which swing with the cathode and nr on every
+    event. With M3r back at 180 um the bench read 3.49 mW, the recharge 2.94 ns
+    and the offset -16.5 mV at slow_hot, so the compensation capacitor went to
+    6.5 um square (63 fF). Kept.
+
+The kept circuit (M2 and M3r at 180 um) gives these channel rows (``signoff sim
+signoff/dacq.toml channel --corner CORNER``):
+
+==================  =========  =========  =========  =========
+Row                 typical    slow_hot   slow_cold  fast_cold
+==================  =========  =========  =========  =========
+recharge            2.23 ns    2.94 ns    2.51 ns    1.83 ns
+quench_delay        1.78 ns    2.31 ns    1.95 ns    1.50 ns
+dead_time           10.15 ns   11.05 ns   10.26 ns   9.09 ns
+keeper_lead         0.69 ns    0.94 ns    0.78 ns    0.56 ns
+keeper_nonoverlap   0.40 ns    0.52 ns    0.43 ns    0.34 ns
+cathode_offset      2.8 mV     -9.1 mV    -12.2 mV   12.0 mV
+precharge_level     2.02 V     1.75 V     1.73 V     2.07 V
+==================  =========  =========  =========  =========
+
+The recharge at slow_hot and the power at typical now both sit within 2 % of
+their limits, so a larger switch must come with a cut in power elsewhere. The
+offset spread over the corners is wider than with the 120 um switch (-10.6 to
+3.2 mV), because the turn-off charge and its compensation follow the corners
+differently. xset4 at 4 um also holds qn_settled more firmly against the kick
+from DET falling in the RCH stack.
+
+The short stress run on the kept circuit reads 3.98 V gate and drain at slow_hot,
+on the down-shifter's core latch at the end of the power-up as before, and at
+typical 3.60 V gate (xrl7) and 3.84 V drain (M1), within 2 mV of the previous
+circuit. The recovery bench meets every row at slow_hot on the kept circuit, each
+re-quench margin at least 0.94 ns. With M3r at 240 um it also met every row at
+typical, each margin at least 0.69 ns.
+
 Convergence
 -----------
 
@@ -252,17 +359,6 @@ Rows still missed
 
 Each attempt below was run with the channel or arrivals bench.
 
-- recharge (slow_hot 3.35 ns against 3.0 ns). Earlier attempts, on the first
-  hold-off: M2 and M3r from 60 to 120 um (typical from 3.7 to 3.05 ns), RCH started
-  with PRE (2.59 ns), the up-shifter's first inverter moved to the node the kick
-  pulls down (2.39 ns). Slow_hot kept about 0.7 ns more and read 3.12 ns. With the
-  single-ramp timer RCH waits for KEEP to release, about 1 ns after QN falls, and the
-  ordered up-shifter takes 1.2 ns from RCH to RCH_B at slow_hot. Restoring the old
-  8 um PMOS in the up-shifter's first inverter gave 3.22 ns but 3.91 V across the
-  shifter's PMOS cascode at typical. With the single-ramp hold-off, M2 and M3r at
-  180 um instead of 120 um gave 3.06 ns at slow_hot (from 3.35 ns), but the cathode
-  then rested 39 mV above VQ at fast_cold, because M2's turn-off charge outgrew its
-  compensation, and the quench delay grew to 2.36 ns. Not kept.
 - stress_gate, the hold-off's xset3. In the arrivals run at typical, qn_settled
   rose to 3.68 V when DET fell at the end of a quench. DET sat at the bottom of the
   RCH NAND, so its fall let every inner node of the stack follow rch_n up, and the
@@ -507,6 +603,8 @@ runs the offset 5 ns after re-arm is 3 to 4 mV at typical and -7 mV at
 slow_hot, and the inverter adds no static current. Its
 NMOS is 4 um wide, because the keeper dragging nr from VQ to VDD at detection
 otherwise pulled rch_n 0.5 V under VDD (3.8 V on its PMOS gate-drain).
+With M2 at 180 um the capacitor is 6.5 um square (63 fF), and the channel bench
+reads -12.2 to 12.0 mV over the four corners.
 
 Pre-charge edge on NQ
 ~~~~~~~~~~~~~~~~~~~~~
