@@ -59,7 +59,7 @@ xld db da VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * OUTPUT
 xo1 det_b da VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xo2 det_b da VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ pulls xo3 on
+xo2 det_b da VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ 2u loads da and lets xna reach 4.28 V at power-up
 xo3 DET det_b VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2 $ about 45 fF of wire across the corridor in the drawing
 xo4 DET det_b VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 .ends

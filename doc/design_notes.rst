@@ -987,6 +987,18 @@ the channel bench the quench delay reads 1.85 ns at typical against 1.77 ns, and
 2.41 ns at slow_hot against 2.30 ns, within the 2.5 ns limit. Power at typical is
 3.38 mW against 3.37 mW, and the recovery bench at typical meets every row.
 
+Down-shifter output inverter with the limited kick
+--------------------------------------------------
+
+The wider drivers for the drawing and the limited kicks of the down-shifter were
+made on separate copies. Together, the short arrivals run read 4.28 V drain-source on
+the down-shifter's xna at 5.6 ns (typical), 4.24 V at fast_cold and 4.01 V at
+slow_cold. The 2 um xo2 loads the latch node da, which a rising kick now lifts only to
+VDD - Vtn, so da stays mid-rail longer after the VQ ramp while ma is already at VQ.
+With xo2 back at 1 um and xo3 and xo4 kept at their new widths, the same runs read
+3.84 V at typical (xm1) and 3.86 V at fast_cold (the recharge up-shifter's xpa).
+Reverting xo3 and xo4 as well changed nothing measurable.
+
 Runs outside CI
 ---------------
 
