@@ -6,13 +6,13 @@ xm1 na VBR VQ VQ sg13_hv_pmos w=0.6u l=6u ng=1
 xm3a CATH VMID na VQ sg13_hv_pmos w=1u l=0.4u ng=1         $ carries M1 current only
 
 * RECHARGE SWITCH
-xm2 nr RCH_B VQ VQ sg13_hv_pmos w=180u l=0.4u ng=18        $ about 27 ohm with M3r, so the 1k SPAD branch settles the pin
-xm3r CATH VMID nr VQ sg13_hv_pmos w=180u l=0.4u ng=18
+xm2 nr RCH_B VQ VQ sg13_hv_pmos w=150u l=0.4u ng=15        $ about 32 ohm with M3r; wider costs power at typical
+xm3r CATH VMID nr VQ sg13_hv_pmos w=150u l=0.4u ng=15
 * M2 turning off couples part of its gate charge into the cathode, which only
 * M1 would drain, over about 100 ns. An inverted copy of RCH_B takes the same charge out.
 xm2c1 rch_n RCH_B VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
 xm2c2 rch_n RCH_B VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ wide, holds rch_n at VDD while the keeper drags nr down
-xm2c3 rch_n nr cap_cmim w=6.5u l=6.5u
+xm2c3 rch_n nr cap_cmim w=6.1u l=6.1u
 
 * QUENCH SWITCH
 * M5 is staged: the small half follows QN at once, the large half follows two

@@ -999,6 +999,82 @@ With xo2 back at 1 um and xo3 and xo4 kept at their new widths, the same runs re
 3.84 V at typical (xm1) and 3.86 V at fast_cold (the recharge up-shifter's xpa).
 Reverting xo3 and xo4 as well changed nothing measurable.
 
+The drawn channel in signoff/dacq.toml
+--------------------------------------
+
+On commit 04e04c9 (branch wt_xtr, not merged), signoff/dacq.toml simulated dacq_channel and
+dacq_bias from their layouts, with wiring capacitance only. Its channel bench at typical reads exactly what
+signoff/channel.toml reads (dead time 14.28 ns, quench delay 2.70 ns, recharge 3.80 ns,
+cathode offset -23.9 mV, ``signoff sim signoff/dacq.toml channel --corner typical``).
+The rest bench and the model's comparator noise run take single blocks, which the flat
+extraction does not hold, so benches/rest.sp and model/noise.sp include the blocks'
+schematics themselves. The model's timing run probes the hold-off by its flat names
+(xdut.xholdoff_ready). The attempts below are hand runs of the channel deck at typical on
+the extracted netlist, with the devices edited in place, unless a corner is named.
+
+A smaller ramp capacitor moved the dead time less than its charge suggests. With xcap at
+4 um (24 fF) on 20 uA the dead time was 12.34 ns, with 40 uA into 7.2 um (78 fF, the clear
+switch 4 um) 12.36 ns, with 40 uA into the 6.2 um cap 12.37 ns, and with no ramp capacitor
+at all 12.38 ns. Below about 24 fF the ramp no longer sets the time. Traces of the trip
+comparators show why. The second comparator's tail node carries 28.8 fF of wiring beside
+four 8 um drains, and its 21 uA slews it at only 0.31 V/ns, so its pair steers only once
+the tail is a body-affected threshold above VDD/2, whatever the ramp does. The first
+comparator trips 4 ns after the ramp passes level1, because d2 (19 fF of wiring and the
+6 um gain gate) and then out2 (22 fF) charge slowly, and QN falls 1 ns later again, behind
+the 2 um pull-up of quench_n.
+
+- Tails of 16 um (40 uA) with the 4 um cap gave 11.27 ns, but the re-arm then came 1 ns
+  after M2 closed, before the cathode had settled, and the offset was -49.5 mV. Tails of
+  32 um re-armed on a low cathode and gave two DOUT pulses.
+- The quench latch's pull-up (xl1, xl2) at 6 um instead of 2 um, with 16 um tails and the
+  4 um cap, gave 11.30 ns and -8.5 mV at typical and 10.17 ns and 15.0 mV at fast_cold.
+  At slow_hot the channel re-armed before the recharge and gave four DOUT pulses
+  (cathode offset -785 mV), because there M2 closes 3.3 ns after QN falls.
+- xm2c3 against the 4 um cap's timing: 5.7 um gave -41.1 mV, 5.0 um -16.1 mV, 4.5 um
+  -0.2 mV and 4.4 um 2.8 mV. With 16 um tails and the 6.2 um cap, 4.5 um gave 17.0 mV.
+
+On that commit we kept the 6.2 um ramp capacitor, 16 um tails, the 6 um quench latch pull-up and a 5 um
+xm2c3. Drawn again, it passes DRC and LVS (``signoff run signoff/channel.toml --only
+drc,lvs -j 2``), and over the four corners (``signoff sim signoff/dacq.toml channel
+--corner typical,slow_hot,slow_cold,fast_cold -j 2``) the cathode offset is -11.9 to
+13.2 mV, the dead time 12.55 to 15.42 ns, the recharge 3.23 to 4.91 ns and the quench
+delay 2.31 to 3.58 ns. The recharge no longer counts a dip. The cathode settles once, and
+the time goes into the 2.2 to 3.3 ns from QN falling to M2 closing. The dead time can only
+come down by the time that path gains, since the channel must not re-arm before the
+cathode is back at VQ.
+
+The other benches were run on the kept circuit with the extracted channel:
+
+- Recovery (``signoff sim signoff/dacq.toml recovery --corner typical,slow_hot -j 2``)
+  holds every row at typical. At slow_hot the channel is not re-armed 30 ns after the
+  first photon in the early, late and after-re-arm cases, and a photon at the last trip
+  gives one DOUT pulse at the first step. Two events of 15.4 ns do not fit in the case's
+  30 ns, and the channel does re-arm in every trip case, so we read this as the dead
+  time, not a hang. The re-quench margins are 1.68 to 2.20 ns (M2 off before the
+  keepers), 0.98 to 1.35 ns and 2.67 to 3.55 ns.
+- Threshold (``signoff sim signoff/dacq.toml threshold --corner typical --samples 2``)
+  reads 200.4 and 219.4 mV, armed in both samples.
+- The short stress (``signoff sim build/short.toml stress2 --corner slow_hot``, its cells
+  listed as dacq_channel and dacq_bias) reads 3.69 V gate-source on the comparator's
+  post_quench latch PMOS (xph3) at 7.06 ns, in the power-up, and 4.11 V drain-source on
+  the recharge up-shifter's PMOS cascode (xrch.xpa) at 366.1 ns, in the first event.
+- Power (``signoff sim signoff/dacq.toml power --corner typical``) is 3.86 mW on the
+  extracted channel (VQ 3.19 mW, VDD 0.67 mW), over the 3.5 mW limit. The schematic of
+  the same circuit reads 3.38 mW (``--schematic``), against 3.37 mW before the wider tails
+  and latch, so the rest is the wiring charged at each event. The drawing before these
+  changes reads 3.89 mW extracted (VQ 3.28 mW, VDD 0.62 mW).
+- At typical, ber reads 7.29 photons per one (at most 8), model_timing takes its 13.99 ns
+  dead time from the extracted run and so stops outside 8 to 12 ns, nobias rests safe and
+  rest holds its three rows (3.31 V gate, 3.31 V drain), each with ``signoff sim
+  signoff/dacq.toml BENCH --corner typical``.
+
+None of this was merged. The extracted channel misses the dead time, quench delay,
+recharge and power rows and three recovery rows at slow_hot, while the schematic rows
+that signoff/dacq.toml judges now are met, so the configuration still simulates the
+schematics. The next step is the path from QN falling to M2 closing and the
+comparators' inner nodes, against the extracted netlist, and the wiring's share of the
+power.
+
 Runs outside CI
 ---------------
 
