@@ -243,7 +243,7 @@ Layout
 
 .. image:: ../layout/dacq_channel.png
 
-One channel is drawn flat (324 by 358 um, 116,044 um2) from the schematics by
+One channel is drawn flat (327 by 394 um, 128,985 um2) from the schematics by
 ``layout/dacq_channel.py``. It has no DRC error in the kit's KLayout deck and matches
 its schematic in LVS (369 devices). Its extracted timing misses (doc/layout.rst has the
 wiring of each timing net), so the rows above marked schematic are not yet met on the

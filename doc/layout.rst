@@ -102,28 +102,28 @@ units at the top.
      - trip ladder, level and bias capacitors, bias units, trip comparator bias and the
        second input pair, ramp sources, tail1 well, ramp NMOS, two sequencer rows, NMOS
        and VDD drivers, VDDD well
-     - 162.8 x 266.6
-     - 43,392
+     - 172.8 x 267.4
+     - 46,196
    * - dacq_shift_up
      - two NMOS rows, VDD well, VQ well
-     - 137.9 x 99.2
-     - 13,673
+     - 140.4 x 99.8
+     - 14,004
    * - dacq_stack
      - NMOS, VDD well, VQ well
-     - 60.4 x 67.9
-     - 4,099
+     - 65.5 x 67.9
+     - 4,444
    * - dacq_comparator
      - VQ well, NMOS logic, input pair and reference, mirror units
      - 142.0 x 92.3
      - 13,107
    * - dacq_shift_dn
      - VDD well, NMOS, VQ well
-     - 116.3 x 68.6
-     - 7,972
+     - 125.5 x 72.6
+     - 9,110
    * - dacq_channel
      - all of the above
-     - 314.9 x 391.6
-     - 123,308
+     - 327.3 x 394.0
+     - 128,985
    * - dacq_bias
      - mirror units, NMOS and PMOS (not in the channel)
      - 71.5 x 26.5
@@ -131,7 +131,10 @@ units at the top.
 
 The single column that came before was 219.4 x 620.9 um (136,242 um2), and the first
 two-band drawing 324.1 x 358.0 um (116,044 um2). The wider timing lanes made the channel
-taller by 34 um.
+taller by 34 um. The drawing of the 314.9 x 391.6 um channel (123,308 um2), on which the
+wiring and extracted figures below were taken, grew to the present size with the
+down-shifter's kick limiters, the hold-off's xms7 and the 150 um recharge switch. Those
+were drawn and passed DRC and LVS, but were not extracted again.
 
 Matching
 --------
