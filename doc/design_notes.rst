@@ -987,6 +987,20 @@ the channel bench the quench delay reads 1.85 ns at typical against 1.77 ns, and
 2.41 ns at slow_hot against 2.30 ns, within the 2.5 ns limit. Power at typical is
 3.38 mW against 3.37 mW, and the recovery bench at typical meets every row.
 
+Gate voltage in an event inside the dead time
+---------------------------------------------
+
+The full arrivals runs of the sign-off on commit 2e0c05d, which has every change above,
+read 3.613 V (typical) and 3.614 V (fast_cold) gate-source on the down-shifter's branch
+cascode xpb, at 5492.7 and 5491.2 ns. The last two of the 100 arrivals come at 5481.7
+and 5489.9 ns, so the second photon lands 8.2 ns into the dead time of the first, which
+none of the other 98 gaps does. slow_hot read 3.37 V (the QN up-shifter's xlc at the
+end of the power-up) and slow_cold 3.30 V, and drain-source stayed at 3.56 to 3.88 V.
+That run was stopped before its end so that the row could be listed, and the case is
+open. The channel bench's recovery cases place a photon in recharge but not at this
+point of the hold-off. The next step is a recovery case at 8 ns after the first photon
+with xpb's gate-source printed, then the branch's inner node pb.
+
 Down-shifter output inverter with the limited kick
 --------------------------------------------------
 
