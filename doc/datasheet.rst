@@ -69,13 +69,13 @@ start. The power-up and power-down ramps at 1 and 10 us (``make powerup``) have 
 been run on this circuit.
 
 The upper domain returns its current into VDD. In the power run at typical one channel
-and the bias block draw 90 uA from VDD at rest, but VDD takes back spikes of up to
-9.0 mA for a few hundred picoseconds at the quench and recharge edges
+and the bias block draw 91 uA from VDD at rest, but VDD takes back spikes of up to
+13.4 mA for a few hundred picoseconds at the quench and recharge edges
 (``vdd_sink_peak_ma``), so VDD needs local decoupling next to the IP. At rest, four
-armed channels and the bias block draw 10 uA from VDD at typical but return 34 uA into
-it at slow_hot (``vdd_idle_ua`` of the top bench, clean-clone CI run of commit
-170f8c4), so VDD's regulator must be able to sink current, or VDD must be loaded by
-other circuits on the chip.
+armed channels and the bias block draw 28 uA from VDD at typical but return 31 uA into
+it at slow_hot (``vdd_idle_ua`` of the top bench). Both figures are from the clean-clone
+CI run of commit 0f1bc30. VDD's regulator must therefore be able to sink current, or
+VDD must be loaded by other circuits on the chip.
 
 Operation
 ---------
@@ -93,8 +93,8 @@ counted with a fresh DOUT pulse.
 .. image:: event.png
 
 The figure shows the cathode, QN, RCH_B and DOUT over one event at typical, slow_hot
-and fast_cold (schematic, ``doc/plot_event.py`` on the channel runs of commit a901c6d,
-whose timing differs from 1c31581 only in the ramp, by 0.6 ns of dead time).
+and fast_cold (schematic, ``doc/plot_event.py`` on the channel runs of ``signoff sim
+signoff/dacq.toml channel`` on commit 0f1bc30).
 
 Results
 -------
@@ -111,58 +111,58 @@ Results
    * - Detection threshold below VQ
      - 140 to 260 mV
      - 184 to 218 mV
-     - 162 mV (fast_cold) to 242 mV (slow_hot), 30 mismatch samples at each of the four corners, all completed
-     - schematic, threshold bench, 120 samples, commit a901c6d
+     - 162 mV (fast_cold) to 243 mV (slow_hot), 30 mismatch samples at each of the four corners, all completed
+     - schematic, threshold bench, 120 samples, clean-clone CI run of commit 0f1bc30
    * - Detection to quench onset
      - at most 2.5 ns
-     - 1.77 ns
-     - 1.50 ns (fast_cold) to 2.30 ns (slow_hot)
-     - schematic, channel bench
+     - 1.87 ns
+     - 1.58 ns (fast_cold) to 2.43 ns (slow_hot)
+     - schematic, channel bench, clean-clone CI run of commit 0f1bc30
    * - Dead time
      - 8 to 12 ns
-     - 10.14 ns
-     - 9.08 ns (fast_cold) to 11.05 ns (slow_hot)
-     - schematic, channel bench
+     - 10.27 ns
+     - 9.21 ns (fast_cold) to 11.20 ns (slow_hot)
+     - schematic, channel bench, the same run
    * - Dead time, extracted
      - 8 to 12 ns
-     - 14.6 ns
-     - 13.06 ns (fast_cold) to 16.17 ns (slow_hot), missed
-     - extracted, ``signoff run signoff/channel.toml``
+     - 14.55 ns
+     - 13.03 ns (fast_cold) to 16.12 ns (slow_hot), missed
+     - extracted, ``signoff run signoff/channel.toml``, the same run
    * - Recharge to within 50 mV of VQ
      - at most 3.0 ns
-     - 2.58 ns
-     - 2.13 ns (fast_cold) to 3.39 ns (slow_hot), missed at slow_hot
-     - schematic, channel bench
+     - 2.35 ns
+     - 1.93 ns (fast_cold) to 3.08 ns (slow_hot), missed at slow_hot
+     - schematic, channel bench, the same run
    * - Keeper lead before QN
      - at least 0.1 ns
-     - 0.69 ns
-     - 0.56 to 0.94 ns
-     - schematic, channel bench
+     - 0.80 ns
+     - 0.66 to 1.08 ns
+     - schematic, channel bench, the same run
    * - Keeper non-overlap before M2
      - at least 0.1 ns
-     - 0.37 ns
-     - 0.31 to 0.51 ns
-     - schematic, channel bench
+     - 0.39 ns
+     - 0.34 to 0.52 ns
+     - schematic, channel bench, the same run
    * - Cathode at M2 closing
      - at least 1.5 V
-     - 2.04 V
-     - 1.75 to 2.08 V
-     - schematic, channel bench
+     - 2.02 V
+     - 1.75 to 2.07 V
+     - schematic, channel bench, the same run
    * - Cathode offset 5 ns after re-arm
      - within 20 mV
-     - -1.6 mV
-     - -14.5 to +3.2 mV
-     - schematic, channel bench
+     - +5.9 mV
+     - -9.5 to +15.8 mV
+     - schematic, channel bench, the same run
    * - Power per channel at 20 Mcounts/s
      - at most 3.5 mW
-     - 3.37 mW
+     - 3.49 mW
      - typical only
-     - schematic, power bench
+     - schematic, power bench, the same run
    * - Four channels and logic, errors
      - 0
      - 0
      - 0 at the four corners and in 5 mismatch samples at each
-     - schematic with the RTL in d_cosim, top bench, 24 runs of the clean-clone CI run of commit 170f8c4
+     - schematic with the RTL in d_cosim, top bench, 24 runs of the clean-clone CI run of commit 0f1bc30
    * - Four channels and logic, twelve bits, errors
      - 0
      - 0
@@ -171,12 +171,12 @@ Results
    * - MOS gate voltage over 100 events
      - at most 3.6 V
      - 3.61 V, missed
-     - 3.30 V (slow_cold) to 3.98 V (slow_hot), missed
-     - schematic, arrivals bench, clean-clone CI run of commit 170f8c4
+     - 3.30 V (slow_cold) to 3.61 V (typical and fast_cold), missed
+     - schematic, arrivals bench, clean-clone CI run of commit 0f1bc30
    * - MOS drain-source voltage over 100 events
      - at most 4.0 V
      - 3.84 V
-     - 3.60 V (slow_cold) to 3.98 V (slow_hot), 3.87 V at fast_cold
+     - 3.56 V (slow_hot) to 3.88 V (fast_cold)
      - schematic, arrivals bench, the same run
    * - Nodes outside their domain at rest
      - 0
@@ -207,20 +207,19 @@ gives exactly two DOUT pulses and re-arms at the four corners, with no runt on Q
 RCH_B. The crossings of the supply, temperature and passive corners are in
 doc/crossings.rst.
 
-Stretch rows. A dead time under 9 ns for 100 Mbit/s is not reached (9.08 to 11.05 ns,
+Stretch rows. A dead time under 9 ns for 100 Mbit/s is not reached (9.21 to 11.20 ns,
 schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
-6.95 mean detected photons per channel per one at typical and 6.95 to 7.17 over the
+6.99 mean detected photons per channel per one at typical and 6.99 to 7.20 over the
 four corners, against at most 8 and a Poisson limit of 6.91 (model with the reference
 SPAD, ``ber`` bench, 60,000 bits, timing from the channel run at each corner,
-clean-clone CI run of commit 170f8c4).
+clean-clone CI run of commit 0f1bc30).
 
 Model
 -----
 
 The Python model of one channel (doc/model.rst) takes its timing from a channel run at
 each corner and its SPAD figures from the reference documents. On the arrivals bench's
-100 seeded arrivals at 20 Mcounts/s its count equals the transistor channel's at
-the four corners (rate_error_pct 0, clean-clone CI run of commit 170f8c4). Earlier runs on the hold-off before the 58 fF ramp were within 1.2 % at the
+100 seeded arrivals at 20 Mcounts/s its count is within 1.2 % of the transistor channel's at the four corners (rate_error_pct 0 % at typical, slow_hot and fast_cold, -1.14 % at slow_cold (clean-clone CI run of commit 0f1bc30). Earlier runs on the hold-off before the 58 fF ramp were within 1.2 % at the
 four corners. The comparator's input noise from .noise gives a
 threshold spread of about 0.2 mV rms and a jitter under 0.1 ps rms, printed as
 estimates, because ngspice has no periodic noise analysis.
@@ -245,17 +244,18 @@ Layout
 
 One channel is drawn flat (327 by 394 um, 128,985 um2) from the schematics by
 ``layout/dacq_channel.py``. It has no DRC error in the kit's KLayout deck and matches
-its schematic in LVS (369 devices). Its extracted timing misses (doc/layout.rst has the
+its schematic in LVS (375 devices). Its extracted timing misses (doc/layout.rst has the
 wiring of each timing net), so the rows above marked schematic are not yet met on the
 drawn channel.
 
 Open items
 ----------
 
-- The extracted channel's timing: dead time, quench delay, recharge, keeper
-  non-overlap and the cathode offset.
-- Recharge at slow_hot (3.39 ns), schematic.
-- Gate voltage over 100 events: the down-shifter's core latch at the end of the
-  power-up at slow_hot (3.98 V), and the hold-off's released latch in the power-up
-  re-arm at typical (3.61 V).
+- The extracted channel's timing: dead time, quench delay, recharge and the cathode
+  offset (signoff/channel.toml and doc/layout.rst).
+- Recharge at slow_hot (3.08 ns), schematic. A wider recharge switch meets it but takes
+  the power over 3.5 mW.
+- Gate voltage over 100 events: 3.61 V on the down-shifter's branch cascode in an event
+  whose photon lands 8.2 ns into the dead time of the one before, at typical and
+  fast_cold.
 - The power-up and power-down ramps at 1 and 10 us.

@@ -45,7 +45,8 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - the 100-arrival run completes at the four corners. M4 peaks at 3.54 V
        drain-source, M3a and the clamp at 3.35 V, every stack gate at 3.48 V
        (fast_cold, waveform judged device by device, first hold-off). stress_gate
-       stays open on the hold-off's latches and the down-shifter
+       stays open on the down-shifter's branch cascode (3.61 V in one event inside
+       the dead time, CI run of 0f1bc30)
    * - DR-4
      - A photon during recharge leaves DET high with no new edge, and the channel
        hangs or free-runs.
@@ -92,8 +93,8 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - Non-overlap measured at the device thresholds (KEEP at VDD + 1.0 V, RCH_B at
        VQ - 0.6 V).
      - channel prints ``nonoverlap_ns``
-     - 0.34 ns typical, 0.27 to 0.46 ns at the four corners (schematic); the
-       extracted channel reads 0.05 ns at typical (open)
+     - 0.39 ns typical, 0.34 to 0.52 ns at the four corners (schematic, CI run of
+       0f1bc30); the extracted channel reads 0.55 to 0.61 ns (met)
    * - DR-10
      - VMID kick is about 1.1 pC per edge.
      - moderate
@@ -153,9 +154,9 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - One bias-current ramp on cap_cmim with trips at rppd-ratio fractions of VDD,
        read by PMOS-input comparators, re-arm within 0.5 ns of the last trip.
      - dead_time at every corner; the channel bench prints each interval; crossings
-     - met on the schematic at the four corners and the crossings: 10.1 ns typical,
-       9.08 ns fast_cold to 11.04 ns slow_hot with the 20 uA ramp into 58 fF. The
-       extracted channel reads 13.1 to 16.2 ns (open, ramp wiring)
+     - met on the schematic at the four corners: 10.27 ns typical, 9.21 ns fast_cold
+       to 11.20 ns slow_hot with the 20 uA ramp into 58 fF (CI run of 0f1bc30). The
+       extracted channel reads 13.0 to 16.1 ns (open, the trip comparators' wiring)
    * - FL-3
      - The PMOS cascode of the recharge up-shifter sees 4.83 V drain-source at
        slow_hot as its latch flips.
@@ -164,9 +165,8 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        through the flip.
      - stress_drain at every corner
      - the shifters order every edge (release, kick, then close). Drain-source
-       3.84 V typical, 3.60 V slow_cold and 3.98 V slow_hot (the down-shifter latch
-       at the end of the power-up), arrivals in the CI run of 170f8c4, against 4.86
-       to 5.19 V before
+       3.84 V typical and 3.56 to 3.88 V over the four corners, arrivals in the CI
+       run of 0f1bc30, against 4.86 to 5.19 V before
    * - FL-4
      - Upper-domain nodes held by nothing (the comparator's s_p, post_quench_p2) sit
        wherever rshunt or leakage leaves them, 5.5 V under VQ in one operating point.
@@ -199,9 +199,9 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - moderate
      - Aim at 2.8 mW; the datasheet states the VDD decoupling.
      - power bench
-     - 3.36 mW at typical (comparator tail cut from 120 to 100 uA, ramp raised to
-       20 uA). The 2.8 mW goal is not reached. VDD sinks up to 9.0 mA in spikes
-       (power bench prints ``vdd_sink_peak_ma``)
+     - 3.49 mW at typical (CI run of 0f1bc30), after the wider drivers and the
+       150 um recharge switch; 3.36 mW before them. The 2.8 mW goal is not reached.
+       VDD sinks up to 13.4 mA in spikes (power bench prints ``vdd_sink_peak_ma``)
    * - FL-8
      - CI took 10 minutes with nothing drawn at reltol=1e-3, before the power-up
        starts, extraction, the model and the faults.

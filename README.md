@@ -25,30 +25,29 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives every figure with its source and run. The
-schematic figures below come from `signoff sim` runs of each bench at the four corners
-on the circuit of commit 170f8c4 unless the datasheet names another run. The schematics
-carry no wiring since the channel is drawn. The drawn channel passes DRC and LVS, but
-its extracted timing misses (dead time 13.1 to 16.2 ns), so those rows are open in
-`signoff/pending` with the recharge at slow_hot and the gate voltage.
+figures below come from the clean-clone CI run of commit 0f1bc30 on the schematics,
+which carry no wiring since the channel is drawn, unless a row says extracted. The drawn channel passes DRC and LVS, but
+its extracted timing misses (dead time 13.0 to 16.1 ns), so that row is open in
+`signoff/pending` with the recharge at slow_hot and the gate voltage in one event.
 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
-| Detection threshold below VQ | 140 to 260 mV | 184 to 218 mV | 162 to 242 mV, 120 mismatch samples | schematic |
-| Detection to quench onset | at most 2.5 ns | 1.77 ns | 1.50 to 2.30 ns | schematic |
-| Dead time | 8 to 12 ns | 10.14 ns | 9.08 to 11.05 ns | schematic |
-| Dead time | 8 to 12 ns | 14.6 ns | 13.06 to 16.17 ns (missed) | extracted |
-| Recharge to within 50 mV | at most 3.0 ns | 2.58 ns | 2.13 to 3.39 ns (missed at slow_hot) | schematic |
-| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.37 mW | typical only | schematic |
+| Detection threshold below VQ | 140 to 260 mV | 184 to 218 mV | 162 to 243 mV, 120 mismatch samples | schematic |
+| Detection to quench onset | at most 2.5 ns | 1.87 ns | 1.58 to 2.43 ns | schematic |
+| Dead time | 8 to 12 ns | 10.27 ns | 9.21 to 11.20 ns | schematic |
+| Dead time | 8 to 12 ns | 14.55 ns | 13.03 to 16.12 ns (missed) | extracted |
+| Recharge to within 50 mV | at most 3.0 ns | 2.35 ns | 1.93 to 3.08 ns (missed at slow_hot) | schematic |
+| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.49 mW | typical only | schematic |
 | Four channels and logic | 0 errors | 0 | 0 at four corners and 20 mismatch samples | schematic and RTL |
-| MOS gate voltage over 100 events | at most 3.6 V | 3.61 V (missed) | 3.30 to 3.98 V (missed) | schematic |
-| MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.60 to 3.98 V | schematic |
-| Model against channel, counted rate | within 5 % | 0 % | 0 % at the four corners | model and schematic |
+| MOS gate voltage over 100 events | at most 3.6 V | 3.61 V (missed) | 3.30 to 3.61 V (missed at typical and fast_cold) | schematic |
+| MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.56 to 3.88 V | schematic |
+| Model against channel, counted rate | within 5 % | 0 % | -1.14 to 0 % | model and schematic |
 | Logic bench, reset test, flow slack | 0 failures, 0 unknown, slack at least 0 | 0 of 1278, 0, +0.12 ns setup and hold | flow at slow and fast | RTL and routed logic |
-| Photons per one for 2e-3 (stretch) | at most 8 | 6.95 | 6.95 to 7.17 | model |
+| Photons per one for 2e-3 (stretch) | at most 8 | 6.99 | 6.99 to 7.20 | model |
 
 The figures over 100 events, the model's rate, the power and the photons per one are
-from the clean-clone CI run of commit 170f8c4. Power counts VDD as zero whenever its mean
-current flows back into the supply. VDD takes back spikes of up to 9.0 mA at the
+from the clean-clone CI run of commit 0f1bc30. Power counts VDD as zero whenever its mean
+current flows back into the supply. VDD takes back spikes of up to 13.4 mA at the
 quench and recharge edges and needs local decoupling.
 
 ## Supplies
@@ -101,7 +100,7 @@ failure is on the pending list.
 
 ## Run times
 
-The clean-clone sign-off of commit 170f8c4 ran for 108 minutes on 8 cores, against the
-30-minute aim (pending). The four arrivals runs took 48 to 58 minutes of ngspice each,
-the 24 top runs about 10 minutes each and the 120 threshold samples 40 seconds each. The arrivals and top benches are listed first in `signoff/dacq.toml`, but signoff
-still started the threshold samples first.
+The clean-clone CI run of commit 0f1bc30 took 75 minutes on 8 cores (`.ci/run` from
+start to exit), against the 30-minute aim (pending). The four arrivals runs took about
+45 to 55 minutes of ngspice each, the 24 top runs about 10 minutes each and the 120
+threshold samples about 40 seconds each.
