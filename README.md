@@ -101,6 +101,6 @@ failure is on the pending list.
 ## Run times
 
 The clean-clone CI run of commit 0f1bc30 took 75 minutes on 8 cores (`.ci/run` from
-start to exit), against the 30-minute aim (pending). The four arrivals runs took about
-45 to 55 minutes of ngspice each, the 24 top runs about 10 minutes each and the 120
+start to exit), against the 30-minute aim (pending). The four arrivals runs took 29 to
+38 minutes of ngspice each, the 24 top runs about 10 minutes each and the 120
 threshold samples about 40 seconds each.
