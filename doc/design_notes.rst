@@ -1113,4 +1113,4 @@ has 102,564 points, about 1,000 an arrival, and four fifths of them lie between 
 other (the down-shifter, the hold-off latches, both up-shifters, the trip comparators
 and the re-arm), each taking 20 to 90 points at reltol 1e-4. No node rings and no
 source forces a small step. A shorter run would need fewer events or fewer devices, and
-both are fixed by the rows, so the sign-off stays near 100 minutes on 8 cores.
+both are fixed by the rows. The clean-clone CI run of 0f1bc30 took 75 minutes on 8 cores.
