@@ -158,10 +158,17 @@ Attempts, with the figure at slow_hot unless stated:
     larger switch's junctions, which swing with the cathode and nr on every
     event. With M3r back at 180 um the bench read 3.49 mW, the recharge 2.94 ns
     and the offset -16.5 mV at slow_hot, so the compensation capacitor went to
-    6.5 um square (63 fF). Kept.
+    6.5 um square (63 fF).
+13. The same circuit together with the wider drivers of the drawing and the
+    down-shifter's limited kicks read 3.53 mW at typical, over the limit.
+14. M2 and M3r at 160 um with a 6.2 um capacitor. 3.03 ns at slow_hot and 3.498 mW.
+15. M2 and M3r at 150 um with a 6.1 um capacitor. 3.08 ns at slow_hot and 3.487 mW,
+    kept, so the recharge row stays open at slow_hot. In the clean-clone CI run of
+    commit 0f1bc30 the channel bench reads 2.35 ns typical and 1.93 to 3.08 ns, with
+    cathode offsets of -9.5 to +15.8 mV.
 
-The kept circuit (M2 and M3r at 180 um) gives these channel rows (``signoff sim
-signoff/dacq.toml channel --corner CORNER``):
+Attempt 12's circuit (M2 and M3r at 180 um, not kept) gave these channel rows
+(``signoff sim signoff/dacq.toml channel --corner CORNER``):
 
 ==================  =========  =========  =========  =========
 Row                 typical    slow_hot   slow_cold  fast_cold
@@ -175,17 +182,17 @@ cathode_offset      2.8 mV     -9.1 mV    -12.2 mV   12.0 mV
 precharge_level     2.02 V     1.75 V     1.73 V     2.07 V
 ==================  =========  =========  =========  =========
 
-The recharge at slow_hot and the power at typical now both sit within 2 % of
-their limits, so a larger switch must come with a cut in power elsewhere. The
+With that circuit the recharge at slow_hot and the power at typical both sat within 2 %
+of their limits, so a larger switch must come with a cut in power elsewhere. The
 offset spread over the corners is wider than with the 120 um switch (-10.6 to
 3.2 mV), because the turn-off charge and its compensation follow the corners
 differently. xset4 at 4 um also holds qn_settled more firmly against the kick
 from DET falling in the RCH stack.
 
-The short stress run on the kept circuit reads 3.98 V gate and drain at slow_hot,
+The short stress run on attempt 12's circuit reads 3.98 V gate and drain at slow_hot,
 on the down-shifter's core latch at the end of the power-up as before, and at
 typical 3.60 V gate (xrl7) and 3.84 V drain (M1), within 2 mV of the previous
-circuit. The recovery bench meets every row at slow_hot on the kept circuit, each
+circuit. The recovery bench meets every row at slow_hot on that circuit, each
 re-quench margin at least 0.94 ns. With M3r at 240 um it also met every row at
 typical, each margin at least 0.69 ns.
 
