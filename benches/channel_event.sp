@@ -21,7 +21,8 @@ btrig trig 0 v = max(max(v(first), v(cases)), max(max(v(early), v(late)), max(v(
 .control
 set num_threads=1
 save cath xspad.junction dout vq vdd vddd xdut.qn xdut.keep xdut.rch_b xdut.det xdut.xholdoff.ready xdut.xholdoff.trip3
-+ xdut.xstack.nr xdut.xstack.na xdut.xcomparator.sense
++ xdut.xstack.nr xdut.xstack.na xdut.xcomparator.sense xdut.xholdoff.ramp xdut.xholdoff.level1 xdut.xholdoff.level3
++ xdut.xholdoff.trip1 xdut.xholdoff.pbias
 
 * ONE PHOTON
 tran 0.2n 360n
@@ -44,6 +45,9 @@ meas tran t_det when v(xdut.det)='vdd_v/2' rise=1 from=299n
 meas tran t_quench when v(xdut.qn)='vdd_v/2' rise=1 from=299n
 meas tran t_release when v(xdut.qn)='vdd_v/2' fall=1 from=299n
 meas tran t_trip when v(xdut.xholdoff.trip3)='vdd_v/2' rise=1 from=299n
+meas tran t_trip1 when v(xdut.xholdoff.trip1)='vdd_v/2' rise=1 from=299n
+meas tran t_level1 when v(xdut.xholdoff.ramp)=v(xdut.xholdoff.level1) rise=1 from=299n
+meas tran t_level3 when v(xdut.xholdoff.ramp)=v(xdut.xholdoff.level3) rise=1 from=299n
 meas tran t_rearm when v(xdut.xholdoff.ready)='vdd_v/2' rise=1 from=299n
 meas tran t_m2_open when v(xdut.rch_b)='(vq_v+vdd_v)/2' rise=1 from=299n
 meas tran t_keep_on when v(xdut.keep)='vdd_v+1.0' rise=1 from=299n
@@ -69,6 +73,21 @@ let nonoverlap_ns = (t_m2_on - t_keep_off)*1e9
 let cath_at_m2_v = cath_at_m2
 let cath_offset_mv = (cath_rested - vq_v)*1e3
 
+* TIMER AND RECHARGE PATHS
+* Each trip comparator's delay runs from the ramp crossing its own level. The
+* ramp sources must not be kicked by DET, so pbias is watched for 2 ns after it.
+let trip1_delay_ns = (t_trip1 - t_level1)*1e9
+let trip3_delay_ns = (t_trip - t_level3)*1e9
+let qn_to_m2_ns = (t_m2_on - t_release)*1e9
+let m2_to_home_ns = (t_settled - t_m2_on)*1e9
+let t_det_end = t_det + 2n
+meas tran pbias_at_det find v(xdut.xholdoff.pbias) at=$&t_det
+meas tran pbias_high max v(xdut.xholdoff.pbias) from=$&t_det to=$&t_det_end
+meas tran pbias_low min v(xdut.xholdoff.pbias) from=$&t_det to=$&t_det_end
+let pbias_up = pbias_high - pbias_at_det
+let pbias_down = pbias_at_det - pbias_low
+let pbias_kick_mv = 1e3*(pbias_up*(pbias_up ge pbias_down) + pbias_down*(pbias_down gt pbias_up))
+
 * NO LIGHT
 * Exactly one DOUT pulse in the 60 ns after the first photon
 let above = v(dout) gt vddd_v/2
@@ -77,4 +96,5 @@ let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * window[1,len
 let pulses_single = floor(mean(steps gt 0)*length(steps) + 0.5)
 print armed quench_delay_ns dead_time_ns recharge_ns detect_to_det_ns ramp_ns trip_to_rearm_ns m2_open_ns
 print keeper_lead_ns nonoverlap_ns cath_at_m2_v cath_offset_mv pulses_single
+print trip1_delay_ns trip3_delay_ns qn_to_m2_ns m2_to_home_ns pbias_kick_mv
 .endc
