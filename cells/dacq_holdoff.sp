@@ -85,8 +85,8 @@ xar7 armed armed_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xar8 armed armed_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
 * QUENCH LATCH
-xl1 quench_n go l1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xl2 l1 quench VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xl1 quench_n go l1 VDD sg13_hv_pmos w=6u l=0.4u ng=1 $ wide, the series pair lifts the QN driver's gates at trip1
+xl2 l1 quench VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1
 xl3 quench_n go VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xl4 quench_n quench VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xl5 quench trip1 l5 VDD sg13_hv_pmos w=2u l=0.4u ng=1
@@ -138,18 +138,25 @@ xrl7 released released_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xrl8 released released_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * RCH OUTPUT
-xrc1 rch_n qn_settled rc2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc2 rc2 trip1 rc3 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc3 rc3 released_n rc4 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc4 rc4 trip3_n rc9 VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrc9 rc9 DET VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ at the bottom, so its fall cannot kick an inner node below ground
-xrc5 rch_n qn_settled VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xrc6 rch_n trip1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xrc7 rch_n released_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xrc8 rch_n trip3_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xrc10 rch_n DET VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ DET falling ends RCH in one stage, the latch keeps it low
+* rch_ready gathers the slow conditions while the quench is held, so RCH follows
+* the latch's release through two stages only. DET falling still ends RCH in one.
+xen1 rch_ready_n trip1 en2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xen2 en2 released_n en3 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xen3 en3 trip3_n VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xen4 rch_ready_n trip1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xen5 rch_ready_n released_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xen6 rch_ready_n trip3_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xen7 rch_ready rch_ready_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xen8 rch_ready rch_ready_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+
+xrc1 rch_n quench_n rc2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ the latch state, not QN, so RCH starts with QN's fall
+xrc2 rc2 rch_ready rc3 VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xrc3 rc3 DET VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ at the bottom, so its fall cannot kick an inner node below ground
+xrc4 rch_n quench_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrc5 rch_n rch_ready VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrc6 rch_n DET VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrcn RCH rch_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xrcp RCH rch_n VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1 $ about 40 fF of up-shifter input
+xrcp RCH rch_n VDD VDD sg13_hv_pmos w=8u l=0.4u ng=1 $ about 40 fF of up-shifter input
 
 * M2 REPLICA DELAY
 * m2_safe rises once M2 has had time to open after RCH falls, so a re-quench
@@ -163,23 +170,12 @@ xms5 m2_safe safe2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xms6 m2_safe safe2 VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 $ slow rise
 xms7 m2_safe VSS cap_cmim w=1.5u l=1.5u $ holds m2_safe within the rails when safe2 rises
 
-* QUENCH END
-* The keepers let go through QP, well ahead of M2, so qn_settled only
-* buffers qn_low for the RCH stack and adds about 0.1 ns.
-xlown qn_low QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ trips near 1.6 V, just below VDD/2
-xlowp qn_low QN VDD VDD sg13_hv_pmos w=2.5u l=0.4u ng=1
-xset1 qn_low_n qn_low VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xset2 qn_low_n qn_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-xset3 qn_settled qn_low_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xset4 qn_settled qn_low_n VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
-xset5 qn_settled VSS cap_cmim w=2.6u l=2.6u $ holds qn_settled within the rails when DET falls and lifts the RCH stack
-
 * PRE OUTPUT
 xpr1 pre_n trip1 pr2 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
-xpr2 pr2 qn_low pr3 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+xpr2 pr2 quench_n pr3 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ with QN's fall, since M5 lets go as fast as M7 closes
 xpr3 pr3 trip3_n VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
 xpr4 pre_n trip1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-xpr5 pre_n qn_low VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xpr5 pre_n quench_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xpr6 pre_n trip3_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xpron PRE pre_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 xprop PRE pre_n VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 $ drives the pre-charge inverter, about 40 fF
