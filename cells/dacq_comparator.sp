@@ -96,6 +96,6 @@ xao6 hold_b post_quench_b aoi_p VQ sg13_hv_pmos w=4u l=0.4u ng=1
 * KEEP = not (RCH_UP or hold_b)
 xk1 keep_p RCH_UP VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xk2 KEEP hold_b keep_p VQ sg13_hv_pmos w=6u l=0.4u ng=1
-xk3 KEEP RCH_UP VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xk3 KEEP RCH_UP VDD VSS sg13_hv_nmos w=8u l=0.45u ng=1
 xk4 KEEP hold_b VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
 .ends
