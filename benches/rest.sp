@@ -39,9 +39,9 @@ xload3 ib3 ib3 0 0 sg13_hv_nmos w=6u l=10u
 * QN, PRE and RCH set the sequencer state instead of its ramp.
 xmidrail vq 0 vmid dacq_midrail
 xstack cath vq vdd 0 vmid vmid qn pre keep rch_b dacq_stack
-xcomparator cath vq vdd 0 vmid ib0 rch_up qp det_hi det keep dacq_comparator
+xcomparator cath vq vdd 0 vmid ib0 rch_b qp det_hi det keep dacq_comparator
 xshift_dn det_hi det vq vdd 0 vmid dacq_shift_dn
-xshift_up rch qn rch_b qp rch_up vq vdd 0 vmid dacq_shift_up
+xshift_up rch qn rch_b qp vq vdd 0 vmid dacq_shift_up
 xspad cath anode trig dacq_spad
 vanode anode 0 {vq-24}
 vtrig trig 0 0

@@ -3,9 +3,9 @@
 * BLOCKS
 xmidrail VQ VSS vmid dacq_midrail
 xstack CATH VQ VDD VSS vmid vmid qn pre keep rch_b dacq_stack
-xcomparator CATH VQ VDD VSS vmid IB rch_up qp det_hi det keep dacq_comparator
+xcomparator CATH VQ VDD VSS vmid IB rch_b qp det_hi det keep dacq_comparator
 xshift_dn det_hi det VQ VDD VSS vmid dacq_shift_dn
-xshift_up rch qn rch_b qp rch_up VQ VDD VSS vmid dacq_shift_up
-xholdoff det IB VDD VSS VDDD qn pre rch DOUT dacq_holdoff
+xshift_up rch qh rch_b qp VQ VDD VSS vmid dacq_shift_up
+xholdoff det IB VDD VSS VDDD qn qh pre rch DOUT dacq_holdoff
 
 .ends

@@ -1,4 +1,4 @@
-.subckt dacq_comparator CATH VQ VDD VSS VMID IREF RCH_UP QP DET_HI DET KEEP
+.subckt dacq_comparator CATH VQ VDD VSS VMID IREF RCH_B QP DET_HI DET KEEP
 
 * CLAMP AND SENSE KEEPER
 * The clamp stops SENSE at VMID + |Vtp| when the cathode falls, and the keeper
@@ -60,13 +60,15 @@ xb4 DET_HI schmitt_b VDD VSS sg13_hv_nmos w=12u l=0.45u ng=2
 * QP and cleared in recharge or once DET_HI falls, so the keepers release when
 * QP falls although DET_HI is still high, and the pre-charge runs with the inner
 * nodes free.
+xrb1 in_recharge RCH_B VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1   $ strong pull-up, trips early as RCH_B falls
+xrb2 in_recharge RCH_B VDD VSS sg13_hv_nmos w=1u l=0.9u ng=1
 xdn1 det_hi_n DET_HI VQ VQ sg13_hv_pmos w=1u l=0.4u ng=1
 xdn2 det_hi_n DET_HI VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-xph1 post_quench_p1 RCH_UP VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xph1 post_quench_p1 in_recharge VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
 xph2 post_quench_p2 det_hi_n post_quench_p1 VQ sg13_hv_pmos w=2u l=0.4u ng=1
 xph3 post_quench post_quench_b post_quench_p2 VQ sg13_hv_pmos w=2u l=0.4u ng=1
-xph4 post_quench RCH_UP VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xph4 post_quench in_recharge VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xph5 post_quench det_hi_n VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xph6 post_quench post_quench_b VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xph7 post_quench_b_p QP VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
@@ -78,12 +80,12 @@ xph10 post_quench_b post_quench VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * An inner node of a PMOS stack is taken to VDD whenever a device between it and
 * VQ is off, and aoi_m to VDD while xao2 is off, so none of them floats out of
 * the upper domain. None of them ever drives its gate's output the wrong way.
-xhn1 post_quench_p1 RCH_UP VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhn1 post_quench_p1 in_recharge VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhn2 post_quench_p2 det_hi_n VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhn3 post_quench_b_p QP VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhn4 aoi_m det_hi_n VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 xhn5 aoi_p QP VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-xhn6 keep_p RCH_UP VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+xhn6 keep_p in_recharge VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * hold_b = not (QP or (DET_HI and post_quench_b))
 xao1 hold_b QP VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -93,9 +95,9 @@ xao4 aoi_p QP VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 xao5 hold_b DET_HI aoi_p VQ sg13_hv_pmos w=4u l=0.4u ng=1
 xao6 hold_b post_quench_b aoi_p VQ sg13_hv_pmos w=4u l=0.4u ng=1
 
-* KEEP = not (RCH_UP or hold_b)
-xk1 keep_p RCH_UP VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
+* KEEP = not (in_recharge or hold_b)
+xk1 keep_p in_recharge VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xk2 KEEP hold_b keep_p VQ sg13_hv_pmos w=6u l=0.4u ng=1
-xk3 KEEP RCH_UP VDD VSS sg13_hv_nmos w=8u l=0.45u ng=1
+xk3 KEEP in_recharge VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xk4 KEEP hold_b VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
 .ends

@@ -1,30 +1,21 @@
-.subckt dacq_shift_up RCH QN RCH_B QP RCH_UP VQ VDD VSS VMID
+.subckt dacq_shift_up RCH QN RCH_B QP VQ VDD VSS VMID
 
 * RECHARGE PATH
-* Both latch nodes are kicked as RCH rises, so the M2 driver takes rch_hi and its
-* three stages, and the keeper release takes rch_lo.
+* rch_lo is kicked down as RCH rises, so the chain starts there.
 xrch RCH rch_hi rch_lo VQ VDD VSS VMID dacq_upshift
-xrb3 rb2 rch_hi VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
-xrb4 rb2 rch_hi VDD VSS sg13_hv_nmos w=8u l=0.45u ng=1
+xrb1 rb1 rch_lo VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xrb2 rb1 rch_lo VDD VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ wide, so a latch node that lags the VQ ramp at power-up still reads as high
+xrb3 rb2 rb1 VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
+xrb4 rb2 rb1 VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xrb5 rb3 rb2 VQ VQ sg13_hv_pmos w=24u l=0.4u ng=3
 xrb6 rb3 rb2 VDD VSS sg13_hv_nmos w=12u l=0.45u ng=2
 xrb7 RCH_B rb3 VQ VQ sg13_hv_pmos w=60u l=0.4u ng=6          $ M2 gate, about 0.3 pF
 xrb8 RCH_B rb3 VDD VSS sg13_hv_nmos w=60u l=0.45u ng=6          $ as wide as the PMOS, body effect weakens it
 
-* KEEPER RELEASE
-* RCH_UP rises with the latch, three stages ahead of RCH_B, so the keepers let go
-* before M2 closes. It falls only once RCH_B is back up, so on a re-quench the keepers
-* wait for M2 to open.
-xru1 RCH_UP rch_lo VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
-xru2 RCH_UP RCH_B VQ VQ sg13_hv_pmos w=1u l=0.4u ng=1
-xru3 RCH_UP rch_lo ru_m VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xru4 ru_m RCH_B VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xru5 ru_m RCH_B VQ VQ sg13_hv_pmos w=0.3u l=0.4u ng=1            $ holds ru_m while xru4 is off
-
 * QUENCH PATH
 xqn QN qn_hi qn_lo VQ VDD VSS VMID dacq_upshift
 xqp1 QP qn_lo VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
-xqp2 QP qn_lo VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ QP falling releases the keepers, which M2 must wait for
+xqp2 QP qn_lo VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ QP falling releases the keepers, which M2 must wait for
 .ends
 
 .subckt dacq_upshift IN OUT OUT_B VQ VDD VSS VMID

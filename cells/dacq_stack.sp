@@ -21,10 +21,13 @@ xm4 CATH VMID nq VSS sg13_hv_nmos w=40u l=0.45u ng=4       $ twice M5, keeps M4 
 xm5a nq QN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1           $ current-limited first step, NQ stays near VMID - Vtn
 xm5b nq qn_late VSS VSS sg13_hv_nmos w=18u l=0.45u ng=2
 * qn_mid falls slowly and rises fast, so M5b closes late and opens at once.
-xm5d1 qn_mid QN VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
-xm5d2 qn_mid QN VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1          $ starved pull-down, about 0.5 ns
+* The starving device sits below a short switch and has its gate on VDD, so QN's edge
+* reaches qn_mid through a small gate only and cannot lift it over VDD.
+xm5d1 qn_mid QN VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xm5d2 qn_mid QN qn_starve VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xm5d5 qn_starve VDD VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1       $ starved pull-down, about 0.5 ns
 xm5d3 qn_late qn_mid VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
-xm5d4 qn_late qn_mid VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1     $ M5b lets go before M7 closes
+xm5d4 qn_late qn_mid VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * NQ KEEPER AND PRE-CHARGE
 xm6 nq QN VDD VDD sg13_hv_pmos w=1u l=0.8u ng=1            $ weak, holds NQ at VDD between events
@@ -34,6 +37,6 @@ xm7d2 pre_b PRE VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 
 * UPPER KEEPERS
 * Sources on VDD and bulks on the substrate, so the threshold carries 3.3 V of back bias
-xm8 na KEEP VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xm8 na KEEP VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1             $ small, its gate edge kicks NA, which carries only M1's current
 xm9 nr KEEP VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
 .ends

@@ -15,13 +15,13 @@ xmidrail vq 0 vmid dacq_midrail
 
 * COMPARATOR
 vcath cath 0 dc {vq-0.2} ac 1
-* DET and QP are held low. RCH_UP is held high as in recharge, which keeps the
+* DET and QP are held low. RCH_B is held low as in recharge, which keeps the
 * keepers off, because their loop would otherwise latch the operating point into
 * a detection. None of the three acts on the path from the cathode to out2.
-vrch_up rch_up 0 {vq}
+vrch_b rch_b 0 {vdd}
 vqp qp 0 {vdd}
 vdet det 0 0
-xcomparator cath vq vdd 0 vmid ib0 rch_up qp det_hi det keep dacq_comparator
+xcomparator cath vq vdd 0 vmid ib0 rch_b qp det_hi det keep dacq_comparator
 cdet_hi det_hi 0 5f
 ckeep keep 0 10f
 
