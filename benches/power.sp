@@ -42,10 +42,23 @@ meas tran vdd_idle avg i(vdd) from=250n to=295n
 meas tran vdd_sink_peak max i(vdd) from=290n to=1.29u
 let vdd_idle_ua = vdd_idle*1e6
 let vdd_sink_peak_ma = vdd_sink_peak*1e3
+
+* PARTS
+* Idle is the armed channel before the first photon. The rest of each supply's mean
+* over the window is charge drawn by the 20 events.
+meas tran vq_idle avg i(vq) from=250n to=295n
+let vq_idle_ua = -vq_idle*1e6
+let vq_idle_mw = -vq_v*vq_idle*1000
+let vdd_idle_mw = -vdd_v*vdd_idle*1000
+let vq_event_pc = -(vq_current - vq_idle)*1u/20*1e12
+let vdd_event_pc = -(vdd_current - vdd_idle)*1u/20*1e12
+let vq_event_mw = vq_mw - vq_idle_mw
+let vdd_event_mw = vdd_mw - vdd_idle_mw
 let above = v(dout) gt 'vddd_v/2'
 let after = time gt 290n
 let steps = (above[1,length(above)-1] - above[0,length(above)-2]) * after[1,length(after)-1]
 let counts = floor(mean(steps gt 0)*length(steps) + 0.5)
 print armed power_mw vq_mw vdd_mw vddd_mw vdd_return_ua vdd_idle_ua vdd_sink_peak_ma counts
+print vq_idle_ua vq_idle_mw vdd_idle_mw vq_event_pc vdd_event_pc vq_event_mw vdd_event_mw
 .endc
 .end
