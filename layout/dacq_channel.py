@@ -37,24 +37,10 @@ WELL = 0.62  # NWell around thick-oxide P+ and ties (NW.c1, NW.e1)
 HV_GAP = 10.0  # from a VQ well to a row at another potential
 GAP = 4.0  # between wells and rows of the 3.3 V domain
 RISER_SPACE = 1.4  # between risers, wider than the tracks' because risers run long and side by side
-RAIL = 12  # a net on more devices than this is a rail, and does not steer the placement
 TIMING = {"ramp", "qn", "det", "det_hi", "keep", "rch_b", "qp", "rch", "pre", "sense", "cath"}
-TIMING_WEIGHT = 12.0  # their pull on the placement against that of other nets
 LINE_GAP = 0.8  # between the strips of a resistor ladder
 STUB_PITCH = 1.0
 LADDER_LINE = 100.0  # longest rppd line of a ladder
-
-# FLOORPLAN
-# Two bands of columns, left to right, face one corridor of Metal3 tracks. The blocks of a column
-# are drawn bottom up as one stack of rows, and every net that leaves a column drops to the corridor
-# on Metal4. A block marked "~" has its rows upside down, and a column that holds a block in
-# MIRRORED is turned over about its vertical axis. The midrail sends its nets upwards, so it lies
-# at the foot of a lower column.
-BELOW = [["dacq_holdoff"], ["dacq_midrail", "dacq_shift_up", "dacq_stack~"]]
-ABOVE = [["dacq_shift_dn"], ["dacq_comparator"]]
-MIRRORED = {"dacq_holdoff", "dacq_shift_dn"}
-COLUMN_GAP = HV_GAP
-
 
 def timing(net):
     return net.split(".")[-1].lower() in TIMING
@@ -148,8 +134,9 @@ class Terminal:
 
 
 # DEVICES
-def mos(sheet, kind, x, y, w, l, ng, gate, drain, source):
-    """One MOS PCell with its gate bar, source bus and drain bar; returns its active and terminals."""
+def mos(sheet, kind, x, y, w, l, ng, gate, drain, source, tie_net=None):
+    """One MOS PCell with its gate bar, source bus and drain bar; returns its active and terminals.
+    A source on tie_net is strapped to the row's tie on Metal1 and gets no terminal."""
     device = sheet.place("nmosHV" if kind == "n" else "pmosHV", {"w": um(w), "l": um(l), "ng": ng}, x, y)
     active = device.extent(ACTIV)
     strips = device.boxes(METAL[1])
@@ -173,6 +160,9 @@ def mos(sheet, kind, x, y, w, l, ng, gate, drain, source):
         sheet.rect(METAL[1], strip.left, bottom - 0.5, strip.right, bottom)
     sheet.rect(METAL[1], tab, bottom - 0.8, sources[-1].right, bottom - 0.5)
     middle = (bottom + top) / 2
+    strapped = source == tie_net
+    if strapped:
+        sheet.rect(METAL[1], tab, bottom - 1.6, tab + 0.4, bottom - 0.5)
 
     if gate == drain == source:
         # DUMMY
@@ -189,7 +179,7 @@ def mos(sheet, kind, x, y, w, l, ng, gate, drain, source):
             sheet.cuts(1, centre, middle)
         first_drain = (drains[0].left + drains[0].right) / 2
         sheet.rect(METAL[2], first_drain - 0.2, middle - 0.2, active.right + 0.9, middle + 0.2)
-        return active, [Terminal(source, tab + 0.2, bottom - 0.65, False, on_metal2=True)]
+        return active, [] if strapped else [Terminal(source, tab + 0.2, bottom - 0.65, False, on_metal2=True)]
 
     # DRAIN BAR
     # The strips are as narrow as a contact, so each Via1 gets its own Metal1 pad.
@@ -205,9 +195,8 @@ def mos(sheet, kind, x, y, w, l, ng, gate, drain, source):
     left = (drains[0].left + drains[0].right) / 2 - 0.2
     sheet.rect(METAL[2], left, middle - height / 2, active.right + 1.1, middle + height / 2)
 
-    return active, [Terminal(gate, tab + 0.2, top + 0.39, True),
-                    Terminal(drain, active.right + 0.7, middle, True, on_metal2=True),
-                    Terminal(source, tab + 0.2, bottom - 0.65, False)]
+    terminals = [Terminal(gate, tab + 0.2, top + 0.39, True), Terminal(drain, active.right + 0.7, middle, True, on_metal2=True)]
+    return active, terminals if strapped else terminals + [Terminal(source, tab + 0.2, bottom - 0.65, False)]
 
 
 def tie(sheet, kind, left, bottom, length, net):
@@ -368,12 +357,12 @@ PASSIVES = {"rppd": resistor, "cap_cmim": capacitor, "ladder": ladder}
 BLOCKING = {"cap_cmim"}  # passives whose via stacks hold Metal4
 
 
-def row(sheet, kind, base, devices, passives=()):
+def row(sheet, kind, base, devices, passives=(), tie_net=None):
     """MOS of one kind side by side, active bottoms at base, then any resistors and capacitors."""
     x = 0.0
     actives, terminals = [], []
     for _, w, l, ng, gate, drain, source in devices:
-        active, found = mos(sheet, kind, x + 0.9, base, w, l, ng, gate, drain, source)
+        active, found = mos(sheet, kind, x + 0.9, base, w, l, ng, gate, drain, source, tie_net)
         actives.append(active)
         terminals += found
         x = active.right + DEVICE_GAP
@@ -510,9 +499,6 @@ class Row:
     tie: str
     devices: list = dataclasses.field(default_factory=list)  # (name, w, l, ng, gate, drain, source)
     passives: list = dataclasses.field(default_factory=list)
-    draw: object = None  # a row of its own kind: draw(sheet, bottom) gives terminals, top, right, extents
-    fixed: int = 0  # leading devices, the matched sets, that keep their places
-    nets: set = dataclasses.field(default_factory=set)  # those that a row of its own kind reaches
 
 
 def rows_of(devices, plan, rename, outside):
@@ -526,19 +512,14 @@ def rows_of(devices, plan, rename, outside):
     by_name = {device.name: device for device in devices}
 
     def greedy(index):
-        return not callable(plan[index]) and any(item == "mos" or not item.startswith("x") and ":" not in item
-                                                 for item in plan[index][3])
+        return any(item == "mos" or not item.startswith("x") and ":" not in item for item in plan[index][3])
 
     # Matched sets are claimed before any row takes free devices.
     for index in range(len(plan)):
-        for _, units in [] if callable(plan[index]) else plan[index][2]:
+        for _, units in plan[index][2]:
             taken |= {id(by_name[rename(name)]) for name in units.values()}
 
     for index in sorted(range(len(plan)), key=greedy):
-        if callable(plan[index]):
-            rows[index] = plan[index](devices, rename)
-            taken |= {id(device) for device in devices}
-            continue
         kind, tie_net, sets, rest = plan[index]
         tie_net = rename(tie_net)
         found = rows[index] = Row(kind, tie_net)
@@ -546,19 +527,20 @@ def rows_of(devices, plan, rename, outside):
             units = {letter: rename(name) for letter, name in units.items()}
             found.devices += matched(order, units, by_name, tie_net)
             taken |= {id(by_name[name]) for name in units.values()}
-        found.fixed = len(found.devices)
-        for device in devices:
-            if id(device) in taken:
-                continue
-            wanted = "mos" in rest or any(device.name.startswith(rename(item)) for item in rest if item.startswith("x"))
-            if wanted and kind_of(device) == kind and device.nodes[3] == tie_net:
-                drain, gate, source = device.nodes[:3]
-                found.devices.append((device.name, device.w * device.m, device.l, device.ng * device.m, gate, drain, source))
-                taken.add(id(device))
-            elif any(device.model == model and device.name.startswith(rename(prefix) if prefix else "")
-                     for model, _, prefix in (item.partition(":") for item in rest)):
-                found.passives.append(device)
-                taken.add(id(device))
+        for item in rest:
+            for device in devices:
+                if id(device) in taken:
+                    continue
+                model, _, prefix = item.partition(":")
+                if item == "mos" or item.startswith("x") and device.name.startswith(rename(item)):
+                    if kind_of(device) == kind and device.nodes[3] == tie_net:
+                        drain, gate, source = device.nodes[:3]
+                        found.devices.append((device.name, device.w * device.m, device.l, device.ng * device.m,
+                                              gate, drain, source))
+                        taken.add(id(device))
+                elif device.model == model and device.name.startswith(rename(prefix) if prefix else ""):
+                    found.passives.append(device)
+                    taken.add(id(device))
         if "ladder" in rest:
             strings = [device for device in devices if device.model == "rppd" and id(device) not in taken]
             inner = {net for device in strings for net in device.nodes[:2]}
@@ -646,11 +628,6 @@ def ordered(names):
 def lay_row(sheet, plan, tie_bottom):
     """The tie, the MOS and the passives of one row, under one thick oxide and, for PMOS, one well.
     Returns its terminals, top, right end and the extents that risers must avoid."""
-    if plan.draw:
-        part = Sheet(sheet.cell, sheet.x, sheet.y + tie_bottom)
-        terminals, top, right, extents = plan.draw(part)
-        moved = [dataclasses.replace(terminal, y=terminal.y + tie_bottom) for terminal in terminals]
-        return moved, top + tie_bottom, right, [box.moved(db.DVector(0, tie_bottom)) for box in extents]
     kind = plan.kind
     if not plan.devices:
         _, extents, terminals = row(sheet, kind, tie_bottom, [], plan.passives)
@@ -658,7 +635,7 @@ def lay_row(sheet, plan, tie_bottom):
         right = max(extent.right for extent, _ in extents)
         return terminals, top, right, [extent for extent, blocks in extents if blocks]
     base = tie_bottom + tie_height(kind) + 1.3
-    actives, extents, terminals = row(sheet, kind, base, plan.devices, plan.passives)
+    actives, extents, terminals = row(sheet, kind, base, plan.devices, plan.passives, plan.tie)
     tie_active, tie_terminal = tie(sheet, kind, 0.0, tie_bottom, snap(actives[-1].right + 1.6), plan.tie)
     top = max(box.top for box in actives + [extent for extent, _ in extents])
     right = max([extent.right for extent, _ in extents] + [tie_active.right + 0.6])
@@ -753,11 +730,12 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False):
 
 # MIDRAIL
 def midrail(devices, rename):
-    """The divider and its decoupling as one row, with VQ, VMID and VSS leaving upwards on Metal2."""
+    """The divider and its decoupling, checked against the one drawing that the script has of them."""
     top, middle, bottom = rename("VQ"), rename("VMID"), rename("VSS")
     strings = {tuple(device.nodes[:2]): device for device in devices if device.model == "rhigh"}
     plates = {tuple(device.nodes[:2]): device for device in devices if device.model == "cap_cmim"}
-    if set(strings) != {(top, middle), (middle, bottom)} or set(plates) != {(top, middle), (middle, bottom)}:
+    if set(strings) != {(top, middle), (middle, bottom)} or set(plates) != {(top, middle), (middle, bottom)} \
+            or len(devices) != 4:
         raise SystemExit("dacq_midrail: the drawing holds two rhigh strings and two cap_cmim, VQ to VMID to VSS")
     if len({(device.w, device.l) for device in strings.values()}) > 1 or len({(d.w, d.l) for d in plates.values()}) > 1:
         raise SystemExit("dacq_midrail: the drawing holds equal strings and equal plates")
@@ -766,7 +744,15 @@ def midrail(devices, rename):
     def draw(sheet):
         return draw_midrail(sheet, string.w, string.l, plate.w, plate.l, top, middle, bottom)
 
-    return Row("n", bottom, draw=draw, nets={top, middle, bottom})
+    return draw
+
+
+@dataclasses.dataclass
+class Midrail:
+    pins: dict  # net: (x, y) of its Metal4 pad at the right side
+    plates: db.DBox
+    floor: float  # where a block may stand on the divider, under the plates
+    edge: float  # the rightmost x that such a block may reach
 
 
 def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, vss):
@@ -816,7 +802,6 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
         sheet.via(5, 6, x, (bus_bottom + bus_top) / 2)
     vmid_y = top_string[1].center().y
     sheet.via(1, 2, right_x, vmid_y)
-    sheet.rect(METAL[2], right_x - 0.2, vmid_y - 0.2, riser + 0.3, vmid_y + 0.2)
     sheet.rect(METAL[2], riser - 0.3, vmid_y - 0.2, riser + 0.3, bus_bottom + 1.0)
     sheet.via(2, 5, riser, bus_bottom + 1.0, 2, 2)
 
@@ -834,11 +819,19 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
     sheet.via(1, 5, vss_x, cap_bottom + 0.5, 2, 2)
     sheet.rect(METAL[5], right_cap + cap_width, cap_bottom - 0.6, vss_x + 1.0, cap_bottom + 1.5)
 
-    top = cap_bottom + cap_length + 0.6
-    terminals = [Terminal(vq, vq_x, bus_bottom + 1.0, True, on_metal2=True),
-                 Terminal(vmid, riser, bus_bottom + 1.0, True, on_metal2=True),
-                 Terminal(vss, vss_x, cap_bottom + 0.5, True, on_metal2=True)]
-    return terminals, top, vss_x + 1.0, [db.DBox(vq_x - 1.0, 0.0, vss_x + 1.0, top)]
+    # EXITS
+    # The three nets leave at the right side on Metal4 pads, from which they climb beside the block
+    # that stands on the divider. VQ crosses under that block on Metal3, between the ties and the bus.
+    vmid_exit, vq_exit, vq_track = vss_x + 2.4, vss_x + 4.8, ties[1] + 1.0
+    sheet.rect(METAL[2], right_x - 0.2, vmid_y - 0.2, vmid_exit + 0.2, vmid_y + 0.2)
+    sheet.via(2, 4, vmid_exit, vmid_y)
+    sheet.via(2, 3, vq_x, vq_track, 2, 2)
+    sheet.rect(METAL[3], vq_x - 0.5, vq_track - 0.5, vq_exit + 0.5, vq_track + 0.5)
+    sheet.via(3, 4, vq_exit, vq_track, 2, 2)
+
+    plates = db.DBox(-0.6, cap_bottom - 0.6, right_cap + cap_width + 0.6, cap_bottom + cap_length + 0.6)
+    return Midrail({vss: (vss_x, cap_bottom + 0.5), vmid: (vmid_exit, vmid_y), vq: (vq_exit, vq_track)}, plates,
+                   bus_top + 1.5, vss_x - 1.5)
 
 
 # PLANS
@@ -846,10 +839,8 @@ SEQUENCER = ["xt3", "xa", "xf", "xar", "xr1", "xr2", "xhr", "xrun"] + [f"xq{inde
     + [f"xl{index}" for index in range(1, 9)]
 TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
 
-# Rows from the bottom up: (kind, tie net, matched sets, what else the row takes).
+# Rows from the bottom up: (kind, tie net, matched sets, what else the row takes, in order).
 PLANS = {
-    "dacq_midrail": [midrail],
-
     # The VSS row holds the quench switch and the NMOS keepers, the VDD well the pre-charge and the
     # M5 delay, the VQ well the active resistor and the recharge switch.
     "dacq_stack": [
@@ -860,14 +851,13 @@ PLANS = {
 
     # The tail, hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
     "dacq_comparator": [
-        ("p", "VQ", [], ["mos"]),
-        ("n", "VSS", [], ["mos"]),
+        ("n", "VSS", [("TTHTRHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
         ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
                                                                   "rppd:xrref", "cap_cmim:xcref"]),
-        ("n", "VSS", [("TTHTRHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
+        ("n", "VSS", [], ["mos"]),
+        ("p", "VQ", [], ["mos"]),
     ],
 
-    # The VDD well sits below the substrate row and the VQ well above it.
     "dacq_shift_dn": [
         ("p", "VDD", [], ["mos"]),
         ("n", "VSS", [], ["mos", "cap_cmim"]),
@@ -886,21 +876,18 @@ PLANS = {
         ("p", "VDD", [("abDcd", {"a": "xmp0", "b": "xmp1", "D": "xmpd", "c": "xmp2", "d": "xmp3"})], []),
     ],
 
-    # The ladder lies alone at the bottom, outside, and the bias units above it sit around xbias
-    # with the ramp legs and the trip legs alternating. The trip comparators' tails and sources
-    # follow. The ramp's devices fill the next three rows, the VDD well with the ramp sources and
-    # the second comparator's pair, the tail1 well with the first pair and the ramp capacitor, and
-    # the NMOS clear switch, each pair interdigitated. The sequencer and the output drivers lie at
-    # the top, next to the corridor.
+    # The ladder and the bias units lie at the bottom, under the midrail's plates, so the hold-off's own
+    # capacitors stand in the upper rows. The ramp's devices fill neighbouring rows, and the sequencer
+    # and the output drivers lie at the top, next to the corridor.
     "dacq_holdoff": [
         ("n", "VSS", [], ["ladder"]),
-        ("n", "VSS", [], ["cap_cmim:xlevel", "cap_cmim:xhold", "cap_cmim:xthold"]),
         ("n", "VSS", [("aAbBXcCdD", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias",
                                      "c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
         ("p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], TRIP_BIAS),
         ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xempty", "xtrip1.", "xtrip3."]),
-        ("p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], ["cap_cmim:xcap"]),
-        ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xtrip3."]),
+        ("p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
+        ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xtrip3.", "cap_cmim:xcap"]),
+        ("n", "VSS", [], ["cap_cmim:xlevel", "cap_cmim:xhold", "cap_cmim:xthold"]),
         ("n", "VSS", [], SEQUENCER + ["cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
         ("p", "VDD", [], SEQUENCER),
         ("n", "VSS", [], ["mos"]),
@@ -908,11 +895,11 @@ PLANS = {
         ("p", "VDDD", [], ["mos"]),
     ],
 }
+PLANS["dacq_midrail"] = [midrail]
 
 
-def block_rows(cell, cells, devices, entry, outside):
+def block_rows(cell, cells, devices, model, outside):
     """The rows of one block of cell, named and connected as in cell."""
-    model = entry.rstrip("~")
     found = {block: (name, nodes) for name, block, nodes in instances(cell, cells)}
     name, nodes = found[model]
     nets = dict(zip(cells[model][0], nodes))
@@ -922,8 +909,9 @@ def block_rows(cell, cells, devices, entry, outside):
 
     inside = [device for device in devices if device.name.startswith(name + ".")]
     used = {net for device in devices if not device.name.startswith(name + ".") for net in device.nodes}
-    plan = PLANS[model][::-1] if entry.endswith("~") else PLANS[model]
-    return rows_of(inside, plan, rename, outside | used), {net for device in inside for net in device.nodes}
+    if callable(PLANS[model][0]):
+        return PLANS[model][0](inside, rename), {net for device in inside for net in device.nodes}
+    return rows_of(inside, PLANS[model], rename, outside | used), {net for device in inside for net in device.nodes}
 
 
 def terminal_nets(rows):
@@ -933,94 +921,85 @@ def terminal_nets(rows):
         nets |= {net for entry in plan.devices for net in entry[4:]}
         for device in plan.passives:
             nets |= set(getattr(device, "nodes", [])[:2]) | set(getattr(device, "exported", ()))
-        nets |= plan.nets
     return nets
 
 
+# FLOORPLAN
+# The blocks stand around the loop in the order the signal flows. The lower band holds, left to right,
+# the hold-off, the up-shifter and the stack at the CATH edge, and the upper band the down-shifter and
+# the comparator, which ends at the same edge. Lower blocks hang from the corridor's floor and upper ones
+# stand on its roof, and every net between blocks runs on one Metal3 track in the corridor. The
+# midrail's divider lies under the hold-off, and its plates over the hold-off's lower rows.
+LOWER = ["dacq_holdoff", "dacq_shift_up", "dacq_stack"]
+UPPER = ["dacq_shift_dn", "dacq_comparator"]
+UNDER = "dacq_holdoff"  # the block that stands on the midrail
+BLOCK_GAP = HV_GAP
+PLATE_CLEARANCE = 1.0  # between the midrail's plates and any Metal5, TopVia1 or TopMetal1 of a block
+
+
 def assemble(top, cell, cells):
-    """The channel: its columns drawn as cells of their own, placed around the corridor, and flattened."""
+    """The channel: each block drawn as a cell of its own, placed around the corridor, and flattened."""
     layout = top.layout()
     ports = cells[cell][0]
-    blocks = [entry.rstrip("~") for column in BELOW + ABOVE for entry in column]
-    models = [model for _, model, _ in instances(cell, cells)]
-    if sorted(blocks) != sorted(models):
-        raise SystemExit(f"{cell}: the floorplan holds {', '.join(sorted(blocks))}, the schematic {', '.join(sorted(models))}")
+    found = {model: name for name, model, _ in instances(cell, cells)}
+    if sorted(found) != sorted(LOWER + UPPER + ["dacq_midrail"]):
+        raise SystemExit(f"{cell}: the floorplan holds {', '.join(sorted(LOWER + UPPER + ['dacq_midrail']))}, "
+                         f"the schematic {', '.join(sorted(found))}")
     devices = flatten(cell, cells)
 
-    # COLUMNS
-    columns, mirrored = [], []
-    for band, entries in [(0, column) for column in BELOW] + [(1, column) for column in ABOVE]:
-        mirrored.append(any(entry.rstrip("~") in MIRRORED for entry in entries))
-        rows, nets = [], set()
-        for entry in entries:
-            found, inside = block_rows(cell, cells, devices, entry, set(ports))
-            rows += found
-            nets |= inside
-        columns.append((band, rows, nets))
-    pins_of = []
-    for index, (band, rows, nets) in enumerate(columns):
-        others = {net for other, (_, _, found) in enumerate(columns) if other != index for net in found}
-        pins_of.append(sorted(nets & others & terminal_nets(rows)))
+    # BLOCKS
+    planned = {model: block_rows(cell, cells, devices, model, set(ports)) for model in LOWER + UPPER + ["dacq_midrail"]}
+    tiles = {}
+    for model in LOWER + UPPER:
+        rows, nets = planned[model]
+        others = {net for other, (_, inside) in planned.items() if other != model for net in inside}
+        tile = layout.create_cell(model)
+        labels, xs, pin_y = draw_rows(Sheet(tile), rows, [net for net in ports if net in nets],
+                                      sorted(nets & others & terminal_nets(rows)), downwards=model in UPPER)
+        tiles[model] = (tile, labels, xs, pin_y)
+        box = tile.dbbox()
+        print(f"{model}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+    divider = layout.create_cell("dacq_midrail")
+    rail = planned["dacq_midrail"][0](Sheet(divider))
 
-    pin_column = []
+    # PLACEMENT
+    # The lower blocks hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
+    offsets, cursor = {}, 0.0
+    for model in LOWER:
+        box = tiles[model][0].dbbox()
+        offsets[model] = db.DVector(snap(cursor - box.left), snap(-box.top))
+        cursor += box.width() + BLOCK_GAP
+    edge = cursor - BLOCK_GAP
+    for model in UPPER[::-1]:
+        box = tiles[model][0].dbbox()
+        offsets[model] = db.DVector(snap(edge - box.right), snap(-box.bottom))
+        edge -= box.width() + BLOCK_GAP
+    under = tiles[UNDER][0].dbbox().moved(offsets[UNDER])
+    rail_offset = db.DVector(snap(under.right - rail.edge), snap(under.bottom - rail.floor))
+    pins = [(net, offsets[model].x + x, pin_y + offsets[model].y, int(model in UPPER))
+            for model, (_, _, xs, pin_y) in tiles.items() for net, x in xs.items()]
+    pins += [(net, x + rail_offset.x, y + rail_offset.y, 0) for net, (x, y) in rail.pins.items()]
+    beside = LOWER[LOWER.index(UNDER) + 1] if UNDER != LOWER[-1] else None
+    if beside and max(x for x, _ in rail.pins.values()) + rail_offset.x + 2.0 > offsets[beside].x + tiles[beside][0].dbbox().left:
+        raise SystemExit(f"the midrail's risers have no room between {UNDER} and {beside}")
 
-    def place(targets):
-        """The columns drawn and placed side by side, with the upper band slid into place."""
-        tiles = []
-        for index, ((band, rows, nets), pins) in enumerate(zip(columns, pins_of)):
-            tile = layout.create_cell(f"{cell}_column{index}")
-            labels, xs, pin_y = draw_rows(Sheet(tile), arrange(rows, targets[index]), [net for net in ports if net in nets],
-                                          pins, downwards=band == 1)
-            tiles.append((band, tile, labels, xs, pin_y))
-
-        # PLACEMENT
-        # The lower columns hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
-        # A mirrored column is turned over about its vertical axis, to bring its pins to its right side.
-        offsets, cursors = [], [0.0, 0.0]
-        for (band, tile, _, _, _), flip in zip(tiles, mirrored):
-            box = tile.dbbox().transformed(db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0))
-            offsets.append(db.DVector(snap(cursors[band] - box.left), snap(-box.top if band == 0 else -box.bottom)))
-            cursors[band] += box.width() + COLUMN_GAP
-        pins = [(net, offset.x + (-xs[net] if flip else xs[net]), pin_y + offset.y, band)
-                for (band, _, _, xs, pin_y), offset, flip in zip(tiles, offsets, mirrored) for net in xs]
-        pin_column[:] = [index for index, (_, _, _, xs, _) in enumerate(tiles) for _ in xs]
-
-        # The upper band slides along the lower one to the place where the corridor's timing nets are shortest.
-        def cost(shift):
-            spans = {}
-            for net, x, _, band in pins:
-                x += shift if band == 1 else 0.0
-                low, high = spans.get(net, (x, x))
-                spans[net] = (min(low, x), max(high, x))
-            return sum((high - low) * (TIMING_WEIGHT if timing(net) else 1.0) for net, (low, high) in spans.items())
-
-        slack = cursors[0] - cursors[1]
-        shift = min((snap(step * 0.5) for step in range(round(2 * min(0.0, slack)), round(2 * max(0.0, slack)) + 1)),
-                    key=cost)
-        offsets = [offset + db.DVector(shift if band == 1 else 0.0, 0) for offset, (band, *_) in zip(offsets, tiles)]
-        pins = [(net, x + (shift if band == 1 else 0.0), y, band) for net, x, y, band in pins]
-        return tiles, offsets, pins
-
-    # A first placement shows where each net's other pins lie. The columns are then drawn again with
-    # their devices on such nets drawn towards those pins, and placed again.
-    tiles, offsets, pins = place([{} for _ in columns])
-    targets = []
-    for index, ((band, tile, _, xs, _), offset, flip) in enumerate(zip(tiles, offsets, mirrored)):
-        found = {}
-        for net in xs:
-            others = [x for other, (name, x, _, _) in enumerate(pins) if name == net and pin_column[other] != index]
-            if others:
-                middle = sum(others) / len(others) - offset.x
-                found[net] = -middle if flip else middle
-        targets.append(found)
-        layout.prune_cell(tile.cell_index(), -1)
-    tiles, offsets, pins = place(targets)
     lanes = corridor_lanes(pins)
     floor = 1.0
     roof = max(floor + height(lanes) + 1.0, HV_GAP)
-    for (band, tile, _, _, _), offset, flip in zip(tiles, offsets, mirrored):
-        lift = db.DVector(0, roof if band == 1 else 0.0)
-        top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, offset + lift)))
+    for model, (tile, _, _, _) in tiles.items():
+        lift = db.DVector(0, roof if model in UPPER else 0.0)
+        top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(offsets[model] + lift)))
+    top.insert(db.DCellInstArray(divider.cell_index(), db.DTrans(rail_offset)))
+
+    # PLATES
+    # Nothing of a block may reach the midrail's plates on Metal5 or above.
+    plates = db.Region(rail.plates.moved(rail_offset).enlarged(PLATE_CLEARANCE, PLATE_CLEARANCE).to_itype(layout.dbu))
+    for model, (tile, _, _, _) in tiles.items():
+        moved = db.ICplxTrans(db.DCplxTrans(offsets[model] + db.DVector(0, roof if model in UPPER else 0.0)), layout.dbu)
+        for layer in (METAL[5], METAL[6], CUT[4], CUT[5]):
+            shapes = db.Region(tile.begin_shapes_rec(layout.layer(*layer))).transformed(moved)
+            if not (shapes & plates).is_empty():
+                raise SystemExit(f"{model} reaches the midrail's plates on layer {layer[0]}")
 
     # CORRIDOR
     sheet = Sheet(top)
@@ -1043,9 +1022,9 @@ def assemble(top, cell, cells):
         vias[net] = x
 
     labels = {}
-    for (band, _, found, _, _), offset, flip in zip(tiles, offsets, mirrored):
-        for net, (level, x, y) in found.items():
-            labels.setdefault(net, (level, offset.x + (-x if flip else x), y + offset.y + (roof if band == 1 else 0.0)))
+    for model, (_, found_labels, _, _) in tiles.items():
+        for net, (level, x, y) in found_labels.items():
+            labels.setdefault(net, (level, offsets[model].x + x, y + offsets[model].y + (roof if model in UPPER else 0.0)))
     for net in ports:
         if net in track_y:
             labels[net] = (3, track_y[net][0] + 0.3, track_y[net][1])
@@ -1054,8 +1033,8 @@ def assemble(top, cell, cells):
 
 
 def corridor_lanes(pins):
-    """Corridor tracks in lanes, bottom up. Where a lower and an upper column's pins of two nets would
-    meet on Metal4, the lower one's track lies below the upper one's."""
+    """Corridor tracks in lanes, bottom up. Where a lower and an upper pin of two nets would meet on
+    Metal4, the lower one's track lies below the upper one's."""
     spans = {}
     for net, x, _, _ in pins:
         low, high = spans.get(net, (x, x))
@@ -1089,46 +1068,14 @@ def corridor_lanes(pins):
     return lanes
 
 
-def arrange(rows, targets=None, rounds=12):
-    """Order the free MOS of every row so that each lies near the mean place of the devices that share
-    its nets, which shortens the tracks. Passives count as lying at their row's end. A net in targets
-    leaves the column, and its pin's place there pulls as hard as its devices."""
-
-    def pitch(entry):
-        _, _, l, ng, *_ = entry
-        return 0.9 + ng * l + (ng + 1) * 0.35 + DEVICE_GAP
-
-    counts = collections.Counter(net for plan in rows for entry in plan.devices for net in set(entry[4:]))
-    for _ in range(rounds):
-        places = collections.defaultdict(list)
-        for plan in rows:
-            x = 0.0
-            for entry in plan.devices:
-                for net in set(entry[4:]):
-                    places[net].append(x + pitch(entry) / 2)
-                x += pitch(entry)
-            for device in plan.passives:
-                for net in getattr(device, "nodes", [])[:2]:
-                    places[net].append(x + 10.0)
-        for net, x in (targets or {}).items():
-            places[net] += [x] * len(places[net])
-        for plan in rows:
-            free, x, keys = plan.devices[plan.fixed:], sum(map(pitch, plan.devices[:plan.fixed])), []
-            for entry in free:
-                nets = [net for net in set(entry[4:]) if 1 < counts[net] <= RAIL]
-                weights = [TIMING_WEIGHT if timing(net) else 1.0 for net in nets]
-                keys.append(sum(weight * sum(places[net]) / len(places[net]) for net, weight in zip(nets, weights))
-                            / sum(weights) if nets else x)
-                x += pitch(entry)
-            plan.devices[plan.fixed:] = [entry for _, entry in sorted(zip(keys, free), key=lambda pair: pair[0])]
-    return rows
-
-
 def draw(sheet, cell):
     cells = library()
     ports = cells[cell][0]
+    if cell == "dacq_midrail":
+        rail = midrail(flatten(cell, cells), str)(sheet)
+        return {net: (4, x, y) for net, (x, y) in rail.pins.items()}
     if cell in PLANS:
-        return draw_rows(sheet, arrange(rows_of(flatten(cell, cells), PLANS[cell], str, set(ports))), ports)[0]
+        return draw_rows(sheet, rows_of(flatten(cell, cells), PLANS[cell], str, set(ports)), ports)[0]
     return assemble(sheet.cell, cell, cells)
 
 
