@@ -32,7 +32,12 @@ WIRE = 0.4
 SPACE = 0.6  # between straight tracks
 TIMING_SPACE = 1.2  # between a lane that holds a timing net and the next, where coupling would load the net
 WIDE = {"VQ", "VDD", "VSS", "CATH"}
-DEVICE_GAP = 2.6
+FINGER = 4.0  # widest finger of a free MOS
+STACK_FINGER = 10.0  # in the stack, whose switches would otherwise run three times as long
+DEVICE_GAP = 1.5  # leaves 0.4 um of Metal2 between a drain bar and the next gate's pad
+RAIL_SPACE = 0.8
+STUB_CLEAR = 1.0  # between Metal2 stubs of two nets that meet one channel from both sides
+CHANNEL_MARGIN = 0.4  # between a row's outline and the nearest track
 WELL = 0.62  # NWell around thick-oxide P+ and ties (NW.c1, NW.e1)
 HV_GAP = 10.0  # from a VQ well to a row at another potential
 GAP = 4.0  # between wells and rows of the 3.3 V domain
@@ -40,6 +45,7 @@ RISER_SPACE = 1.4  # between risers, wider than the tracks' because risers run l
 TIMING = {"ramp", "qn", "det", "det_hi", "keep", "rch_b", "qp", "rch", "pre", "sense", "cath"}
 LINE_GAP = 0.8  # between the strips of a resistor ladder
 STUB_PITCH = 1.0
+PASSIVE_GAP = 1.5  # after a capacitor, whose via stacks stand 2.6 um apart from the next one's
 LADDER_LINE = 100.0  # longest rppd line of a ladder
 
 def timing(net):
@@ -131,6 +137,7 @@ class Terminal:
     y: float
     up: bool  # its track lies above it
     on_metal2: bool = False
+    tie: bool = False  # a row's tie, which reaches its rail's riser on Metal1
 
 
 # DEVICES
@@ -200,13 +207,13 @@ def mos(sheet, kind, x, y, w, l, ng, gate, drain, source, tie_net=None):
 
 
 def tie(sheet, kind, left, bottom, length, net):
-    """The tie of a row of kind, contacted at its right end."""
+    """The tie of a row of kind, which leaves at its left end."""
     if kind == "p":
         placed = sheet.place("ntap1", {"w": f"{length}u", "l": "1u"}, left, bottom)
     else:
         placed = sheet.place("ptap1", {"w": f"{length}u", "l": "0.78u"}, left, bottom)
     active = placed.extent(ACTIV)
-    return active, Terminal(net, active.right - 0.4, (active.bottom + active.top) / 2, False)
+    return active, Terminal(net, active.left + 0.4, (active.bottom + active.top) / 2, False, tie=True)
 
 
 def tie_height(kind):
@@ -368,14 +375,17 @@ def row(sheet, kind, base, devices, passives=(), tie_net=None):
         x = active.right + DEVICE_GAP
 
     # PASSIVES
-    # They lie on the substrate, clear of the row's well and thick oxide.
+    # Resistors lie on the substrate, clear of the row's well and thick oxide. Capacitors are metal
+    # only, and keep clear of the row's last stubs.
     extents = []
-    x = actives[-1].right + 1.6 + WELL + 4.0 if actives else 0.0
+    x = 0.0
+    if actives:
+        x = actives[-1].right + (2.0 if all(device.model in BLOCKING for device in passives) else 1.6 + WELL + 4.0)
     for device in passives:
         extent, found = PASSIVES[device.model](sheet, x, base, device)
         extents.append((extent, device.model in BLOCKING))
         terminals += found
-        x = extent.right + 4.0
+        x = extent.right + (PASSIVE_GAP if device.model in BLOCKING else 4.0)
     return actives, extents, terminals
 
 
@@ -473,6 +483,15 @@ def kind_of(device):
     return {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}.get(device.model)
 
 
+def fingers(w, ng, finger):
+    """The fingers that a free MOS is drawn with: its own, or more where its fingers are wider than
+    finger, so that one wide device does not set the height of its row. LVS merges them back."""
+    for split in range(math.ceil(w / ng / finger - 1e-6), 9):
+        if split >= 1 and abs(w / ng / split * 100 - round(w / ng / split * 100)) < 1e-6:
+            return ng * split
+    return ng
+
+
 def matched(order, units, devices, dummy):
     """A matched set drawn as one single-finger MOS per unit, in order, with a shorted dummy at each end.
     A device's width is shared evenly among its units."""
@@ -497,11 +516,12 @@ def matched(order, units, devices, dummy):
 class Row:
     kind: str
     tie: str
+    flip: bool = False
     devices: list = dataclasses.field(default_factory=list)  # (name, w, l, ng, gate, drain, source)
     passives: list = dataclasses.field(default_factory=list)
 
 
-def rows_of(devices, plan, rename, outside):
+def rows_of(devices, plan, rename, outside, finger=None):
     """Rows from a block's devices, which are named and connected as rename makes its schematic's names.
     A plan row takes matched sets, then what its list names: the MOS of its kind and bulk ("mos") or
     those whose names begin so ("x..."), the resistors and capacitors by model ("cap_cmim", or
@@ -522,7 +542,8 @@ def rows_of(devices, plan, rename, outside):
     for index in sorted(range(len(plan)), key=greedy):
         kind, tie_net, sets, rest = plan[index]
         tie_net = rename(tie_net)
-        found = rows[index] = Row(kind, tie_net)
+        found = rows[index] = Row(kind.lstrip("~"), tie_net, kind.startswith("~"))
+        kind = found.kind
         for order, units in sets:
             units = {letter: rename(name) for letter, name in units.items()}
             found.devices += matched(order, units, by_name, tie_net)
@@ -535,8 +556,8 @@ def rows_of(devices, plan, rename, outside):
                 if item == "mos" or item.startswith("x") and device.name.startswith(rename(item)):
                     if kind_of(device) == kind and device.nodes[3] == tie_net:
                         drain, gate, source = device.nodes[:3]
-                        found.devices.append((device.name, device.w * device.m, device.l, device.ng * device.m,
-                                              gate, drain, source))
+                        found.devices.append((device.name, device.w * device.m, device.l,
+                                              fingers(device.w * device.m, device.ng * device.m, finger or FINGER), gate, drain, source))
                         taken.add(id(device))
                 elif device.model == model and device.name.startswith(rename(prefix) if prefix else ""):
                     found.passives.append(device)
@@ -576,14 +597,30 @@ def height(lanes):
     return lane_centres(lanes, 0.0)[1]
 
 
-def drop(sheet, terminal, track_y):
-    """Metal2 from a terminal straight to its Metal3 track."""
-    half = (0.8 if terminal.net in WIDE else WIRE) / 2
+def drop(sheet, terminal, track_y, joined=None):
+    """Metal2 from a terminal straight to its Metal3 track. A stub that lands next to a via of its
+    own net at joined meets that via on Metal2 instead of taking one of its own."""
+    half = (0.6 if terminal.net in WIDE else WIRE) / 2
     if not terminal.on_metal2:
         sheet.via(1, 2, terminal.x, terminal.y)
     end = track_y + (-0.2 if terminal.up else 0.2)
     sheet.rect(METAL[2], terminal.x - half, terminal.y, terminal.x + half, end)
+    if joined is not None:
+        sheet.rect(METAL[2], min(joined, terminal.x) - half, track_y - 0.2, max(joined, terminal.x) + half, track_y + 0.2)
+        return
     sheet.via(2, 3, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
+
+
+def drop_over(sheet, terminal, track_y, joined=None):
+    """Metal4 from a terminal to its Metal3 track, for a stub that would meet another net's Metal2."""
+    half = (0.6 if terminal.net in WIDE else WIRE) / 2
+    sheet.via(2 if terminal.on_metal2 else 1, 4, terminal.x, terminal.y)
+    end = track_y + (-0.2 if terminal.up else 0.2)
+    sheet.rect(METAL[4], terminal.x - half, terminal.y, terminal.x + half, end)
+    if joined is not None:
+        sheet.rect(METAL[4], min(joined, terminal.x) - half, track_y - 0.2, max(joined, terminal.x) + half, track_y + 0.2)
+        return
+    sheet.via(3, 4, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
 
 
 def lanes_of(terminals, risers):
@@ -607,8 +644,9 @@ def lanes_of(terminals, risers):
     return lanes
 
 
-def channel(sheet, terminals, lanes, base, risers):
-    """The lanes of Metal3 tracks, from base upwards; returns {net: (left end, y)}."""
+def channel(sheet, terminals, lanes, base, risers, over=()):
+    """The lanes of Metal3 tracks, from base upwards; returns {net: (left end, y)}. The terminals in
+    over reach their tracks on Metal4."""
     tracks = {}
     for y, (lane_width, lane) in zip(lane_centres(lanes, base)[0], lanes):
         for net, left, right in lane:
@@ -616,8 +654,13 @@ def channel(sheet, terminals, lanes, base, risers):
                 sheet.via(3, 4, risers[net], y, *((2, 2) if net in WIDE else (1, 1)))
             sheet.rect(METAL[3], left, y - width(net) / 2, right, y + width(net) / 2)
             tracks[net] = (left, y)
-    for terminal in terminals:
-        drop(sheet, terminal, tracks[terminal.net][1])
+    vias = collections.defaultdict(list)
+    for terminal in sorted(terminals, key=lambda terminal: terminal.x):
+        layer = 4 if id(terminal) in over else 2
+        near = [x for x in vias[terminal.net, layer] if abs(x - terminal.x) < 1.0]
+        (drop_over if layer == 4 else drop)(sheet, terminal, tracks[terminal.net][1], near[0] if near else None)
+        if not near:
+            vias[terminal.net, layer].append(terminal.x)
     return tracks
 
 
@@ -646,76 +689,135 @@ def lay_row(sheet, plan, tie_bottom):
 
 
 def draw_rows(sheet, rows, ports, pins=(), downwards=False):
-    """Rows stacked upwards, each between a channel of tracks below and one above. The nets in pins
-    leave on Metal4 at the top edge, or at the bottom edge when downwards. Returns the labels of the
-    ports, the x of every pin and the y of the edge that the pins reach."""
+    """Rows stacked upwards, with one channel of tracks between each two, one below the first and one
+    above the last. A flipped row is turned over, so that its tie lies on top. The nets in pins leave
+    on Metal4 at the top edge, or at the bottom edge when downwards. Returns the labels of the ports,
+    the x of every pin and the y of the edge that the pins reach."""
+    layout = sheet.layout
 
-    # SKETCH
-    # The rows are first drawn on a scratch sheet to learn where their terminals lie along x.
-    scratch = db.Layout()
-    scratch.technology_name = sheet.layout.technology_name
-    scratch.dbu = sheet.layout.dbu
-    probe = Sheet(scratch.create_cell("probe"))
-    sketches = [lay_row(probe, plan, 0.0) for plan in rows]
-    groups = [[terminal for terminal in terminals if terminal.up is up] for terminals, _, _, _ in sketches
-              for up in (False, True)]
-    everywhere = [net for group in groups for net in ordered(terminal.net for terminal in group)]
-    shared = [net for net in ordered(everywhere) if everywhere.count(net) > 1 or net in pins]
-    edge_group = -1 if downwards else len(groups)
+    # ROWS
+    # Each row is drawn at the origin in a cell of its own, to learn where its terminals lie.
+    drawn = []
+    for index, plan in enumerate(rows):
+        part = layout.create_cell(f"{sheet.cell.name}_row{index}")
+        terminals, top, right, extents = lay_row(Sheet(part), plan, 0.0)
+        box = part.dbbox()
+        drawn.append((part, terminals, top, right, extents, box.bottom, box.top))
+
+    def facing(index, terminal):
+        """The channel that a terminal of row index meets: index below the row, index + 1 above."""
+        return index + 1 if terminal.up != rows[index].flip else index
+
+    sides = [([], []) for _ in range(len(rows) + 1)]  # per channel: terminals from below, from above
+    for index, (_, terminals, *_) in enumerate(drawn):
+        for terminal in terminals:
+            if not terminal.tie:
+                number = facing(index, terminal)
+                sides[number][0 if number == index + 1 else 1].append(terminal)
+
+    # A stub from above that would pass within STUB_CLEAR of another net's stub from below takes Metal4.
+    over = set()
+    for lower, upper in sides:
+        for terminal in upper:
+            if any(other.net != terminal.net and abs(other.x - terminal.x) < STUB_CLEAR for other in lower):
+                over.add(id(terminal))
+    present = collections.defaultdict(set)
+    for number, (lower, upper) in enumerate(sides):
+        for terminal in lower + upper:
+            present[terminal.net].add(number)
+    rails = ordered(plan.tie for plan in rows)
+    edge = -1 if downwards else len(rows) + 1
+    shared = rails + [net for net in present if net not in rails and (len(present[net]) > 1 or net in pins)]
 
     # RISERS
-    # A net met in more than one channel climbs on Metal4 from its lowest channel to its highest,
-    # where its tracks overlap if they do. Risers keep clear of each other where their reaches overlap,
-    # and of the passives with via stacks in the rows that they cross.
-    limit = max(right for _, _, right, _ in sketches)
-    risers, reaches = {}, {}
-    for net in sorted(shared, key=lambda net: -sum(any(t.net == net for t in group) for group in groups)):
-        spans = [[terminal.x for terminal in group if terminal.net == net] for group in groups]
-        present = [index for index, xs in enumerate(spans) if xs]
-        reach = (min(present + [edge_group] * (net in pins)), max(present + [edge_group] * (net in pins)))
+    # Each rail, a net that ties a row, climbs on Metal4 left of the rows, and the ties reach it on
+    # Metal1. Any other net met in more than one channel climbs from its lowest channel to its highest.
+    # Risers keep clear of each other where their reaches overlap, of the Metal4 stubs in the channels
+    # they reach, and of the passives with via stacks in the rows that they cross.
+    limit = max(right for _, _, _, right, *_ in drawn)
+    risers, reaches, rail_x = {}, {}, {}
+    left = -1.2
+    for net in rails:
+        rail_x[net] = snap(left - width(net) / 2)
+        left -= width(net) + RAIL_SPACE
+    stubs = [[terminal.x for terminal in upper if id(terminal) in over] for _, upper in sides]
+    for net in sorted(shared, key=lambda net: (net not in rail_x, -len(present[net]))):
+        found = sorted(present[net] | ({edge} if net in pins else set()))
+        reach = (found[0], found[-1]) if found else (0, 0)
+        if net in rail_x:
+            risers[net], reaches[net] = rail_x[net], reach
+            continue
+        spans = [[terminal.x for terminal in lower + upper if terminal.net == net] for lower, upper in sides]
         lows = [min(xs) for xs in spans if xs]
         highs = [max(xs) for xs in spans if xs]
-        blocked = [(box.left - 1.0, box.right + 1.0) for index, (_, _, _, extents) in enumerate(sketches)
-                   if reach[0] <= 2 * index and reach[1] >= 2 * index + 1 for box in extents]
+        blocked = [(box.left - 1.0, box.right + 1.0) for index, (_, _, _, _, extents, *_) in enumerate(drawn)
+                   if reach[0] <= index < reach[1] for box in extents]
+        blocked += [(x - 1.0, x + 1.0) for number in range(max(0, reach[0]), min(len(sides), reach[1] + 1))
+                    for x in stubs[number]]
         aim = min((max(lows) + min(highs)) / 2, limit)
         for step in range(4000):
             x = snap(aim + (step + 1) // 2 * (1 if step % 2 else -1) * 0.2)
             clear = all(abs(x - other) >= (width(net) + width(taken)) / 2 + RISER_SPACE for taken, other in risers.items()
                         if reaches[taken][0] <= reach[1] and reach[0] <= reaches[taken][1])
             clear = clear and not any(low <= x <= high for low, high in blocked)
-            if clear and -5.0 <= x <= limit:
+            if clear and 0.0 <= x <= limit + 20.0:
                 risers[net], reaches[net] = x, reach
                 break
         else:
             raise SystemExit(f"no room for a riser of {net}")
 
-    # ROWS
-    # Bottom up: the lower tracks, the tie, the MOS and the upper tracks of each row.
-    # A well keeps HV_GAP from the next row when that row is at another potential, far beyond NW.b1,
-    # because VQ stands 6.6 V over the substrate and 3.3 V over a VDD well.
+    # PLACEMENT
+    # Bottom up: a channel, then a row. A well keeps HV_GAP from the next row when that row is at another
+    # potential, far beyond NW.b1, because VQ stands 6.6 V over the substrate and 3.3 V over a VDD well.
+    lanes = [lanes_of(lower + upper, risers) for lower, upper in sides]
     y = 0.0
     tracks_of = {}
     previous = None
-    for plan, (sketched, _, _, _) in zip(rows, sketches):
-        below = lanes_of([terminal for terminal in sketched if not terminal.up], risers)
-        above = lanes_of([terminal for terminal in sketched if terminal.up], risers)
-        kind, tie_net = plan.kind, plan.tie
-        lift = height(below) + 1.0 if below else 0.0
-        if previous and "p" in (kind, previous[0]) and (kind, tie_net) != previous[:2]:
-            edge = y + lift - (WELL if kind == "p" else 0.0)
-            gap = HV_GAP if "VQ" in (tie_net, previous[1]) else GAP
-            y += max(0.0, previous[2] + gap - edge)
-        terminals, top, _, _ = lay_row(sheet, plan, y + lift)
-        previous = (kind, tie_net, top + (WELL if kind == "p" else 0.0))
-        for group, lanes, base in (([terminal for terminal in terminals if not terminal.up], below, y),
-                                   ([terminal for terminal in terminals if terminal.up], above, top + 1.4)):
-            for net, track in channel(sheet, group, lanes, base, risers).items():
-                tracks_of.setdefault(net, []).append(track)
-        y = top + 1.4 + height(above) + 1.5
+    bases = []
+    for index, (plan, (part, terminals, top, _, _, low, high)) in enumerate(zip(rows, drawn)):
+        bases.append(y + (CHANNEL_MARGIN if lanes[index] else 0.0))
+        bottom = bases[-1] + height(lanes[index]) + (CHANNEL_MARGIN if lanes[index] else 0.0)
+        diffusion = (-WELL, top + WELL) if plan.kind == "p" else (0.0, top)
+        if plan.flip:
+            diffusion = (high - diffusion[1], high - diffusion[0])
+        else:
+            diffusion = (diffusion[0] - low, diffusion[1] - low)
+        if previous and "p" in (plan.kind, previous[0]) and (plan.kind, plan.tie) != previous[:2]:
+            gap = HV_GAP if "VQ" in (plan.tie, previous[1]) else GAP
+            bottom = max(bottom, previous[2] + gap - diffusion[0])
+        if plan.flip:
+            moved = db.DTrans(db.DTrans.M0, db.DVector(0, snap(bottom + high)))
+        else:
+            moved = db.DTrans(db.DVector(0, snap(bottom - low)))
+        sheet.cell.insert(db.DCellInstArray(part.cell_index(), moved))
+        for terminal in terminals:
+            point = moved * db.DPoint(terminal.x, terminal.y)
+            terminal.y, terminal.up = point.y, terminal.up != plan.flip
+            if terminal.tie:
+                net = plan.tie
+                half = 0.3 if plan.kind == "n" else 0.45
+                sheet.rect(METAL[1], rail_x[net] - 0.5, terminal.y - half, terminal.x, terminal.y + half)
+                sheet.via(1, 4, rail_x[net], terminal.y, *((2, 1) if net in WIDE else (1, 1)))
+                tracks_of.setdefault(net, []).append((rail_x[net], terminal.y))
+        previous = (plan.kind, plan.tie, bottom + diffusion[1])
+        if os.environ.get("ROWS"):
+            print(f"  channel {len(lanes[index])} lanes {height(lanes[index]):.1f} um, row {plan.kind}{'~' * plan.flip} {plan.tie} "
+                  f"{len(plan.devices)} MOS {len(plan.passives)} passives at {bottom:.1f}, {high - low:.1f} um tall, "
+                  f"{drawn[index][3]:.1f} um long, gap {bottom - y - height(lanes[index]):.1f}")
+        y = bottom + high - low
+    bases.append(y + CHANNEL_MARGIN)
 
-    pin_y = -1.0 if downwards else y
+    # CHANNELS
+    for number, ((lower, upper), found) in enumerate(zip(sides, lanes)):
+        for net, track in channel(sheet, lower + upper, found, bases[number], risers, over).items():
+            tracks_of.setdefault(net, []).append(track)
+    top_edge = bases[-1] + height(lanes[-1]) + CHANNEL_MARGIN
+
+    pin_y = -1.0 if downwards else top_edge
     for net, x in risers.items():
-        ys = [y for _, y in tracks_of[net]] + [pin_y] * (net in pins)
+        ys = [y for _, y in tracks_of.get(net, [])] + [pin_y] * (net in pins)
+        if len(ys) < 2:
+            continue
         reach = width(net) / 2 + 0.05
         sheet.rect(METAL[4], x - width(net) / 2, min(ys) - reach, x + width(net) / 2, max(ys) + reach)
 
@@ -723,8 +825,11 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False):
     for net in ports:
         if net not in tracks_of:
             raise SystemExit(f"the port {net} reaches no device")
-        left, y = tracks_of[net][0]
-        labels[net] = (3, left + 0.3, y)
+        if net in rail_x:
+            labels[net] = (4, rail_x[net], tracks_of[net][0][1])
+        else:
+            left, y = tracks_of[net][0]
+            labels[net] = (3, left + 0.3, y)
     return labels, {net: risers[net] for net in pins}, pin_y
 
 
@@ -839,59 +944,67 @@ SEQUENCER = ["xt3", "xa", "xf", "xar", "xr1", "xr2", "xhr", "xrun"] + [f"xq{inde
     + [f"xl{index}" for index in range(1, 9)]
 TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
 
-# Rows from the bottom up: (kind, tie net, matched sets, what else the row takes, in order).
+# Rows from the bottom up: (kind, tie net, matched sets, what else the row takes, in order). A kind
+# marked "~" is a flipped row, with its tie on top, so that it faces the row below across one channel.
 PLANS = {
-    # The VSS row holds the quench switch and the NMOS keepers, the VDD well the pre-charge and the
-    # M5 delay, the VQ well the active resistor and the recharge switch.
+    # The NMOS row holds the quench switch and the keepers, the VDD well the pre-charge and the M5 delay,
+    # the VQ well the active resistor and the recharge switch.
     "dacq_stack": [
-        ("n", "VSS", [], ["mos"]),
-        ("p", "VDD", [], ["mos"]),
-        ("p", "VQ", [], ["mos", "cap_cmim"]),
+        ("~p", "VDD", [], ["xm5d1", "xm5d3", "xm6", "xm7", "mos"]),
+        ("n", "VSS", [], ["xm5d2", "xm5d4", "xm5", "xm4", "xm7d2", "xm8", "xm9", "mos"]),
+        ("~p", "VQ", [], ["xm2c1", "xm3a", "xm1", "xm3r", "xm2", "mos", "cap_cmim"]),
     ],
 
     # The tail, hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
+    # The upper-domain logic faces its VQ well across the high-voltage gap.
     "dacq_comparator": [
         ("n", "VSS", [("TTHTRHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
-        ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
-                                                                  "rppd:xrref", "cap_cmim:xcref"]),
-        ("n", "VSS", [], ["mos"]),
-        ("p", "VQ", [], ["mos"]),
+        ("~n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
+                                                                   "rppd:xrref", "cap_cmim:xcref"]),
+        ("n", "VSS", [], ["xksense", "xs", "xb", "xrb", "xdn", "xph", "xhn", "xao", "xk", "mos"]),
+        ("~p", "VQ", [], ["xclamp", "xmload", "xmcopy", "xs", "xb", "xrb", "xdn", "xph", "xao", "xk", "mos"]),
     ],
 
+    # Each upper inverter's NMOS faces its PMOS across the high-voltage gap.
     "dacq_shift_dn": [
-        ("p", "VDD", [], ["mos"]),
-        ("n", "VSS", [], ["mos", "cap_cmim"]),
-        ("p", "VQ", [], ["mos"]),
+        ("~p", "VDD", [], ["xclamp", "xla", "xlc", "xo", "mos"]),
+        ("n", "VSS", [], ["xu", "xka", "xkb", "xna", "xnb", "xlimit", "xlb", "xld", "xo", "mos", "cap_cmim"]),
+        ("~p", "VQ", [], ["xu", "xsa", "xsb", "xpa", "xpb", "mos"]),
     ],
+
+    # Each core inverter of the two shifters faces its PMOS, and each upper NMOS its PMOS.
     "dacq_shift_up": [
-        ("n", "VSS", [], ["xrch.", "cap_cmim:xrch."]),
-        ("n", "VSS", [], ["mos", "cap_cmim"]),
-        ("p", "VDD", [], ["mos"]),
-        ("p", "VQ", [], ["mos"]),
+        ("n", "VSS", [], ["xrch.xs", "xrch.xsa", "xrch.xsb", "xrch.xna", "xrch.xnb",
+                          "xqn.xs", "xqn.xsa", "xqn.xsb", "xqn.xna", "xqn.xnb"]),
+        ("~p", "VDD", [], ["xrch.xs", "xrch.xka", "xrch.xkb", "xqn.xs", "xqn.xka", "xqn.xkb"]),
+        ("n", "VSS", [], ["xrch.", "xrb", "xqn.", "xqp", "mos", "cap_cmim"]),
+        ("~p", "VQ", [], ["xrch.", "xrb", "xqn.", "xqp", "mos"]),
     ],
 
     # Not part of the channel. The channel bench feeds IB through it, as dacq_top does.
     "dacq_bias": [
         ("n", "VSS", [("AB", {"A": "xmin", "B": "xmfold"})], []),
-        ("p", "VDD", [("abDcd", {"a": "xmp0", "b": "xmp1", "D": "xmpd", "c": "xmp2", "d": "xmp3"})], []),
+        ("~p", "VDD", [("abDcd", {"a": "xmp0", "b": "xmp1", "D": "xmpd", "c": "xmp2", "d": "xmp3"})], []),
     ],
 
     # The ladder and the bias units lie at the bottom, under the midrail's plates, so the hold-off's own
-    # capacitors stand in the upper rows. The ramp's devices fill neighbouring rows, and the sequencer
-    # and the output drivers lie at the top, next to the corridor.
+    # capacitors stand in the upper rows. The ramp sources face the bias units, and each trip
+    # comparator's NMOS face its input pair. The sequencer and the output drivers lie at the top, next
+    # to the corridor, each NMOS row facing its PMOS.
     "dacq_holdoff": [
         ("n", "VSS", [], ["ladder"]),
         ("n", "VSS", [("aAbBXcCdD", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias",
                                      "c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
-        ("p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], TRIP_BIAS),
-        ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xempty", "xtrip1.", "xtrip3."]),
-        ("p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
-        ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xtrip3.", "cap_cmim:xcap"]),
-        ("n", "VSS", [], ["cap_cmim:xlevel", "cap_cmim:xhold", "cap_cmim:xthold"]),
-        ("n", "VSS", [], SEQUENCER + ["cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
-        ("p", "VDD", [], SEQUENCER),
-        ("n", "VSS", [], ["mos"]),
-        ("p", "VDD", [], ["mos"]),
+        ("~p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xtref", "xempty", "xtrip1."]),
+        ("n", "VSS", [], ["xclear", "xempty", "xtrip1."]),
+        ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
+        ("n", "VSS", [], ["xtrip3.", "xt3"]),
+        ("~p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtrip3.", "xt3"]),
+        ("n", "VSS", [], ["cap_cmim:xcap", "cap_cmim:xlevel", "cap_cmim:xhold", "cap_cmim:xthold"]),
+        ("n", "VSS", [], SEQUENCER + ["xqn", "xlow", "xset", "cap_cmim:xstart", "cap_cmim:xset5"]),
+        ("~p", "VDD", [], SEQUENCER + ["xqn", "xlow", "xset"]),
+        ("n", "VSS", [], ["mos", "cap_cmim"]),
+        ("~p", "VDD", [], ["mos"]),
         ("p", "VDDD", [], ["mos"]),
     ],
 }
@@ -911,7 +1024,8 @@ def block_rows(cell, cells, devices, model, outside):
     used = {net for device in devices if not device.name.startswith(name + ".") for net in device.nodes}
     if callable(PLANS[model][0]):
         return PLANS[model][0](inside, rename), {net for device in inside for net in device.nodes}
-    return rows_of(inside, PLANS[model], rename, outside | used), {net for device in inside for net in device.nodes}
+    finger = STACK_FINGER if model == "dacq_stack" else FINGER
+    return rows_of(inside, PLANS[model], rename, outside | used, finger), {net for device in inside for net in device.nodes}
 
 
 def terminal_nets(rows):
