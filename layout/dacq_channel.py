@@ -492,11 +492,11 @@ def fingers(w, ng, finger):
     return ng
 
 
-def matched(order, units, devices, dummy):
+def matched(order, units, devices, dummy, totals):
     """A matched set drawn as one single-finger MOS per unit, in order, with a shorted dummy at each end.
-    A device's width is shared evenly among its units."""
+    A device's width is shared evenly among its units, which totals counts over every row."""
     found = {letter: devices[name] for letter, name in units.items()}
-    counts = {letter: order.count(letter) for letter in units}
+    counts = {letter: totals[name] for letter, name in units.items()}
     for letter, device in found.items():
         if counts[letter] % (device.ng * device.m):
             raise SystemExit(f"{order} has {counts[letter]} units of {device.name}, not a multiple of {device.ng * device.m}")
@@ -534,10 +534,13 @@ def rows_of(devices, plan, rename, outside, finger=None):
     def greedy(index):
         return any(item == "mos" or not item.startswith("x") and ":" not in item for item in plan[index][3])
 
-    # Matched sets are claimed before any row takes free devices.
+    # Matched sets are claimed before any row takes free devices. A set may go on in another row.
+    totals = collections.Counter()
     for index in range(len(plan)):
-        for _, units in plan[index][2]:
+        for order, units in plan[index][2]:
             taken |= {id(by_name[rename(name)]) for name in units.values()}
+            for letter, name in units.items():
+                totals[rename(name)] += order.count(letter)
 
     for index in sorted(range(len(plan)), key=greedy):
         kind, tie_net, sets, rest = plan[index]
@@ -546,7 +549,7 @@ def rows_of(devices, plan, rename, outside, finger=None):
         kind = found.kind
         for order, units in sets:
             units = {letter: rename(name) for letter, name in units.items()}
-            found.devices += matched(order, units, by_name, tie_net)
+            found.devices += matched(order, units, by_name, tie_net, totals)
             taken |= {id(by_name[name]) for name in units.values()}
         for item in rest:
             for device in devices:
@@ -940,7 +943,7 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
 
 
 # PLANS
-SEQUENCER = ["xt3", "xa", "xf", "xar", "xr1", "xr2", "xhr", "xrun"] + [f"xq{index}" for index in range(1, 7)] \
+SEQUENCER = ["xt3", "xa", "xf", "xar", "xr1", "xr2", "xhr"] + [f"xq{index}" for index in range(1, 7)] \
     + [f"xl{index}" for index in range(1, 9)]
 TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
 
@@ -958,25 +961,29 @@ PLANS = {
     # The tail, hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
     # The upper-domain logic faces its VQ well across the high-voltage gap.
     "dacq_comparator": [
-        ("n", "VSS", [("TTHTRHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
+        ("n", "VSS", [("TTHT", {"T": "xmtail0", "H": "xmhys0"})], []),
+        ("n", "VSS", [("RHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
         ("~n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
                                                                    "rppd:xrref", "cap_cmim:xcref"]),
         ("n", "VSS", [], ["xksense", "xs", "xb", "xrb", "xdn", "xph", "xhn", "xao", "xk", "mos"]),
         ("~p", "VQ", [], ["xclamp", "xmload", "xmcopy", "xs", "xb", "xrb", "xdn", "xph", "xao", "xk", "mos"]),
     ],
 
-    # Each upper inverter's NMOS faces its PMOS across the high-voltage gap.
+    # The core latch and its output stage face their VDD well, and each upper inverter's NMOS faces its
+    # PMOS across the high-voltage gap.
     "dacq_shift_dn": [
+        ("n", "VSS", [], ["xlimit", "xlb", "xld", "xo", "cap_cmim"]),
         ("~p", "VDD", [], ["xclamp", "xla", "xlc", "xo", "mos"]),
-        ("n", "VSS", [], ["xu", "xka", "xkb", "xna", "xnb", "xlimit", "xlb", "xld", "xo", "mos", "cap_cmim"]),
+        ("n", "VSS", [], ["xu", "xka", "xkb", "xna", "xnb", "mos"]),
         ("~p", "VQ", [], ["xu", "xsa", "xsb", "xpa", "xpb", "mos"]),
     ],
 
-    # Each core inverter of the two shifters faces its PMOS, and each upper NMOS its PMOS.
+    # Each shifter's core inverters face their PMOS, and each upper NMOS its PMOS.
     "dacq_shift_up": [
-        ("n", "VSS", [], ["xrch.xs", "xrch.xsa", "xrch.xsb", "xrch.xna", "xrch.xnb",
-                          "xqn.xs", "xqn.xsa", "xqn.xsb", "xqn.xna", "xqn.xnb"]),
-        ("~p", "VDD", [], ["xrch.xs", "xrch.xka", "xrch.xkb", "xqn.xs", "xqn.xka", "xqn.xkb"]),
+        ("n", "VSS", [], ["xrch.xs", "xrch.xsa", "xrch.xsb", "xrch.xna", "xrch.xnb", "cap_cmim:xrch."]),
+        ("~p", "VDD", [], ["xrch.xs", "xrch.xka", "xrch.xkb"]),
+        ("n", "VSS", [], ["xqn.xs", "xqn.xsa", "xqn.xsb", "xqn.xna", "xqn.xnb", "cap_cmim:xqn."]),
+        ("~p", "VDD", [], ["xqn.xs", "xqn.xka", "xqn.xkb"]),
         ("n", "VSS", [], ["xrch.", "xrb", "xqn.", "xqp", "mos", "cap_cmim"]),
         ("~p", "VQ", [], ["xrch.", "xrb", "xqn.", "xqp", "mos"]),
     ],
@@ -987,32 +994,37 @@ PLANS = {
         ("~p", "VDD", [("abDcd", {"a": "xmp0", "b": "xmp1", "D": "xmpd", "c": "xmp2", "d": "xmp3"})], []),
     ],
 
-    # The ladder and the bias units lie at the bottom, under the midrail's plates, so the hold-off's own
-    # capacitors stand in the upper rows. The ramp sources face the bias units, and each trip
-    # comparator's NMOS face its input pair. The sequencer and the output drivers lie at the top, next
-    # to the corridor, each NMOS row facing its PMOS.
-    "dacq_holdoff": [
-        ("n", "VSS", [], ["ladder"]),
-        ("n", "VSS", [("aAbBXcCdD", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias",
-                                     "c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
-        ("~p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xtref", "xempty", "xtrip1."]),
-        ("n", "VSS", [], ["xclear", "xempty", "xtrip1."]),
-        ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
-        ("n", "VSS", [], ["xtrip3.", "xt3"]),
-        ("~p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtrip3.", "xt3"]),
-        ("n", "VSS", [], ["cap_cmim:xcap", "cap_cmim:xlevel", "cap_cmim:xhold", "cap_cmim:xthold"]),
-        ("n", "VSS", [], SEQUENCER + ["xqn", "xlow", "xset", "cap_cmim:xstart", "cap_cmim:xset5"]),
-        ("~p", "VDD", [], SEQUENCER + ["xqn", "xlow", "xset"]),
-        ("n", "VSS", [], ["mos", "cap_cmim"]),
-        ("~p", "VDD", [], ["mos"]),
-        ("p", "VDDD", [], ["mos"]),
-    ],
+    # Two columns. The ladder lies at the bottom of the sequencer column, under the midrail's plates,
+    # so that column's capacitors stand in its upper rows. In the ramp column the ramp sources face the
+    # bias units, each trip comparator's NMOS face its input pair, and the level and bias capacitors
+    # lie on top. In the sequencer column each NMOS row faces its PMOS.
+    "dacq_holdoff": {
+        "sequencer": [
+            ("n", "VSS", [], ["ladder"]),
+            ("n", "VSS", [], SEQUENCER + ["xqn", "xlow", "xset"]),
+            ("~p", "VDD", [], SEQUENCER + ["xqn", "xlow", "xset"]),
+            ("n", "VSS", [], ["mos", "cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
+            ("~p", "VDD", [], ["mos"]),
+            ("p", "VDDD", [], ["mos"]),
+        ],
+        "ramp": [
+            ("n", "VSS", [("aAbBX", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias"})], []),
+            ("n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
+            ("~p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xtref", "xempty", "xtrip1.",
+                                                                                        "xrun"]),
+            ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xrun", "cap_cmim:xcap"]),
+            ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
+            ("n", "VSS", [], ["xtrip3."]),
+            ("~p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtrip3."]),
+            ("n", "VSS", [], ["cap_cmim"]),
+        ],
+    },
 }
-PLANS["dacq_midrail"] = [midrail]
+PLANS["dacq_midrail"] = midrail
 
 
 def block_rows(cell, cells, devices, model, outside):
-    """The rows of one block of cell, named and connected as in cell."""
+    """The columns of one block of cell, each a list of rows, named and connected as in cell."""
     found = {block: (name, nodes) for name, block, nodes in instances(cell, cells)}
     name, nodes = found[model]
     nets = dict(zip(cells[model][0], nodes))
@@ -1022,10 +1034,16 @@ def block_rows(cell, cells, devices, model, outside):
 
     inside = [device for device in devices if device.name.startswith(name + ".")]
     used = {net for device in devices if not device.name.startswith(name + ".") for net in device.nodes}
-    if callable(PLANS[model][0]):
-        return PLANS[model][0](inside, rename), {net for device in inside for net in device.nodes}
+    if callable(PLANS[model]):
+        return PLANS[model](inside, rename)
+    columns = PLANS[model] if isinstance(PLANS[model], dict) else {"": PLANS[model]}
     finger = STACK_FINGER if model == "dacq_stack" else FINGER
-    return rows_of(inside, PLANS[model], rename, outside | used, finger), {net for device in inside for net in device.nodes}
+    rows = rows_of(inside, [entry for plan in columns.values() for entry in plan], rename, outside | used, finger)
+    split, start = {}, 0
+    for column, plan in columns.items():
+        split[column] = rows[start:start + len(plan)]
+        start += len(plan)
+    return split
 
 
 def terminal_nets(rows):
@@ -1044,9 +1062,9 @@ def terminal_nets(rows):
 # the comparator, which ends at the same edge. Lower blocks hang from the corridor's floor and upper ones
 # stand on its roof, and every net between blocks runs on one Metal3 track in the corridor. The
 # midrail's divider lies under the hold-off, and its plates over the hold-off's lower rows.
-LOWER = ["dacq_holdoff", "dacq_shift_up", "dacq_stack"]
-UPPER = ["dacq_shift_dn", "dacq_comparator"]
-UNDER = "dacq_holdoff"  # the block that stands on the midrail
+LOWER = ["dacq_holdoff/ramp", "dacq_holdoff/sequencer", "dacq_shift_dn"]
+UPPER = ["dacq_shift_up", "dacq_stack", "dacq_comparator"]
+UNDER = "dacq_holdoff/sequencer"  # the part that stands on the midrail
 BLOCK_GAP = HV_GAP
 PLATE_CLEARANCE = 1.0  # between the midrail's plates and any Metal5, TopVia1 or TopMetal1 of a block
 
@@ -1056,25 +1074,33 @@ def assemble(top, cell, cells):
     layout = top.layout()
     ports = cells[cell][0]
     found = {model: name for name, model, _ in instances(cell, cells)}
-    if sorted(found) != sorted(LOWER + UPPER + ["dacq_midrail"]):
-        raise SystemExit(f"{cell}: the floorplan holds {', '.join(sorted(LOWER + UPPER + ['dacq_midrail']))}, "
-                         f"the schematic {', '.join(sorted(found))}")
     devices = flatten(cell, cells)
 
     # BLOCKS
-    planned = {model: block_rows(cell, cells, devices, model, set(ports)) for model in LOWER + UPPER + ["dacq_midrail"]}
+    # A block drawn in columns gives a part for each, named BLOCK/COLUMN.
+    parts = {}
+    for model in found:
+        if model == "dacq_midrail":
+            continue
+        for column, rows in block_rows(cell, cells, devices, model, set(ports)).items():
+            parts[f"{model}/{column}" if column else model] = rows
+    if sorted(parts) != sorted(LOWER + UPPER):
+        raise SystemExit(f"{cell}: the floorplan holds {', '.join(sorted(LOWER + UPPER))}, the blocks {', '.join(sorted(parts))}")
+    rail_draw = block_rows(cell, cells, devices, "dacq_midrail", set(ports))
+    nets_of = {part: terminal_nets(rows) for part, rows in parts.items()}
     tiles = {}
-    for model in LOWER + UPPER:
-        rows, nets = planned[model]
-        others = {net for other, (_, inside) in planned.items() if other != model for net in inside}
-        tile = layout.create_cell(model)
-        labels, xs, pin_y = draw_rows(Sheet(tile), rows, [net for net in ports if net in nets],
-                                      sorted(nets & others & terminal_nets(rows)), downwards=model in UPPER)
-        tiles[model] = (tile, labels, xs, pin_y)
-        box = tile.dbbox()
-        print(f"{model}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
     divider = layout.create_cell("dacq_midrail")
-    rail = planned["dacq_midrail"][0](Sheet(divider))
+    rail = rail_draw(Sheet(divider))
+    nets_of["dacq_midrail"] = set(rail.pins)
+    for part, rows in parts.items():
+        nets = nets_of[part]
+        others = {net for other, inside in nets_of.items() if other != part for net in inside}
+        tile = layout.create_cell(part.replace("/", "_"))
+        labels, xs, pin_y = draw_rows(Sheet(tile), rows, [net for net in ports if net in nets],
+                                      sorted(nets & others), downwards=part in UPPER)
+        tiles[part] = (tile, labels, xs, pin_y)
+        box = tile.dbbox()
+        print(f"{part}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
 
     # PLACEMENT
     # The lower blocks hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
@@ -1098,6 +1124,9 @@ def assemble(top, cell, cells):
         raise SystemExit(f"the midrail's risers have no room between {UNDER} and {beside}")
 
     lanes = corridor_lanes(pins)
+    if os.environ.get("ROWS"):
+        for lane_width, lane in lanes:
+            print("  corridor lane", " ".join(f"{net}[{left:.0f},{right:.0f}]" for net, left, right in lane))
     floor = 1.0
     roof = max(floor + height(lanes) + 1.0, HV_GAP)
     for model, (tile, _, _, _) in tiles.items():
