@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff channel layout crossings top12 powerup clean
+.PHONY: all test pytest signoff channel layout lvs-klayout crossings top12 powerup clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/dacq.toml top --corner $(CORNER)
@@ -35,6 +35,17 @@ layout:
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/dacq_channel.py build/layout/dacq_channel.gds
 	$(PYTHON_EXE) layout/dacq_channel.py --block dacq_bias build/layout/dacq_bias.gds
+
+# The kit's own KLayout LVS deck on the drawn channel, once and outside CI. The sign-off's LVS
+# (Magic and netgen) is the one that gates. The deck reads MOS, resistors and capacitors as M, R and C
+# elements, so the netlist is written from the schematics in that form.
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+lvs-klayout: layout
+	@mkdir -p build/lvs_klayout
+	$(PYTHON_EXE) layout/lvs_netlist.py dacq_channel build/lvs_klayout/dacq_channel.cdl
+	$(PYTHON_EXE) $(KIT_LVS) --layout=build/layout/dacq_channel.gds --netlist=build/lvs_klayout/dacq_channel.cdl \
+	  --topcell=dacq_channel --run_dir=build/lvs_klayout
 
 # RECORDED RUNS
 # Outside CI. Their results are written up in doc/crossings.rst, doc/powerup.rst and

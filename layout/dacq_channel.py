@@ -950,42 +950,45 @@ TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "x
 # Rows from the bottom up: (kind, tie net, matched sets, what else the row takes, in order). A kind
 # marked "~" is a flipped row, with its tie on top, so that it faces the row below across one channel.
 PLANS = {
-    # The NMOS row holds the quench switch and the keepers, the VDD well the pre-charge and the M5 delay,
-    # the VQ well the active resistor and the recharge switch.
+    # The VQ well with the recharge switch and the active resistor lies next to the corridor, facing the
+    # quench switch and the keepers across the high-voltage gap. The VDD well with the pre-charge and the
+    # M5 delay faces the NMOS row's sources.
     "dacq_stack": [
+        ("p", "VQ", [], ["xm2c1", "xm3a", "xm1", "xm3r", "xm2", "mos", "cap_cmim"]),
+        ("~n", "VSS", [], ["xm5d2", "xm5d4", "xm5", "xm4", "xm7d2", "xm8", "xm9", "mos"]),
         ("~p", "VDD", [], ["xm5d1", "xm5d3", "xm6", "xm7", "mos"]),
-        ("n", "VSS", [], ["xm5d2", "xm5d4", "xm5", "xm4", "xm7d2", "xm8", "xm9", "mos"]),
-        ("~p", "VQ", [], ["xm2c1", "xm3a", "xm1", "xm3r", "xm2", "mos", "cap_cmim"]),
     ],
 
-    # The tail, hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
-    # The upper-domain logic faces its VQ well across the high-voltage gap.
+    # The upper-domain logic lies next to the corridor, its VQ well facing its NMOS across the
+    # high-voltage gap. The tail, hysteresis and reference mirrors are 6u/10u units in two rows
+    # facing the input pair.
     "dacq_comparator": [
-        ("n", "VSS", [("TTHT", {"T": "xmtail0", "H": "xmhys0"})], []),
+        ("p", "VQ", [], ["xclamp", "xmload", "xmcopy", "xs", "xb", "xrb", "xdn", "xph", "xao", "xk", "mos"]),
+        ("~n", "VSS", [], ["xksense", "xs", "xb", "xrb", "xdn", "xph", "xhn", "xao", "xk", "mos"]),
+        ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
+                                                                  "rppd:xrref", "cap_cmim:xcref"]),
+        ("~n", "VSS", [("TTHT", {"T": "xmtail0", "H": "xmhys0"})], []),
         ("n", "VSS", [("RHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
-        ("~n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
-                                                                   "rppd:xrref", "cap_cmim:xcref"]),
-        ("n", "VSS", [], ["xksense", "xs", "xb", "xrb", "xdn", "xph", "xhn", "xao", "xk", "mos"]),
-        ("~p", "VQ", [], ["xclamp", "xmload", "xmcopy", "xs", "xb", "xrb", "xdn", "xph", "xao", "xk", "mos"]),
     ],
 
-    # The core latch and its output stage face their VDD well, and each upper inverter's NMOS faces its
-    # PMOS across the high-voltage gap.
+    # Each upper inverter's NMOS faces its PMOS across the high-voltage gap, and the core latch and its
+    # output stage, next to the corridor, face their VDD well.
     "dacq_shift_dn": [
-        ("n", "VSS", [], ["xlimit", "xlb", "xld", "xo", "cap_cmim"]),
+        ("p", "VQ", [], ["xu", "xsa", "xsb", "xpa", "xpb", "mos"]),
+        ("~n", "VSS", [], ["xu", "xka", "xkb", "xna", "xnb"]),
+        ("n", "VSS", [], ["xlimit", "xlb", "xld", "xo", "mos", "cap_cmim"]),
         ("~p", "VDD", [], ["xclamp", "xla", "xlc", "xo", "mos"]),
-        ("n", "VSS", [], ["xu", "xka", "xkb", "xna", "xnb", "mos"]),
-        ("~p", "VQ", [], ["xu", "xsa", "xsb", "xpa", "xpb", "mos"]),
     ],
 
-    # Each shifter's core inverters face their PMOS, and each upper NMOS its PMOS.
+    # The output drivers and the upper latches lie next to the corridor, their VQ well facing their
+    # NMOS. Each shifter's core inverters face their PMOS, the quench path's nearer the corridor.
     "dacq_shift_up": [
-        ("n", "VSS", [], ["xrch.xs", "xrch.xsa", "xrch.xsb", "xrch.xna", "xrch.xnb", "cap_cmim:xrch."]),
-        ("~p", "VDD", [], ["xrch.xs", "xrch.xka", "xrch.xkb"]),
-        ("n", "VSS", [], ["xqn.xs", "xqn.xsa", "xqn.xsb", "xqn.xna", "xqn.xnb", "cap_cmim:xqn."]),
+        ("p", "VQ", [], ["xqp", "xrb", "xqn.", "xrch.", "mos"]),
+        ("~n", "VSS", [], ["xqp", "xrb", "xqn.xl", "xrch.xl", "xqn.xn", "xrch.xn", "cap_cmim"]),
+        ("n", "VSS", [], ["xqn.xs", "xqn.xsa", "xqn.xsb"]),
         ("~p", "VDD", [], ["xqn.xs", "xqn.xka", "xqn.xkb"]),
-        ("n", "VSS", [], ["xrch.", "xrb", "xqn.", "xqp", "mos", "cap_cmim"]),
-        ("~p", "VQ", [], ["xrch.", "xrb", "xqn.", "xqp", "mos"]),
+        ("n", "VSS", [], ["xrch.xs", "xrch.xsa", "xrch.xsb", "mos"]),
+        ("~p", "VDD", [], ["xrch.xs", "xrch.xka", "xrch.xkb", "mos"]),
     ],
 
     # Not part of the channel. The channel bench feeds IB through it, as dacq_top does.
@@ -1001,10 +1004,10 @@ PLANS = {
     "dacq_holdoff": {
         "sequencer": [
             ("n", "VSS", [], ["ladder"]),
-            ("n", "VSS", [], SEQUENCER + ["xqn", "xlow", "xset"]),
-            ("~p", "VDD", [], SEQUENCER + ["xqn", "xlow", "xset"]),
-            ("n", "VSS", [], ["mos", "cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
-            ("~p", "VDD", [], ["mos"]),
+            ("n", "VSS", [], SEQUENCER),
+            ("~p", "VDD", [], SEQUENCER),
+            ("n", "VSS", [], ["xqn", "xlow", "xset", "mos", "cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
+            ("~p", "VDD", [], ["xqn", "xlow", "xset", "mos"]),
             ("p", "VDDD", [], ["mos"]),
         ],
         "ramp": [
