@@ -38,6 +38,7 @@ DEVICE_GAP = 1.5  # leaves 0.4 um of Metal2 between a drain bar and the next gat
 RAIL_SPACE = 0.8
 STUB_CLEAR = 1.0  # between Metal2 stubs of two nets that meet one channel from both sides
 CHANNEL_MARGIN = 0.4  # between a row's outline and the nearest track
+JOIN = 1.2  # stubs of one net closer than this share a via
 WELL = 0.62  # NWell around thick-oxide P+ and ties (NW.c1, NW.e1)
 HV_GAP = 10.0  # from a VQ well to a row at another potential
 GAP = 4.0  # between wells and rows of the 3.3 V domain
@@ -657,13 +658,14 @@ def channel(sheet, terminals, lanes, base, risers, over=()):
                 sheet.via(3, 4, risers[net], y, *((2, 2) if net in WIDE else (1, 1)))
             sheet.rect(METAL[3], left, y - width(net) / 2, right, y + width(net) / 2)
             tracks[net] = (left, y)
-    vias = collections.defaultdict(list)
+    # Stubs of one net on one layer that land less than JOIN apart share the first one's via.
+    last = {}
     for terminal in sorted(terminals, key=lambda terminal: terminal.x):
         layer = 4 if id(terminal) in over else 2
-        near = [x for x in vias[terminal.net, layer] if abs(x - terminal.x) < 1.0]
-        (drop_over if layer == 4 else drop)(sheet, terminal, tracks[terminal.net][1], near[0] if near else None)
-        if not near:
-            vias[terminal.net, layer].append(terminal.x)
+        first, previous = last.get((terminal.net, layer), (None, None))
+        joined = first if previous is not None and terminal.x - previous < JOIN else None
+        (drop_over if layer == 4 else drop)(sheet, terminal, tracks[terminal.net][1], joined)
+        last[terminal.net, layer] = (terminal.x if joined is None else first, terminal.x)
     return tracks
 
 
@@ -943,8 +945,9 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
 
 
 # PLANS
-SEQUENCER = ["xt3", "xa", "xf", "xar", "xr1", "xr2", "xhr"] + [f"xq{index}" for index in range(1, 7)] \
-    + [f"xl{index}" for index in range(1, 9)]
+SEQUENCER = ["xhr", "xr1", "xr2", "xar", "xt3", "xa", "xf"] + [f"xl{index}" for index in range(1, 9)] \
+    + [f"xq{index}" for index in range(1, 7)]
+OUTPUTS = ["xqn", "xlow", "xdon", "xrcn", "xrcp", "xpron", "xprop", "xpr", "xset", "xrc", "xms", "xrl", "xdl"]
 TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
 
 # Rows from the bottom up: (kind, tie net, matched sets, what else the row takes, in order). A kind
@@ -954,8 +957,8 @@ PLANS = {
     # quench switch and the keepers across the high-voltage gap. The VDD well with the pre-charge and the
     # M5 delay faces the NMOS row's sources.
     "dacq_stack": [
-        ("p", "VQ", [], ["xm2c1", "xm3a", "xm1", "xm3r", "xm2", "mos", "cap_cmim"]),
-        ("~n", "VSS", [], ["xm5d2", "xm5d4", "xm5", "xm4", "xm7d2", "xm8", "xm9", "mos"]),
+        ("p", "VQ", [], ["xm2c1", "xm2", "xm3r", "xm3a", "xm1", "mos", "cap_cmim"]),
+        ("~n", "VSS", [], ["xm2c2", "xm7d2", "xm5d4", "xm5d2", "xm5", "xm4", "xm9", "xm8", "mos"]),
         ("~p", "VDD", [], ["xm5d1", "xm5d3", "xm6", "xm7", "mos"]),
     ],
 
@@ -963,8 +966,8 @@ PLANS = {
     # high-voltage gap. The tail, hysteresis and reference mirrors are 6u/10u units in two rows
     # facing the input pair.
     "dacq_comparator": [
-        ("p", "VQ", [], ["xclamp", "xmload", "xmcopy", "xs", "xb", "xrb", "xdn", "xph", "xao", "xk", "mos"]),
-        ("~n", "VSS", [], ["xksense", "xs", "xb", "xrb", "xdn", "xph", "xhn", "xao", "xk", "mos"]),
+        ("p", "VQ", [], ["xclamp", "xrb", "xk", "xph", "xao", "xdn", "xmload", "xmcopy", "xs", "xb", "mos"]),
+        ("~n", "VSS", [], ["xksense", "xrb", "xk", "xph", "xhn", "xao", "xdn", "xmdiode", "xmsink", "xs", "xb", "mos"]),
         ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
                                                                   "rppd:xrref", "cap_cmim:xcref"]),
         ("~n", "VSS", [("TTHT", {"T": "xmtail0", "H": "xmhys0"})], []),
@@ -974,17 +977,17 @@ PLANS = {
     # Each upper inverter's NMOS faces its PMOS across the high-voltage gap, and the core latch and its
     # output stage, next to the corridor, face their VDD well.
     "dacq_shift_dn": [
-        ("p", "VQ", [], ["xu", "xsa", "xsb", "xpa", "xpb", "mos"]),
-        ("~n", "VSS", [], ["xu", "xka", "xkb", "xna", "xnb"]),
-        ("n", "VSS", [], ["xlimit", "xlb", "xld", "xo", "mos", "cap_cmim"]),
-        ("~p", "VDD", [], ["xclamp", "xla", "xlc", "xo", "mos"]),
+        ("p", "VQ", [], ["xsb", "xu", "xsa", "xpa", "xpb", "mos"]),
+        ("~n", "VSS", [], ["xkb", "xu", "xka", "xna", "xnb"]),
+        ("n", "VSS", [], ["xo", "xld", "xlb", "xlimit", "mos", "cap_cmim"]),
+        ("~p", "VDD", [], ["xo", "xlc", "xla", "xclamp", "mos"]),
     ],
 
     # The output drivers and the upper latches lie next to the corridor, their VQ well facing their
     # NMOS. Each shifter's core inverters face their PMOS, the quench path's nearer the corridor.
     "dacq_shift_up": [
-        ("p", "VQ", [], ["xqp", "xrb", "xqn.", "xrch.", "mos"]),
-        ("~n", "VSS", [], ["xqp", "xrb", "xqn.xl", "xrch.xl", "xqn.xn", "xrch.xn", "cap_cmim"]),
+        ("p", "VQ", [], ["xrch.", "xqn.", "xrb", "xqp", "mos"]),
+        ("~n", "VSS", [], ["xrch.xn", "xqn.xn", "xrch.xl", "xqn.xl", "xrb", "xqp", "cap_cmim"]),
         ("n", "VSS", [], ["xqn.xs", "xqn.xsa", "xqn.xsb"]),
         ("~p", "VDD", [], ["xqn.xs", "xqn.xka", "xqn.xkb"]),
         ("n", "VSS", [], ["xrch.xs", "xrch.xsa", "xrch.xsb", "mos"]),
@@ -1006,8 +1009,8 @@ PLANS = {
             ("n", "VSS", [], ["ladder"]),
             ("n", "VSS", [], SEQUENCER),
             ("~p", "VDD", [], SEQUENCER),
-            ("n", "VSS", [], ["xqn", "xlow", "xset", "mos", "cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
-            ("~p", "VDD", [], ["xqn", "xlow", "xset", "mos"]),
+            ("n", "VSS", [], OUTPUTS + ["mos", "cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
+            ("~p", "VDD", [], OUTPUTS + ["mos"]),
             ("p", "VDDD", [], ["mos"]),
         ],
         "ramp": [
@@ -1068,6 +1071,8 @@ def terminal_nets(rows):
 LOWER = ["dacq_holdoff/ramp", "dacq_holdoff/sequencer", "dacq_shift_dn"]
 UPPER = ["dacq_shift_up", "dacq_stack", "dacq_comparator"]
 UNDER = "dacq_holdoff/sequencer"  # the part that stands on the midrail
+CHANNEL = {"dacq_channel"}
+CHANNEL_BLOCKS = {part.split("/")[0] for part in LOWER + UPPER} | {"dacq_midrail"}
 BLOCK_GAP = HV_GAP
 PLATE_CLEARANCE = 1.0  # between the midrail's plates and any Metal5, TopVia1 or TopMetal1 of a block
 
@@ -1132,9 +1137,18 @@ def assemble(top, cell, cells):
             print("  corridor lane", " ".join(f"{net}[{left:.0f},{right:.0f}]" for net, left, right in lane))
     floor = 1.0
     roof = max(floor + height(lanes) + 1.0, HV_GAP)
-    for model, (tile, _, _, _) in tiles.items():
-        lift = db.DVector(0, roof if model in UPPER else 0.0)
-        top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(offsets[model] + lift)))
+    # Each block stays a cell of its own, flat inside, and a block drawn in columns holds them.
+    blocks = {}
+    for part, (tile, _, _, _) in tiles.items():
+        tile.flatten(-1, True)
+        lift = db.DVector(0, roof if part in UPPER else 0.0)
+        model = part.split("/")[0]
+        if model != part and model not in blocks:
+            blocks[model] = layout.create_cell(model)
+            top.insert(db.DCellInstArray(blocks[model].cell_index(), db.DTrans()))
+        holder = blocks.get(model, top)
+        holder.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(offsets[part] + lift)))
+    divider.flatten(-1, True)
     top.insert(db.DCellInstArray(divider.cell_index(), db.DTrans(rail_offset)))
 
     # PLATES
@@ -1174,7 +1188,6 @@ def assemble(top, cell, cells):
     for net in ports:
         if net in track_y:
             labels[net] = (3, track_y[net][0] + 0.3, track_y[net][1])
-    top.flatten(1, True)
     return labels
 
 
@@ -1217,12 +1230,9 @@ def corridor_lanes(pins):
 def draw(sheet, cell):
     cells = library()
     ports = cells[cell][0]
-    if cell == "dacq_midrail":
-        rail = midrail(flatten(cell, cells), str)(sheet)
-        return {net: (4, x, y) for net, (x, y) in rail.pins.items()}
-    if cell in PLANS:
-        return draw_rows(sheet, rows_of(flatten(cell, cells), PLANS[cell], str, set(ports)), ports)[0]
-    return assemble(sheet.cell, cell, cells)
+    if cell in CHANNEL:
+        return assemble(sheet.cell, cell, cells)
+    return draw_rows(sheet, rows_of(flatten(cell, cells), PLANS[cell], str, set(ports)), ports)[0]
 
 
 def picture(layout_path, png_path, box):
@@ -1239,7 +1249,7 @@ def picture(layout_path, png_path, box):
 
 def arguments():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--block", choices=sorted(PLANS))
+    parser.add_argument("--block", choices=sorted(PLANS), help="one block alone, as drawn in the channel")
     parser.add_argument("--png")
     parser.add_argument("gds")
     given = sys.argv[1:]
@@ -1257,10 +1267,17 @@ def main():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    top = layout.create_cell(name)
+    top = layout.create_cell(name if name not in CHANNEL_BLOCKS else "dacq_channel")
     sheet = Sheet(top)
-    for net, (level, x, y) in draw(sheet, name).items():
+    for net, (level, x, y) in draw(sheet, top.name).items():
         sheet.label(level, net, x, y)
+    if name in CHANNEL_BLOCKS:
+        # A block of the channel is written as drawn there, without the rest.
+        block = layout.cell(name)
+        layout.delete_cell(top.cell_index())
+        for index in [cell.cell_index() for cell in layout.each_cell() if cell.is_top() and cell.name != name]:
+            layout.delete_cell_rec(index)
+        top = block
 
     os.makedirs(os.path.dirname(os.path.abspath(options.gds)), exist_ok=True)
     layout.write(options.gds)
