@@ -967,7 +967,8 @@ PLANS = {
     # facing the input pair.
     "dacq_comparator": [
         ("p", "VQ", [], ["xclamp", "xrb", "xk", "xph", "xao", "xdn", "xmload", "xmcopy", "xs", "xb", "mos"]),
-        ("~n", "VSS", [], ["xksense", "xrb", "xk", "xph", "xhn", "xao", "xdn", "xmdiode", "xmsink", "xs", "xb", "mos"]),
+        ("~n", "VSS", [], ["xksense", "xrb", "xk", "xhn6", "xhn1", "xph", "xhn", "xao", "xdn", "xmdiode", "xmsink", "xs", "xb",
+                           "mos"]),
         ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
                                                                   "rppd:xrref", "cap_cmim:xcref"]),
         ("~n", "VSS", [("TTHT", {"T": "xmtail0", "H": "xmhys0"})], []),
@@ -1001,9 +1002,10 @@ PLANS = {
     ],
 
     # Two columns. The ladder lies at the bottom of the sequencer column, under the midrail's plates,
-    # so that column's capacitors stand in its upper rows. In the ramp column the ramp sources face the
-    # bias units, each trip comparator's NMOS face its input pair, and the level and bias capacitors
-    # lie on top. In the sequencer column each NMOS row faces its PMOS.
+    # so that column's capacitors stand in its upper rows, and each NMOS row there faces its PMOS. In
+    # the ramp column the two rows of bias units face each other and the trip comparators' NMOS their
+    # PMOS. The ramp sources, the second pair, the clear switch, the ramp capacitor and the first pair
+    # all meet the ramp in two neighbouring channels, and the level and bias capacitors lie on top.
     "dacq_holdoff": {
         "sequencer": [
             ("n", "VSS", [], ["ladder"]),
@@ -1015,13 +1017,13 @@ PLANS = {
         ],
         "ramp": [
             ("n", "VSS", [("aAbBX", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias"})], []),
-            ("n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
-            ("~p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xtref", "xempty", "xtrip1.",
-                                                                                        "xrun"]),
-            ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xrun", "cap_cmim:xcap"]),
+            ("~n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
+            ("p", "VDD", [], ["xtrip1.", "xtrip3."]),
+            ("~n", "VSS", [], ["xtrip1.", "xtrip3.", "xrun"]),
+            ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"}),
+                          ("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtref", "xempty", "xrun"]),
+            ("~n", "VSS", [], ["xclear", "xempty", "cap_cmim:xcap"]),
             ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
-            ("n", "VSS", [], ["xtrip3."]),
-            ("~p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtrip3."]),
             ("n", "VSS", [], ["cap_cmim"]),
         ],
     },
