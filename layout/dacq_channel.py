@@ -966,9 +966,10 @@ PLANS = {
     # high-voltage gap. The tail, hysteresis and reference mirrors are 6u/10u units in two rows
     # facing the input pair.
     "dacq_comparator": [
-        ("p", "VQ", [], ["xclamp", "xrb", "xk", "xph", "xao", "xdn", "xmload", "xmcopy", "xs", "xb", "mos"]),
-        ("~n", "VSS", [], ["xksense", "xrb", "xk", "xhn6", "xhn1", "xph", "xhn", "xao", "xdn", "xmdiode", "xmsink", "xs", "xb",
-                           "mos"]),
+        ("p", "VQ", [], ["xclamp", "xrb", "xk", "xph7", "xao4", "xph8", "xph", "xao", "xdn", "xmload", "xmcopy", "xs", "xb",
+                         "mos"]),
+        ("~n", "VSS", [], ["xksense", "xrb", "xk", "xph9", "xhn3", "xhn5", "xao1", "xhn6", "xhn1", "xph", "xhn", "xao", "xdn",
+                           "xmdiode", "xmsink", "xs", "xb", "mos"]),
         ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
                                                                   "rppd:xrref", "cap_cmim:xcref"]),
         ("~n", "VSS", [("TTHT", {"T": "xmtail0", "H": "xmhys0"})], []),
