@@ -950,6 +950,10 @@ SEQUENCER = ["xhr", "xr1", "xr2", "xar", "xt3", "xa", "xf"] + [f"xl{index}" for 
 OUTPUTS = ["xqn", "xlow", "xdon", "xrcn", "xrcp", "xpron", "xprop", "xpr", "xset", "xrc", "xms", "xrl", "xdl"]
 TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
 
+# The core chain of each up-shifter runs right to left, so its input lies next to the stack.
+CHAIN_N = [f"xs{index}n" for index in range(7, 0, -1)] + ["xsa", "xsb"]
+CHAIN_P = [f"xs{index}p" for index in range(7, 0, -1)] + ["xka", "xkb"]
+
 # Rows from the bottom up: (kind, tie net, matched sets, what else the row takes, in order). A kind
 # marked "~" is a flipped row, with its tie on top, so that it faces the row below across one channel.
 PLANS = {
@@ -958,8 +962,8 @@ PLANS = {
     # M5 delay faces the NMOS row's sources.
     "dacq_stack": [
         ("p", "VQ", [], ["xm2c1", "xm2", "xm3r", "xm3a", "xm1", "mos", "cap_cmim"]),
-        ("~n", "VSS", [], ["xm2c2", "xm7d2", "xm5d4", "xm5d2", "xm5", "xm4", "xm9", "xm8", "mos"]),
-        ("~p", "VDD", [], ["xm5d1", "xm5d3", "xm6", "xm7", "mos"]),
+        ("~n", "VSS", [], ["xm5d2", "xm5", "xm2c2", "xm5d4", "xm7d2", "xm4", "xm9", "xm8", "mos"]),
+        ("~p", "VDD", [], ["xm6", "xm5d1", "xm5d3", "xm7", "mos"]),
     ],
 
     # The upper-domain logic lies next to the corridor, its VQ well facing its NMOS across the
@@ -990,10 +994,10 @@ PLANS = {
     "dacq_shift_up": [
         ("p", "VQ", [], ["xrch.", "xqn.", "xrb", "xqp", "mos"]),
         ("~n", "VSS", [], ["xrch.xn", "xqn.xn", "xrch.xl", "xqn.xl", "xrb", "xqp", "cap_cmim"]),
-        ("n", "VSS", [], ["xqn.xs", "xqn.xsa", "xqn.xsb"]),
-        ("~p", "VDD", [], ["xqn.xs", "xqn.xka", "xqn.xkb"]),
-        ("n", "VSS", [], ["xrch.xs", "xrch.xsa", "xrch.xsb", "mos"]),
-        ("~p", "VDD", [], ["xrch.xs", "xrch.xka", "xrch.xkb", "mos"]),
+        ("n", "VSS", [], [f"xqn.{name}" for name in CHAIN_N]),
+        ("~p", "VDD", [], [f"xqn.{name}" for name in CHAIN_P]),
+        ("n", "VSS", [], [f"xrch.{name}" for name in CHAIN_N] + ["mos"]),
+        ("~p", "VDD", [], [f"xrch.{name}" for name in CHAIN_P] + ["mos"]),
     ],
 
     # Not part of the channel. The channel bench feeds IB through it, as dacq_top does.
