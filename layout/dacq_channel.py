@@ -1243,15 +1243,27 @@ def draw(sheet, cell):
 
 
 def picture(layout_path, png_path, box):
+    import tempfile
     import klayout.lay as lay
 
-    view = lay.LayoutView()
-    view.load_layout(layout_path, True)
-    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    scale = 800 / max(box.width(), box.height())
-    view.save_image(png_path, max(320, round(box.width() * scale)), max(320, round(box.height() * scale)))
+    # The PCells' own annotations would hide the drawing, so only the port labels are shown.
+    drawn = db.Layout()
+    drawn.read(layout_path)
+    for index in drawn.layer_indexes():
+        if drawn.get_info(index).datatype != TEXT:
+            for cell in drawn.each_cell():
+                for text in list(cell.shapes(index).each(db.Shapes.STexts)):
+                    cell.shapes(index).erase(text)
+    with tempfile.TemporaryDirectory() as folder:
+        bare = os.path.join(folder, "picture.gds")
+        drawn.write(bare)
+        view = lay.LayoutView()
+        view.load_layout(bare, True)
+        view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+        view.max_hier()
+        view.zoom_fit()
+        scale = 800 / max(box.width(), box.height())
+        view.save_image(png_path, max(320, round(box.width() * scale)), max(320, round(box.height() * scale)))
 
 
 def arguments():
