@@ -693,7 +693,7 @@ def lay_row(sheet, plan, tie_bottom):
     return terminals + [tie_terminal], top, right, [extent for extent, blocks in extents if blocks]
 
 
-def draw_rows(sheet, rows, ports, pins=(), downwards=False):
+def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False):
     """Rows stacked upwards, with one channel of tracks between each two, one below the first and one
     above the last. A flipped row is turned over, so that its tie lies on top. The nets in pins leave
     on Metal4 at the top edge, or at the bottom edge when downwards. Returns the labels of the ports,
@@ -708,6 +708,17 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False):
         terminals, top, right, extents = lay_row(Sheet(part), plan, 0.0)
         box = part.dbbox()
         drawn.append((part, terminals, top, right, extents, box.bottom, box.top))
+
+    # Rows flush right end at the widest one's end, so that a short row's nets leave at that side.
+    shifts = [0.0] * len(rows)
+    if flush:
+        widest = max(right for _, _, _, right, *_ in drawn)
+        for index, (part, terminals, top, right, extents, low, high) in enumerate(drawn):
+            shifts[index] = snap(widest - right)
+            for terminal in terminals:
+                terminal.x += shifts[index]
+            extents = [box.moved(db.DVector(shifts[index], 0)) for box in extents]
+            drawn[index] = (part, terminals, top, widest, extents, low, high)
 
     def facing(index, terminal):
         """The channel that a terminal of row index meets: index below the row, index + 1 above."""
@@ -791,9 +802,9 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False):
             gap = HV_GAP if "VQ" in (plan.tie, previous[1]) else GAP
             bottom = max(bottom, previous[2] + gap - diffusion[0])
         if plan.flip:
-            moved = db.DTrans(db.DTrans.M0, db.DVector(0, snap(bottom + high)))
+            moved = db.DTrans(db.DTrans.M0, db.DVector(shifts[index], snap(bottom + high)))
         else:
-            moved = db.DTrans(db.DVector(0, snap(bottom - low)))
+            moved = db.DTrans(db.DVector(shifts[index], snap(bottom - low)))
         sheet.cell.insert(db.DCellInstArray(part.cell_index(), moved))
         for terminal in terminals:
             point = moved * db.DPoint(terminal.x, terminal.y)
@@ -993,10 +1004,10 @@ PLANS = {
     # NMOS. Each shifter's core inverters face their PMOS, the quench path's nearer the corridor.
     "dacq_shift_up": [
         ("p", "VQ", [], ["xrch.", "xqn.", "xrb", "xqp", "mos"]),
-        ("~n", "VSS", [], ["xrch.xn", "xqn.xn", "xrch.xl", "xqn.xl", "xrb", "xqp", "cap_cmim"]),
+        ("~n", "VSS", [], ["xrch.xn", "xqn.xn", "xrch.xl", "xqn.xl", "xrb", "xqp"]),
         ("n", "VSS", [], [f"xqn.{name}" for name in CHAIN_N]),
         ("~p", "VDD", [], [f"xqn.{name}" for name in CHAIN_P]),
-        ("n", "VSS", [], [f"xrch.{name}" for name in CHAIN_N] + ["mos"]),
+        ("n", "VSS", [], [f"xrch.{name}" for name in CHAIN_N] + ["mos", "cap_cmim"]),
         ("~p", "VDD", [], [f"xrch.{name}" for name in CHAIN_P] + ["mos"]),
     ],
 
@@ -1078,6 +1089,7 @@ def terminal_nets(rows):
 LOWER = ["dacq_holdoff/ramp", "dacq_holdoff/sequencer", "dacq_shift_dn"]
 UPPER = ["dacq_shift_up", "dacq_stack", "dacq_comparator"]
 UNDER = "dacq_holdoff/sequencer"  # the part that stands on the midrail
+FLUSH = {"dacq_shift_up"}  # rows flush right, towards the stack
 CHANNEL = {"dacq_channel"}
 CHANNEL_BLOCKS = {part.split("/")[0] for part in LOWER + UPPER} | {"dacq_midrail"}
 BLOCK_GAP = HV_GAP
@@ -1112,7 +1124,7 @@ def assemble(top, cell, cells):
         others = {net for other, inside in nets_of.items() if other != part for net in inside}
         tile = layout.create_cell(part.replace("/", "_"))
         labels, xs, pin_y = draw_rows(Sheet(tile), rows, [net for net in ports if net in nets],
-                                      sorted(nets & others), downwards=part in UPPER)
+                                      sorted(nets & others), downwards=part in UPPER, flush=part in FLUSH)
         tiles[part] = (tile, labels, xs, pin_y)
         box = tile.dbbox()
         print(f"{part}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
