@@ -188,7 +188,10 @@ Sign-off
 ``signoff/channel.toml`` is of kind analog. It copies the four corners of
 ``signoff/dacq.limits.toml``, lists dacq_channel and dacq_bias with their layouts, and holds three
 rows: the dead time of the channel bench on the extracted netlists, the channel's area (at most
-45,000 um2, on dacq_channel.area_um2) and its wiring (at most 1,200 fF, on dacq_channel.wiring_fF).
+45,000 um2, on dacq_channel.area_um2 from lvs) and its wiring (at most 1,200 fF, on
+dacq_channel.wiring_fF). A [[spec]] row cannot judge the wiring figure that pex prints, so the
+command bench dacq_channel (``benches/wiring.py``) sums the wiring capacitors of the extracted
+channel and prints it.
 The channel bench probes inner nets as in the schematic (``xdut.xholdoff.ready``), and signoff
 renames them to the extracted ones (``xdut.xholdoff_ready``), so the deck serves unchanged. The
 planted fault ``tests/faults/m5_half_fingers.patch`` draws xm5b, the large stage of M5, with one of
