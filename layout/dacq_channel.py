@@ -539,6 +539,8 @@ def rows_of(devices, plan, rename, outside, finger=None):
     totals = collections.Counter()
     for index in range(len(plan)):
         for order, units in plan[index][2]:
+            if missing := [rename(name) for name in units.values() if rename(name) not in by_name]:
+                raise SystemExit(f"the matched set {order} names {', '.join(missing)}, which the schematic does not hold")
             taken |= {id(by_name[rename(name)]) for name in units.values()}
             for letter, name in units.items():
                 totals[rename(name)] += order.count(letter)
