@@ -63,8 +63,8 @@ The midrail's divider lies under the sequencer column, and its two 58 um plates 
 and the sequencer's lower rows. VQ, VMID and VSS leave the divider at its right side and climb on
 Metal4 between the sequencer and the down-shifter. The script stops if any Metal5, TopVia1 or
 TopMetal1 of a block comes within 1 um of the plates, so the hold-off's own capacitors stand above
-them. The hold-off is drawn in two columns so that the lower band is as wide as the upper one. The
-nets between its columns (trip1, trip3, ramp_empty, hold_ramp, level1, level3) run in the corridor.
+them. The hold-off is drawn in two columns, because its rows in one column would stand about 240 um
+tall beside blocks of 60 to 100 um. The nets between its columns (trip1, trip3, ramp_empty, hold_ramp, level1, level3) run in the corridor.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ Matching
 --------
 
 Every matched set is drawn as single-finger units in a fixed order, with a shorted dummy of the
-unit's size at each end of each row. LVS merges the parallel units back into the schematic's devices
+unit's size at each end of its run in a row. LVS merges the parallel units back into the schematic's devices
 and drops the dummies. A set may go on in a second row, and the units of a device are then counted
 over both rows.
 
@@ -133,7 +133,7 @@ over both rows.
      - ABBAABBA
    * - comparator tail, hysteresis and reference mirrors
      - 6u/10u
-     - TTHT and RHTT, in two facing rows
+     - TTHT, facing the input pair, and RHTT above it
    * - hold-off bias: ramp legs (a to d), trip legs (A to D), xbias (X)
      - 6u/10u
      - aAbBX and cCdD, in two facing rows
