@@ -219,7 +219,9 @@ What was run
 After ``make layout``, each change to the tables was tried with ``signoff run signoff/channel.toml
 --only drc,lvs,pex -j 2`` and ``signoff extract signoff/channel.toml dacq_channel``, and the
 channel bench was run on the extracted channel with ``signoff sim signoff/channel.toml channel
---corner CORNER``. The whole configuration was not run.
+--corner CORNER``. The final drawing was checked with ``signoff run signoff/channel.toml --only
+drc,lvs,pex,spec -j 2`` (39 s), which ended with the three spec rows open, as listed in
+signoff/pending, and the fault with ``--only faults``. The whole configuration was not run.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +395,9 @@ The channel bench on the extracted channel, before (the drawing of commit 87c6ca
      - 0.59
      - 0.39
 
-The blocks' inner nets are lighter than in the first drawing, so the detection path, the quench
+At slow_cold the present drawing reads a quench delay of 2.97 ns, a dead time of 14.69 ns, a
+recharge of 7.11 ns and a non-overlap of 0.28 ns (the spec run above). The blocks' inner nets are
+lighter than in the first drawing, so the detection path, the quench
 delay and the path from QN falling to M2 on are faster at every corner. The first trip comparator
 is slower by 0.3 to 0.35 ns. Its output trip1 carries 73 fF against 44 fF, because it crosses the
 corridor between the hold-off's columns to its eight gates in the sequencer, and its d1 node carries
