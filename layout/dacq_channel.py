@@ -1133,11 +1133,13 @@ def assemble(top, cell, cells):
 
     # PLACEMENT
     # The lower blocks hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
+    # Two columns of one block stand GAP apart, since neither holds a VQ well.
     offsets, cursor = {}, 0.0
-    for model in LOWER:
+    for model, following in zip(LOWER, LOWER[1:] + [None]):
         box = tiles[model][0].dbbox()
         offsets[model] = db.DVector(snap(cursor - box.left), snap(-box.top))
-        cursor += box.width() + BLOCK_GAP
+        same = following and following.split("/")[0] == model.split("/")[0]
+        cursor += box.width() + (GAP if same else BLOCK_GAP)
     edge = cursor - BLOCK_GAP
     for model in UPPER[::-1]:
         box = tiles[model][0].dbbox()
