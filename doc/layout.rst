@@ -104,8 +104,8 @@ tall beside blocks of 60 to 100 um. The nets between its columns (trip1, trip3, 
      - 4,165
    * - dacq_channel
      - all of the above
-     - 358.6 x 261.7
-     - 93,845
+     - 352.6 x 261.7
+     - 92,275
    * - dacq_bias
      - mirror units, PMOS (not in the channel)
      - 68.3 x 22.5
@@ -179,7 +179,7 @@ substrate, as in the schematics.
 A VQ well keeps 10 um from any row at another potential, against the 1.8 um of NW.b1, because VQ
 stands 6.6 V above the substrate and 3.3 V above a VDD well. The kit's rules give no spacing for
 6.6 V, so we kept this margin. Wells and rows of the 3.3 V domain keep 4 um. Blocks stand 10 um
-apart, and the corridor is at least 10 um high. Where a VQ well faces an NMOS row, the channel
+apart (the hold-off's two columns 4 um), and the corridor is at least 10 um high. Where a VQ well faces an NMOS row, the channel
 between them fills the 10 um with tracks.
 
 Sign-off
@@ -233,11 +233,11 @@ signoff/pending, and the fault with ``--only faults``. The whole configuration w
    * - lvs
      - dacq_channel: 375 devices and 7 ports match; dacq_bias: 7 devices and 7 ports
    * - pex
-     - 3,094 fF of wiring in dacq_channel (3,070 fF before) and 56 fF in dacq_bias, capacitance only
+     - 3,091 fF of wiring in dacq_channel (3,070 fF before) and 56 fF in dacq_bias, capacitance only
    * - spec, area
-     - 93,845 um2 against 45,000 um2, missed
+     - 92,275 um2 against 45,000 um2, missed
    * - spec, wiring
-     - 3,094 fF against 1,200 fF, missed
+     - 3,091 fF against 1,200 fF, missed
    * - faults
      - m5_half_fingers caught by LVS (xstack/xm5b W=18 in the schematic, W=9 in the layout)
    * - lvs-klayout
@@ -368,7 +368,7 @@ The channel bench on the extracted channel, before (the drawing of commit 87c6ca
      - 10.02
    * - trip1_delay_ns
      - 3.95
-     - 4.30
+     - 4.29
      - 4.82
      - 5.17
      - 3.48
@@ -384,9 +384,9 @@ The channel bench on the extracted channel, before (the drawing of commit 87c6ca
      - -27.5
      - -27.4
      - -41.5
-     - -42.5
+     - -42.4
      - -11.1
-     - -11.0
+     - -10.9
    * - nonoverlap_ns
      - 0.61
      - 0.37
@@ -410,7 +410,7 @@ What is left
 
 The drawing misses the area budget by a factor of two and the wiring budget by 2.6. The devices cover
 about an eighth of the area, and a channel of tracks between every two rows takes more height than
-the rows themselves. The corridor alone is 24 um high (15 lanes) across the channel's 359 um. Meeting 45,000 um2 and 1,200 fF needs denser blocks, with the NMOS and PMOS of each
+the rows themselves. The corridor alone is 24 um high (15 lanes) across the channel's 353 um. Meeting 45,000 um2 and 1,200 fF needs denser blocks, with the NMOS and PMOS of each
 gate aligned so that their shared gate and drain meet on one straight Metal2 stub instead of a track,
 and local routing in Metal1 inside each gate, so that the channels carry only the nets between
 gates. The hold-off would then fit in one column, which keeps trip1, trip3 and the bias nets out of
