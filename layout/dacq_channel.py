@@ -818,10 +818,6 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False):
                 sheet.via(1, 4, rail_x[net], terminal.y, *((2, 1) if net in WIDE else (1, 1)))
                 tracks_of.setdefault(net, []).append((rail_x[net], terminal.y))
         previous = (plan.kind, plan.tie, bottom + diffusion[1])
-        if os.environ.get("ROWS"):
-            print(f"  channel {len(lanes[index])} lanes {height(lanes[index]):.1f} um, row {plan.kind}{'~' * plan.flip} {plan.tie} "
-                  f"{len(plan.devices)} MOS {len(plan.passives)} passives at {bottom:.1f}, {high - low:.1f} um tall, "
-                  f"{drawn[index][3]:.1f} um long, gap {bottom - y - height(lanes[index]):.1f}")
         y = bottom + high - low
     bases.append(y + CHANNEL_MARGIN)
 
@@ -961,7 +957,6 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
 SEQUENCER = ["xhr", "xr1", "xr2", "xar", "xt3", "xa", "xf"] + [f"xl{index}" for index in range(1, 9)] \
     + [f"xq{index}" for index in range(1, 7)]
 OUTPUTS = ["xqn", "xlow", "xdon", "xrcn", "xrcp", "xpron", "xprop", "xpr", "xset", "xrc", "xms", "xrl", "xdl"]
-TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
 
 # The core chain of each up-shifter runs right to left, so its input lies next to the stack.
 CHAIN_N = [f"xs{index}n" for index in range(7, 0, -1)] + ["xsa", "xsb"]
@@ -1155,9 +1150,6 @@ def assemble(top, cell, cells):
         raise SystemExit(f"the midrail's risers have no room between {UNDER} and {beside}")
 
     lanes = corridor_lanes(pins)
-    if os.environ.get("ROWS"):
-        for lane_width, lane in lanes:
-            print("  corridor lane", " ".join(f"{net}[{left:.0f},{right:.0f}]" for net, left, right in lane))
     floor = 1.0
     roof = max(floor + height(lanes) + 1.0, HV_GAP)
     # Each block stays a cell of its own, flat inside, and a block drawn in columns holds them.
