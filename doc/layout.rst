@@ -9,7 +9,7 @@ channel cell places the blocks around the loop. Every device and size is read fr
 resized in a schematic is drawn as such on the next run. A row takes devices by name or name prefix,
 and a catch-all ("mos" for the MOS of the row's kind and bulk, or a model name such as "cap_cmim")
 takes what the other rows leave. A device that no row takes stops the script with its name, and so
-does a matched set whose units no longer agree.
+does a matched set whose units no longer agree or whose devices the schematic no longer holds.
 
 ``make layout`` writes ``build/layout/dacq_channel.gds`` and ``build/layout/dacq_bias.gds``. The
 script also writes one block as it is drawn in the channel (``--block dacq_holdoff``) and a picture
@@ -64,7 +64,8 @@ and the sequencer's lower rows. VQ, VMID and VSS leave the divider at its right 
 Metal4 between the sequencer and the down-shifter. The script stops if any Metal5, TopVia1 or
 TopMetal1 of a block comes within 1 um of the plates, so the hold-off's own capacitors stand above
 them. The hold-off is drawn in two columns, because its rows in one column would stand about 240 um
-tall beside blocks of 60 to 100 um. The nets between its columns (trip1, trip3, ramp_empty, hold_ramp, level1, level3) run in the corridor.
+tall beside blocks of 60 to 100 um. The nets between its columns (trip1, trip3, ramp_empty,
+hold_ramp, level1, level3) run in the corridor.
 
 .. list-table::
    :header-rows: 1
