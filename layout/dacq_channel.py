@@ -32,29 +32,22 @@ WIRE = 0.4
 SPACE = 0.6  # between straight tracks
 TIMING_SPACE = 1.2  # between a lane that holds a timing net and the next, where coupling would load the net
 WIDE = {"VQ", "VDD", "VSS", "CATH"}
-DEVICE_GAP = 2.6
+FINGER = 4.0  # widest finger of a free MOS
+STACK_FINGER = 10.0  # in the stack, whose switches would otherwise run three times as long
+DEVICE_GAP = 1.5  # leaves 0.4 um of Metal2 between a drain bar and the next gate's pad
+RAIL_SPACE = 0.8
+STUB_CLEAR = 1.0  # between Metal2 stubs of two nets that meet one channel from both sides
+CHANNEL_MARGIN = 0.4  # between a row's outline and the nearest track
+JOIN = 1.2  # stubs of one net closer than this share a via
 WELL = 0.62  # NWell around thick-oxide P+ and ties (NW.c1, NW.e1)
 HV_GAP = 10.0  # from a VQ well to a row at another potential
 GAP = 4.0  # between wells and rows of the 3.3 V domain
 RISER_SPACE = 1.4  # between risers, wider than the tracks' because risers run long and side by side
-RAIL = 12  # a net on more devices than this is a rail, and does not steer the placement
 TIMING = {"ramp", "qn", "det", "det_hi", "keep", "rch_b", "qp", "rch", "pre", "sense", "cath"}
-TIMING_WEIGHT = 12.0  # their pull on the placement against that of other nets
 LINE_GAP = 0.8  # between the strips of a resistor ladder
 STUB_PITCH = 1.0
+PASSIVE_GAP = 1.5  # after a capacitor, whose via stacks stand 2.6 um apart from the next one's
 LADDER_LINE = 100.0  # longest rppd line of a ladder
-
-# FLOORPLAN
-# Two bands of columns, left to right, face one corridor of Metal3 tracks. The blocks of a column
-# are drawn bottom up as one stack of rows, and every net that leaves a column drops to the corridor
-# on Metal4. A block marked "~" has its rows upside down, and a column that holds a block in
-# MIRRORED is turned over about its vertical axis. The midrail sends its nets upwards, so it lies
-# at the foot of a lower column.
-BELOW = [["dacq_holdoff"], ["dacq_midrail", "dacq_shift_up", "dacq_stack~"]]
-ABOVE = [["dacq_shift_dn"], ["dacq_comparator"]]
-MIRRORED = {"dacq_holdoff", "dacq_shift_dn"}
-COLUMN_GAP = HV_GAP
-
 
 def timing(net):
     return net.split(".")[-1].lower() in TIMING
@@ -145,11 +138,13 @@ class Terminal:
     y: float
     up: bool  # its track lies above it
     on_metal2: bool = False
+    tie: bool = False  # a row's tie, which reaches its rail's riser on Metal1
 
 
 # DEVICES
-def mos(sheet, kind, x, y, w, l, ng, gate, drain, source):
-    """One MOS PCell with its gate bar, source bus and drain bar; returns its active and terminals."""
+def mos(sheet, kind, x, y, w, l, ng, gate, drain, source, tie_net=None):
+    """One MOS PCell with its gate bar, source bus and drain bar; returns its active and terminals.
+    A source on tie_net is strapped to the row's tie on Metal1 and gets no terminal."""
     device = sheet.place("nmosHV" if kind == "n" else "pmosHV", {"w": um(w), "l": um(l), "ng": ng}, x, y)
     active = device.extent(ACTIV)
     strips = device.boxes(METAL[1])
@@ -173,6 +168,9 @@ def mos(sheet, kind, x, y, w, l, ng, gate, drain, source):
         sheet.rect(METAL[1], strip.left, bottom - 0.5, strip.right, bottom)
     sheet.rect(METAL[1], tab, bottom - 0.8, sources[-1].right, bottom - 0.5)
     middle = (bottom + top) / 2
+    strapped = source == tie_net
+    if strapped:
+        sheet.rect(METAL[1], tab, bottom - 1.6, tab + 0.4, bottom - 0.5)
 
     if gate == drain == source:
         # DUMMY
@@ -189,7 +187,7 @@ def mos(sheet, kind, x, y, w, l, ng, gate, drain, source):
             sheet.cuts(1, centre, middle)
         first_drain = (drains[0].left + drains[0].right) / 2
         sheet.rect(METAL[2], first_drain - 0.2, middle - 0.2, active.right + 0.9, middle + 0.2)
-        return active, [Terminal(source, tab + 0.2, bottom - 0.65, False, on_metal2=True)]
+        return active, [] if strapped else [Terminal(source, tab + 0.2, bottom - 0.65, False, on_metal2=True)]
 
     # DRAIN BAR
     # The strips are as narrow as a contact, so each Via1 gets its own Metal1 pad.
@@ -205,19 +203,18 @@ def mos(sheet, kind, x, y, w, l, ng, gate, drain, source):
     left = (drains[0].left + drains[0].right) / 2 - 0.2
     sheet.rect(METAL[2], left, middle - height / 2, active.right + 1.1, middle + height / 2)
 
-    return active, [Terminal(gate, tab + 0.2, top + 0.39, True),
-                    Terminal(drain, active.right + 0.7, middle, True, on_metal2=True),
-                    Terminal(source, tab + 0.2, bottom - 0.65, False)]
+    terminals = [Terminal(gate, tab + 0.2, top + 0.39, True), Terminal(drain, active.right + 0.7, middle, True, on_metal2=True)]
+    return active, terminals if strapped else terminals + [Terminal(source, tab + 0.2, bottom - 0.65, False)]
 
 
 def tie(sheet, kind, left, bottom, length, net):
-    """The tie of a row of kind, contacted at its right end."""
+    """The tie of a row of kind, which leaves at its left end."""
     if kind == "p":
         placed = sheet.place("ntap1", {"w": f"{length}u", "l": "1u"}, left, bottom)
     else:
         placed = sheet.place("ptap1", {"w": f"{length}u", "l": "0.78u"}, left, bottom)
     active = placed.extent(ACTIV)
-    return active, Terminal(net, active.right - 0.4, (active.bottom + active.top) / 2, False)
+    return active, Terminal(net, active.left + 0.4, (active.bottom + active.top) / 2, False, tie=True)
 
 
 def tie_height(kind):
@@ -368,25 +365,28 @@ PASSIVES = {"rppd": resistor, "cap_cmim": capacitor, "ladder": ladder}
 BLOCKING = {"cap_cmim"}  # passives whose via stacks hold Metal4
 
 
-def row(sheet, kind, base, devices, passives=()):
+def row(sheet, kind, base, devices, passives=(), tie_net=None):
     """MOS of one kind side by side, active bottoms at base, then any resistors and capacitors."""
     x = 0.0
     actives, terminals = [], []
     for _, w, l, ng, gate, drain, source in devices:
-        active, found = mos(sheet, kind, x + 0.9, base, w, l, ng, gate, drain, source)
+        active, found = mos(sheet, kind, x + 0.9, base, w, l, ng, gate, drain, source, tie_net)
         actives.append(active)
         terminals += found
         x = active.right + DEVICE_GAP
 
     # PASSIVES
-    # They lie on the substrate, clear of the row's well and thick oxide.
+    # Resistors lie on the substrate, clear of the row's well and thick oxide. Capacitors are metal
+    # only, and keep clear of the row's last stubs.
     extents = []
-    x = actives[-1].right + 1.6 + WELL + 4.0 if actives else 0.0
+    x = 0.0
+    if actives:
+        x = actives[-1].right + (2.0 if all(device.model in BLOCKING for device in passives) else 1.6 + WELL + 4.0)
     for device in passives:
         extent, found = PASSIVES[device.model](sheet, x, base, device)
         extents.append((extent, device.model in BLOCKING))
         terminals += found
-        x = extent.right + 4.0
+        x = extent.right + (PASSIVE_GAP if device.model in BLOCKING else 4.0)
     return actives, extents, terminals
 
 
@@ -484,11 +484,20 @@ def kind_of(device):
     return {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}.get(device.model)
 
 
-def matched(order, units, devices, dummy):
+def fingers(w, ng, finger):
+    """The fingers that a free MOS is drawn with: its own, or more where its fingers are wider than
+    finger, so that one wide device does not set the height of its row. LVS merges them back."""
+    for split in range(math.ceil(w / ng / finger - 1e-6), 9):
+        if split >= 1 and abs(w / ng / split * 100 - round(w / ng / split * 100)) < 1e-6:
+            return ng * split
+    return ng
+
+
+def matched(order, units, devices, dummy, totals):
     """A matched set drawn as one single-finger MOS per unit, in order, with a shorted dummy at each end.
-    A device's width is shared evenly among its units."""
+    A device's width is shared evenly among its units, which totals counts over every row."""
     found = {letter: devices[name] for letter, name in units.items()}
-    counts = {letter: order.count(letter) for letter in units}
+    counts = {letter: totals[name] for letter, name in units.items()}
     for letter, device in found.items():
         if counts[letter] % (device.ng * device.m):
             raise SystemExit(f"{order} has {counts[letter]} units of {device.name}, not a multiple of {device.ng * device.m}")
@@ -508,14 +517,12 @@ def matched(order, units, devices, dummy):
 class Row:
     kind: str
     tie: str
+    flip: bool = False
     devices: list = dataclasses.field(default_factory=list)  # (name, w, l, ng, gate, drain, source)
     passives: list = dataclasses.field(default_factory=list)
-    draw: object = None  # a row of its own kind: draw(sheet, bottom) gives terminals, top, right, extents
-    fixed: int = 0  # leading devices, the matched sets, that keep their places
-    nets: set = dataclasses.field(default_factory=set)  # those that a row of its own kind reaches
 
 
-def rows_of(devices, plan, rename, outside):
+def rows_of(devices, plan, rename, outside, finger=None):
     """Rows from a block's devices, which are named and connected as rename makes its schematic's names.
     A plan row takes matched sets, then what its list names: the MOS of its kind and bulk ("mos") or
     those whose names begin so ("x..."), the resistors and capacitors by model ("cap_cmim", or
@@ -526,39 +533,41 @@ def rows_of(devices, plan, rename, outside):
     by_name = {device.name: device for device in devices}
 
     def greedy(index):
-        return not callable(plan[index]) and any(item == "mos" or not item.startswith("x") and ":" not in item
-                                                 for item in plan[index][3])
+        return any(item == "mos" or not item.startswith("x") and ":" not in item for item in plan[index][3])
 
-    # Matched sets are claimed before any row takes free devices.
+    # Matched sets are claimed before any row takes free devices. A set may go on in another row.
+    totals = collections.Counter()
     for index in range(len(plan)):
-        for _, units in [] if callable(plan[index]) else plan[index][2]:
+        for order, units in plan[index][2]:
+            if missing := [rename(name) for name in units.values() if rename(name) not in by_name]:
+                raise SystemExit(f"the matched set {order} names {', '.join(missing)}, which the schematic does not hold")
             taken |= {id(by_name[rename(name)]) for name in units.values()}
+            for letter, name in units.items():
+                totals[rename(name)] += order.count(letter)
 
     for index in sorted(range(len(plan)), key=greedy):
-        if callable(plan[index]):
-            rows[index] = plan[index](devices, rename)
-            taken |= {id(device) for device in devices}
-            continue
         kind, tie_net, sets, rest = plan[index]
         tie_net = rename(tie_net)
-        found = rows[index] = Row(kind, tie_net)
+        found = rows[index] = Row(kind.lstrip("~"), tie_net, kind.startswith("~"))
+        kind = found.kind
         for order, units in sets:
             units = {letter: rename(name) for letter, name in units.items()}
-            found.devices += matched(order, units, by_name, tie_net)
+            found.devices += matched(order, units, by_name, tie_net, totals)
             taken |= {id(by_name[name]) for name in units.values()}
-        found.fixed = len(found.devices)
-        for device in devices:
-            if id(device) in taken:
-                continue
-            wanted = "mos" in rest or any(device.name.startswith(rename(item)) for item in rest if item.startswith("x"))
-            if wanted and kind_of(device) == kind and device.nodes[3] == tie_net:
-                drain, gate, source = device.nodes[:3]
-                found.devices.append((device.name, device.w * device.m, device.l, device.ng * device.m, gate, drain, source))
-                taken.add(id(device))
-            elif any(device.model == model and device.name.startswith(rename(prefix) if prefix else "")
-                     for model, _, prefix in (item.partition(":") for item in rest)):
-                found.passives.append(device)
-                taken.add(id(device))
+        for item in rest:
+            for device in devices:
+                if id(device) in taken:
+                    continue
+                model, _, prefix = item.partition(":")
+                if item == "mos" or item.startswith("x") and device.name.startswith(rename(item)):
+                    if kind_of(device) == kind and device.nodes[3] == tie_net:
+                        drain, gate, source = device.nodes[:3]
+                        found.devices.append((device.name, device.w * device.m, device.l,
+                                              fingers(device.w * device.m, device.ng * device.m, finger or FINGER), gate, drain, source))
+                        taken.add(id(device))
+                elif device.model == model and device.name.startswith(rename(prefix) if prefix else ""):
+                    found.passives.append(device)
+                    taken.add(id(device))
         if "ladder" in rest:
             strings = [device for device in devices if device.model == "rppd" and id(device) not in taken]
             inner = {net for device in strings for net in device.nodes[:2]}
@@ -594,14 +603,30 @@ def height(lanes):
     return lane_centres(lanes, 0.0)[1]
 
 
-def drop(sheet, terminal, track_y):
-    """Metal2 from a terminal straight to its Metal3 track."""
-    half = (0.8 if terminal.net in WIDE else WIRE) / 2
+def drop(sheet, terminal, track_y, joined=None):
+    """Metal2 from a terminal straight to its Metal3 track. A stub that lands next to a via of its
+    own net at joined meets that via on Metal2 instead of taking one of its own."""
+    half = (0.6 if terminal.net in WIDE else WIRE) / 2
     if not terminal.on_metal2:
         sheet.via(1, 2, terminal.x, terminal.y)
     end = track_y + (-0.2 if terminal.up else 0.2)
     sheet.rect(METAL[2], terminal.x - half, terminal.y, terminal.x + half, end)
+    if joined is not None:
+        sheet.rect(METAL[2], min(joined, terminal.x) - half, track_y - 0.2, max(joined, terminal.x) + half, track_y + 0.2)
+        return
     sheet.via(2, 3, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
+
+
+def drop_over(sheet, terminal, track_y, joined=None):
+    """Metal4 from a terminal to its Metal3 track, for a stub that would meet another net's Metal2."""
+    half = (0.6 if terminal.net in WIDE else WIRE) / 2
+    sheet.via(2 if terminal.on_metal2 else 1, 4, terminal.x, terminal.y)
+    end = track_y + (-0.2 if terminal.up else 0.2)
+    sheet.rect(METAL[4], terminal.x - half, terminal.y, terminal.x + half, end)
+    if joined is not None:
+        sheet.rect(METAL[4], min(joined, terminal.x) - half, track_y - 0.2, max(joined, terminal.x) + half, track_y + 0.2)
+        return
+    sheet.via(3, 4, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
 
 
 def lanes_of(terminals, risers):
@@ -625,8 +650,9 @@ def lanes_of(terminals, risers):
     return lanes
 
 
-def channel(sheet, terminals, lanes, base, risers):
-    """The lanes of Metal3 tracks, from base upwards; returns {net: (left end, y)}."""
+def channel(sheet, terminals, lanes, base, risers, over=()):
+    """The lanes of Metal3 tracks, from base upwards; returns {net: (left end, y)}. The terminals in
+    over reach their tracks on Metal4."""
     tracks = {}
     for y, (lane_width, lane) in zip(lane_centres(lanes, base)[0], lanes):
         for net, left, right in lane:
@@ -634,8 +660,14 @@ def channel(sheet, terminals, lanes, base, risers):
                 sheet.via(3, 4, risers[net], y, *((2, 2) if net in WIDE else (1, 1)))
             sheet.rect(METAL[3], left, y - width(net) / 2, right, y + width(net) / 2)
             tracks[net] = (left, y)
-    for terminal in terminals:
-        drop(sheet, terminal, tracks[terminal.net][1])
+    # Stubs of one net on one layer that land less than JOIN apart share the first one's via.
+    last = {}
+    for terminal in sorted(terminals, key=lambda terminal: terminal.x):
+        layer = 4 if id(terminal) in over else 2
+        first, previous = last.get((terminal.net, layer), (None, None))
+        joined = first if previous is not None and terminal.x - previous < JOIN else None
+        (drop_over if layer == 4 else drop)(sheet, terminal, tracks[terminal.net][1], joined)
+        last[terminal.net, layer] = (terminal.x if joined is None else first, terminal.x)
     return tracks
 
 
@@ -646,11 +678,6 @@ def ordered(names):
 def lay_row(sheet, plan, tie_bottom):
     """The tie, the MOS and the passives of one row, under one thick oxide and, for PMOS, one well.
     Returns its terminals, top, right end and the extents that risers must avoid."""
-    if plan.draw:
-        part = Sheet(sheet.cell, sheet.x, sheet.y + tie_bottom)
-        terminals, top, right, extents = plan.draw(part)
-        moved = [dataclasses.replace(terminal, y=terminal.y + tie_bottom) for terminal in terminals]
-        return moved, top + tie_bottom, right, [box.moved(db.DVector(0, tie_bottom)) for box in extents]
     kind = plan.kind
     if not plan.devices:
         _, extents, terminals = row(sheet, kind, tie_bottom, [], plan.passives)
@@ -658,7 +685,7 @@ def lay_row(sheet, plan, tie_bottom):
         right = max(extent.right for extent, _ in extents)
         return terminals, top, right, [extent for extent, blocks in extents if blocks]
     base = tie_bottom + tie_height(kind) + 1.3
-    actives, extents, terminals = row(sheet, kind, base, plan.devices, plan.passives)
+    actives, extents, terminals = row(sheet, kind, base, plan.devices, plan.passives, plan.tie)
     tie_active, tie_terminal = tie(sheet, kind, 0.0, tie_bottom, snap(actives[-1].right + 1.6), plan.tie)
     top = max(box.top for box in actives + [extent for extent, _ in extents])
     right = max([extent.right for extent, _ in extents] + [tie_active.right + 0.6])
@@ -668,77 +695,143 @@ def lay_row(sheet, plan, tie_bottom):
     return terminals + [tie_terminal], top, right, [extent for extent, blocks in extents if blocks]
 
 
-def draw_rows(sheet, rows, ports, pins=(), downwards=False):
-    """Rows stacked upwards, each between a channel of tracks below and one above. The nets in pins
-    leave on Metal4 at the top edge, or at the bottom edge when downwards. Returns the labels of the
-    ports, the x of every pin and the y of the edge that the pins reach."""
+def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False):
+    """Rows stacked upwards, with one channel of tracks between each two, one below the first and one
+    above the last. A flipped row is turned over, so that its tie lies on top. The nets in pins leave
+    on Metal4 at the top edge, or at the bottom edge when downwards. Returns the labels of the ports,
+    the x of every pin and the y of the edge that the pins reach."""
+    layout = sheet.layout
 
-    # SKETCH
-    # The rows are first drawn on a scratch sheet to learn where their terminals lie along x.
-    scratch = db.Layout()
-    scratch.technology_name = sheet.layout.technology_name
-    scratch.dbu = sheet.layout.dbu
-    probe = Sheet(scratch.create_cell("probe"))
-    sketches = [lay_row(probe, plan, 0.0) for plan in rows]
-    groups = [[terminal for terminal in terminals if terminal.up is up] for terminals, _, _, _ in sketches
-              for up in (False, True)]
-    everywhere = [net for group in groups for net in ordered(terminal.net for terminal in group)]
-    shared = [net for net in ordered(everywhere) if everywhere.count(net) > 1 or net in pins]
-    edge_group = -1 if downwards else len(groups)
+    # ROWS
+    # Each row is drawn at the origin in a cell of its own, to learn where its terminals lie.
+    drawn = []
+    for index, plan in enumerate(rows):
+        part = layout.create_cell(f"{sheet.cell.name}_row{index}")
+        terminals, top, right, extents = lay_row(Sheet(part), plan, 0.0)
+        box = part.dbbox()
+        drawn.append((part, terminals, top, right, extents, box.bottom, box.top))
+
+    # Rows flush right end at the widest one's end, so that a short row's nets leave at that side.
+    shifts = [0.0] * len(rows)
+    if flush:
+        widest = max(right for _, _, _, right, *_ in drawn)
+        for index, (part, terminals, top, right, extents, low, high) in enumerate(drawn):
+            shifts[index] = snap(widest - right)
+            for terminal in terminals:
+                terminal.x += shifts[index]
+            extents = [box.moved(db.DVector(shifts[index], 0)) for box in extents]
+            drawn[index] = (part, terminals, top, widest, extents, low, high)
+
+    def facing(index, terminal):
+        """The channel that a terminal of row index meets: index below the row, index + 1 above."""
+        return index + 1 if terminal.up != rows[index].flip else index
+
+    sides = [([], []) for _ in range(len(rows) + 1)]  # per channel: terminals from below, from above
+    for index, (_, terminals, *_) in enumerate(drawn):
+        for terminal in terminals:
+            if not terminal.tie:
+                number = facing(index, terminal)
+                sides[number][0 if number == index + 1 else 1].append(terminal)
+
+    # A stub from above that would pass within STUB_CLEAR of another net's stub from below takes Metal4.
+    over = set()
+    for lower, upper in sides:
+        for terminal in upper:
+            if any(other.net != terminal.net and abs(other.x - terminal.x) < STUB_CLEAR for other in lower):
+                over.add(id(terminal))
+    present = collections.defaultdict(set)
+    for number, (lower, upper) in enumerate(sides):
+        for terminal in lower + upper:
+            present[terminal.net].add(number)
+    rails = ordered(plan.tie for plan in rows)
+    edge = -1 if downwards else len(rows) + 1
+    shared = rails + [net for net in present if net not in rails and (len(present[net]) > 1 or net in pins)]
 
     # RISERS
-    # A net met in more than one channel climbs on Metal4 from its lowest channel to its highest,
-    # where its tracks overlap if they do. Risers keep clear of each other where their reaches overlap,
-    # and of the passives with via stacks in the rows that they cross.
-    limit = max(right for _, _, right, _ in sketches)
-    risers, reaches = {}, {}
-    for net in sorted(shared, key=lambda net: -sum(any(t.net == net for t in group) for group in groups)):
-        spans = [[terminal.x for terminal in group if terminal.net == net] for group in groups]
-        present = [index for index, xs in enumerate(spans) if xs]
-        reach = (min(present + [edge_group] * (net in pins)), max(present + [edge_group] * (net in pins)))
+    # Each rail, a net that ties a row, climbs on Metal4 left of the rows, and the ties reach it on
+    # Metal1. Any other net met in more than one channel climbs from its lowest channel to its highest.
+    # Risers keep clear of each other where their reaches overlap, of the Metal4 stubs in the channels
+    # they reach, and of the passives with via stacks in the rows that they cross.
+    limit = max(right for _, _, _, right, *_ in drawn)
+    risers, reaches, rail_x = {}, {}, {}
+    left = -1.2
+    for net in rails:
+        rail_x[net] = snap(left - width(net) / 2)
+        left -= width(net) + RAIL_SPACE
+    stubs = [[terminal.x for terminal in upper if id(terminal) in over] for _, upper in sides]
+    for net in sorted(shared, key=lambda net: (net not in rail_x, -len(present[net]))):
+        found = sorted(present[net] | ({edge} if net in pins else set()))
+        reach = (found[0], found[-1]) if found else (0, 0)
+        if net in rail_x:
+            risers[net], reaches[net] = rail_x[net], reach
+            continue
+        spans = [[terminal.x for terminal in lower + upper if terminal.net == net] for lower, upper in sides]
         lows = [min(xs) for xs in spans if xs]
         highs = [max(xs) for xs in spans if xs]
-        blocked = [(box.left - 1.0, box.right + 1.0) for index, (_, _, _, extents) in enumerate(sketches)
-                   if reach[0] <= 2 * index and reach[1] >= 2 * index + 1 for box in extents]
+        blocked = [(box.left - 1.0, box.right + 1.0) for index, (_, _, _, _, extents, *_) in enumerate(drawn)
+                   if reach[0] <= index < reach[1] for box in extents]
+        blocked += [(x - 1.0, x + 1.0) for number in range(max(0, reach[0]), min(len(sides), reach[1] + 1))
+                    for x in stubs[number]]
         aim = min((max(lows) + min(highs)) / 2, limit)
         for step in range(4000):
             x = snap(aim + (step + 1) // 2 * (1 if step % 2 else -1) * 0.2)
             clear = all(abs(x - other) >= (width(net) + width(taken)) / 2 + RISER_SPACE for taken, other in risers.items()
                         if reaches[taken][0] <= reach[1] and reach[0] <= reaches[taken][1])
             clear = clear and not any(low <= x <= high for low, high in blocked)
-            if clear and -5.0 <= x <= limit:
+            if clear and 0.0 <= x <= limit + 20.0:
                 risers[net], reaches[net] = x, reach
                 break
         else:
             raise SystemExit(f"no room for a riser of {net}")
 
-    # ROWS
-    # Bottom up: the lower tracks, the tie, the MOS and the upper tracks of each row.
-    # A well keeps HV_GAP from the next row when that row is at another potential, far beyond NW.b1,
-    # because VQ stands 6.6 V over the substrate and 3.3 V over a VDD well.
+    # PLACEMENT
+    # Bottom up: a channel, then a row. A well keeps HV_GAP from the next row when that row is at another
+    # potential, far beyond NW.b1, because VQ stands 6.6 V over the substrate and 3.3 V over a VDD well.
+    lanes = [lanes_of(lower + upper, risers) for lower, upper in sides]
     y = 0.0
     tracks_of = {}
     previous = None
-    for plan, (sketched, _, _, _) in zip(rows, sketches):
-        below = lanes_of([terminal for terminal in sketched if not terminal.up], risers)
-        above = lanes_of([terminal for terminal in sketched if terminal.up], risers)
-        kind, tie_net = plan.kind, plan.tie
-        lift = height(below) + 1.0 if below else 0.0
-        if previous and "p" in (kind, previous[0]) and (kind, tie_net) != previous[:2]:
-            edge = y + lift - (WELL if kind == "p" else 0.0)
-            gap = HV_GAP if "VQ" in (tie_net, previous[1]) else GAP
-            y += max(0.0, previous[2] + gap - edge)
-        terminals, top, _, _ = lay_row(sheet, plan, y + lift)
-        previous = (kind, tie_net, top + (WELL if kind == "p" else 0.0))
-        for group, lanes, base in (([terminal for terminal in terminals if not terminal.up], below, y),
-                                   ([terminal for terminal in terminals if terminal.up], above, top + 1.4)):
-            for net, track in channel(sheet, group, lanes, base, risers).items():
-                tracks_of.setdefault(net, []).append(track)
-        y = top + 1.4 + height(above) + 1.5
+    bases = []
+    for index, (plan, (part, terminals, top, _, _, low, high)) in enumerate(zip(rows, drawn)):
+        bases.append(y + (CHANNEL_MARGIN if lanes[index] else 0.0))
+        bottom = bases[-1] + height(lanes[index]) + (CHANNEL_MARGIN if lanes[index] else 0.0)
+        diffusion = (-WELL, top + WELL) if plan.kind == "p" else (0.0, top)
+        if plan.flip:
+            diffusion = (high - diffusion[1], high - diffusion[0])
+        else:
+            diffusion = (diffusion[0] - low, diffusion[1] - low)
+        if previous and "p" in (plan.kind, previous[0]) and (plan.kind, plan.tie) != previous[:2]:
+            gap = HV_GAP if "VQ" in (plan.tie, previous[1]) else GAP
+            bottom = max(bottom, previous[2] + gap - diffusion[0])
+        if plan.flip:
+            moved = db.DTrans(db.DTrans.M0, db.DVector(shifts[index], snap(bottom + high)))
+        else:
+            moved = db.DTrans(db.DVector(shifts[index], snap(bottom - low)))
+        sheet.cell.insert(db.DCellInstArray(part.cell_index(), moved))
+        for terminal in terminals:
+            point = moved * db.DPoint(terminal.x, terminal.y)
+            terminal.y, terminal.up = point.y, terminal.up != plan.flip
+            if terminal.tie:
+                net = plan.tie
+                half = 0.3 if plan.kind == "n" else 0.45
+                sheet.rect(METAL[1], rail_x[net] - 0.5, terminal.y - half, terminal.x, terminal.y + half)
+                sheet.via(1, 4, rail_x[net], terminal.y, *((2, 1) if net in WIDE else (1, 1)))
+                tracks_of.setdefault(net, []).append((rail_x[net], terminal.y))
+        previous = (plan.kind, plan.tie, bottom + diffusion[1])
+        y = bottom + high - low
+    bases.append(y + CHANNEL_MARGIN)
 
-    pin_y = -1.0 if downwards else y
+    # CHANNELS
+    for number, ((lower, upper), found) in enumerate(zip(sides, lanes)):
+        for net, track in channel(sheet, lower + upper, found, bases[number], risers, over).items():
+            tracks_of.setdefault(net, []).append(track)
+    top_edge = bases[-1] + height(lanes[-1]) + CHANNEL_MARGIN
+
+    pin_y = -1.0 if downwards else top_edge
     for net, x in risers.items():
-        ys = [y for _, y in tracks_of[net]] + [pin_y] * (net in pins)
+        ys = [y for _, y in tracks_of.get(net, [])] + [pin_y] * (net in pins)
+        if len(ys) < 2:
+            continue
         reach = width(net) / 2 + 0.05
         sheet.rect(METAL[4], x - width(net) / 2, min(ys) - reach, x + width(net) / 2, max(ys) + reach)
 
@@ -746,18 +839,22 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False):
     for net in ports:
         if net not in tracks_of:
             raise SystemExit(f"the port {net} reaches no device")
-        left, y = tracks_of[net][0]
-        labels[net] = (3, left + 0.3, y)
+        if net in rail_x:
+            labels[net] = (4, rail_x[net], tracks_of[net][0][1])
+        else:
+            left, y = tracks_of[net][0]
+            labels[net] = (3, left + 0.3, y)
     return labels, {net: risers[net] for net in pins}, pin_y
 
 
 # MIDRAIL
 def midrail(devices, rename):
-    """The divider and its decoupling as one row, with VQ, VMID and VSS leaving upwards on Metal2."""
+    """The divider and its decoupling, checked against the one drawing that the script has of them."""
     top, middle, bottom = rename("VQ"), rename("VMID"), rename("VSS")
     strings = {tuple(device.nodes[:2]): device for device in devices if device.model == "rhigh"}
     plates = {tuple(device.nodes[:2]): device for device in devices if device.model == "cap_cmim"}
-    if set(strings) != {(top, middle), (middle, bottom)} or set(plates) != {(top, middle), (middle, bottom)}:
+    if set(strings) != {(top, middle), (middle, bottom)} or set(plates) != {(top, middle), (middle, bottom)} \
+            or len(devices) != 4:
         raise SystemExit("dacq_midrail: the drawing holds two rhigh strings and two cap_cmim, VQ to VMID to VSS")
     if len({(device.w, device.l) for device in strings.values()}) > 1 or len({(d.w, d.l) for d in plates.values()}) > 1:
         raise SystemExit("dacq_midrail: the drawing holds equal strings and equal plates")
@@ -766,7 +863,15 @@ def midrail(devices, rename):
     def draw(sheet):
         return draw_midrail(sheet, string.w, string.l, plate.w, plate.l, top, middle, bottom)
 
-    return Row("n", bottom, draw=draw, nets={top, middle, bottom})
+    return draw
+
+
+@dataclasses.dataclass
+class Midrail:
+    pins: dict  # net: (x, y) of its Metal4 pad at the right side
+    plates: db.DBox
+    floor: float  # where a block may stand on the divider, under the plates
+    edge: float  # the rightmost x that such a block may reach
 
 
 def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, vss):
@@ -816,7 +921,6 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
         sheet.via(5, 6, x, (bus_bottom + bus_top) / 2)
     vmid_y = top_string[1].center().y
     sheet.via(1, 2, right_x, vmid_y)
-    sheet.rect(METAL[2], right_x - 0.2, vmid_y - 0.2, riser + 0.3, vmid_y + 0.2)
     sheet.rect(METAL[2], riser - 0.3, vmid_y - 0.2, riser + 0.3, bus_bottom + 1.0)
     sheet.via(2, 5, riser, bus_bottom + 1.0, 2, 2)
 
@@ -834,85 +938,114 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
     sheet.via(1, 5, vss_x, cap_bottom + 0.5, 2, 2)
     sheet.rect(METAL[5], right_cap + cap_width, cap_bottom - 0.6, vss_x + 1.0, cap_bottom + 1.5)
 
-    top = cap_bottom + cap_length + 0.6
-    terminals = [Terminal(vq, vq_x, bus_bottom + 1.0, True, on_metal2=True),
-                 Terminal(vmid, riser, bus_bottom + 1.0, True, on_metal2=True),
-                 Terminal(vss, vss_x, cap_bottom + 0.5, True, on_metal2=True)]
-    return terminals, top, vss_x + 1.0, [db.DBox(vq_x - 1.0, 0.0, vss_x + 1.0, top)]
+    # EXITS
+    # The three nets leave at the right side on Metal4 pads, from which they climb beside the block
+    # that stands on the divider. VQ crosses under that block on Metal3, between the ties and the bus.
+    vmid_exit, vq_exit, vq_track = vss_x + 2.4, vss_x + 4.8, ties[1] + 1.0
+    sheet.rect(METAL[2], right_x - 0.2, vmid_y - 0.2, vmid_exit + 0.2, vmid_y + 0.2)
+    sheet.via(2, 4, vmid_exit, vmid_y)
+    sheet.via(2, 3, vq_x, vq_track, 2, 2)
+    sheet.rect(METAL[3], vq_x - 0.5, vq_track - 0.5, vq_exit + 0.5, vq_track + 0.5)
+    sheet.via(3, 4, vq_exit, vq_track, 2, 2)
+
+    plates = db.DBox(-0.6, cap_bottom - 0.6, right_cap + cap_width + 0.6, cap_bottom + cap_length + 0.6)
+    return Midrail({vss: (vss_x, cap_bottom + 0.5), vmid: (vmid_exit, vmid_y), vq: (vq_exit, vq_track)}, plates,
+                   bus_top + 1.5, vss_x - 1.5)
 
 
 # PLANS
-SEQUENCER = ["xt3", "xa", "xf", "xar", "xr1", "xr2", "xhr", "xrun"] + [f"xq{index}" for index in range(1, 7)] \
-    + [f"xl{index}" for index in range(1, 9)]
-TRIP_BIAS = [f"xtrip{index}.{name}" for index in (1, 3) for name in ("xtail", "xwarm", "xenable", "xsource")] + ["xtref"]
+SEQUENCER = ["xhr", "xr1", "xr2", "xar", "xt3", "xa", "xf"] + [f"xl{index}" for index in range(1, 9)] \
+    + [f"xq{index}" for index in range(1, 7)]
+OUTPUTS = ["xqn", "xlow", "xdon", "xrcn", "xrcp", "xpron", "xprop", "xpr", "xset", "xrc", "xms", "xrl", "xdl"]
 
-# Rows from the bottom up: (kind, tie net, matched sets, what else the row takes).
+# The core chain of each up-shifter runs right to left, so its input lies next to the stack.
+CHAIN_N = [f"xs{index}n" for index in range(7, 0, -1)] + ["xsa", "xsb"]
+CHAIN_P = [f"xs{index}p" for index in range(7, 0, -1)] + ["xka", "xkb"]
+
+# Rows from the bottom up: (kind, tie net, matched sets, what else the row takes, in order). A kind
+# marked "~" is a flipped row, with its tie on top, so that it faces the row below across one channel.
 PLANS = {
-    "dacq_midrail": [midrail],
-
-    # The VSS row holds the quench switch and the NMOS keepers, the VDD well the pre-charge and the
-    # M5 delay, the VQ well the active resistor and the recharge switch.
+    # The VQ well with the recharge switch and the active resistor lies next to the corridor, facing the
+    # quench switch and the keepers across the high-voltage gap. The VDD well with the pre-charge and the
+    # M5 delay faces the NMOS row's sources.
     "dacq_stack": [
-        ("n", "VSS", [], ["mos"]),
-        ("p", "VDD", [], ["mos"]),
-        ("p", "VQ", [], ["mos", "cap_cmim"]),
+        ("p", "VQ", [], ["xm2c1", "xm2", "xm3r", "xm3a", "xm1", "mos", "cap_cmim"]),
+        ("~n", "VSS", [], ["xm5d2", "xm5", "xm2c2", "xm5d4", "xm7d2", "xm4", "xm9", "xm8", "mos"]),
+        ("~p", "VDD", [], ["xm6", "xm5d1", "xm5d3", "xm7", "mos"]),
     ],
 
-    # The tail, hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
+    # The upper-domain logic lies next to the corridor, its VQ well facing its NMOS across the
+    # high-voltage gap. The tail, hysteresis and reference mirrors are 6u/10u units in two rows
+    # facing the input pair.
     "dacq_comparator": [
-        ("p", "VQ", [], ["mos"]),
-        ("n", "VSS", [], ["mos"]),
+        ("p", "VQ", [], ["xclamp", "xrb", "xk", "xph7", "xao4", "xph8", "xph", "xao", "xdn", "xmload", "xmcopy", "xs", "xb",
+                         "mos"]),
+        ("~n", "VSS", [], ["xksense", "xrb", "xk", "xph9", "xhn3", "xhn5", "xao1", "xhn6", "xhn1", "xph", "xhn", "xao", "xdn",
+                           "xmdiode", "xmsink", "xs", "xb", "mos"]),
         ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
                                                                   "rppd:xrref", "cap_cmim:xcref"]),
-        ("n", "VSS", [("TTHTRHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
+        ("~n", "VSS", [("TTHT", {"T": "xmtail0", "H": "xmhys0"})], []),
+        ("n", "VSS", [("RHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
     ],
 
-    # The VDD well sits below the substrate row and the VQ well above it.
+    # Each upper inverter's NMOS faces its PMOS across the high-voltage gap, and the core latch and its
+    # output stage, next to the corridor, face their VDD well.
     "dacq_shift_dn": [
-        ("p", "VDD", [], ["mos"]),
-        ("n", "VSS", [], ["mos", "cap_cmim"]),
-        ("p", "VQ", [], ["mos"]),
+        ("p", "VQ", [], ["xsb", "xu", "xsa", "xpa", "xpb", "mos"]),
+        ("~n", "VSS", [], ["xkb", "xu", "xka", "xna", "xnb"]),
+        ("n", "VSS", [], ["xo", "xld", "xlb", "xlimit", "mos", "cap_cmim"]),
+        ("~p", "VDD", [], ["xo", "xlc", "xla", "xclamp", "mos"]),
     ],
+
+    # The output drivers and the upper latches lie next to the corridor, their VQ well facing their
+    # NMOS. Each shifter's core inverters face their PMOS, the quench path's nearer the corridor.
     "dacq_shift_up": [
-        ("n", "VSS", [], ["xrch.", "cap_cmim:xrch."]),
-        ("n", "VSS", [], ["mos", "cap_cmim"]),
-        ("p", "VDD", [], ["mos"]),
-        ("p", "VQ", [], ["mos"]),
+        ("p", "VQ", [], ["xrch.", "xqn.", "xrb", "xqp", "mos"]),
+        ("~n", "VSS", [], ["xrch.xn", "xqn.xn", "xrch.xl", "xqn.xl", "xrb", "xqp"]),
+        ("n", "VSS", [], [f"xqn.{name}" for name in CHAIN_N]),
+        ("~p", "VDD", [], [f"xqn.{name}" for name in CHAIN_P]),
+        ("n", "VSS", [], [f"xrch.{name}" for name in CHAIN_N] + ["mos", "cap_cmim"]),
+        ("~p", "VDD", [], [f"xrch.{name}" for name in CHAIN_P] + ["mos"]),
     ],
 
     # Not part of the channel. The channel bench feeds IB through it, as dacq_top does.
     "dacq_bias": [
         ("n", "VSS", [("AB", {"A": "xmin", "B": "xmfold"})], []),
-        ("p", "VDD", [("abDcd", {"a": "xmp0", "b": "xmp1", "D": "xmpd", "c": "xmp2", "d": "xmp3"})], []),
+        ("~p", "VDD", [("abDcd", {"a": "xmp0", "b": "xmp1", "D": "xmpd", "c": "xmp2", "d": "xmp3"})], []),
     ],
 
-    # The ladder lies alone at the bottom, outside, and the bias units above it sit around xbias
-    # with the ramp legs and the trip legs alternating. The trip comparators' tails and sources
-    # follow. The ramp's devices fill the next three rows, the VDD well with the ramp sources and
-    # the second comparator's pair, the tail1 well with the first pair and the ramp capacitor, and
-    # the NMOS clear switch, each pair interdigitated. The sequencer and the output drivers lie at
-    # the top, next to the corridor.
-    "dacq_holdoff": [
-        ("n", "VSS", [], ["ladder"]),
-        ("n", "VSS", [], ["cap_cmim:xlevel", "cap_cmim:xhold", "cap_cmim:xthold"]),
-        ("n", "VSS", [("aAbBXcCdD", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias",
-                                     "c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
-        ("p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], TRIP_BIAS),
-        ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xempty", "xtrip1.", "xtrip3."]),
-        ("p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], ["cap_cmim:xcap"]),
-        ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xtrip3."]),
-        ("n", "VSS", [], SEQUENCER + ["cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
-        ("p", "VDD", [], SEQUENCER),
-        ("n", "VSS", [], ["mos"]),
-        ("p", "VDD", [], ["mos"]),
-        ("p", "VDDD", [], ["mos"]),
-    ],
+    # Two columns. The ladder lies at the bottom of the sequencer column, under the midrail's plates,
+    # so that column's capacitors stand in its upper rows, and each NMOS row there faces its PMOS. In
+    # the ramp column the two rows of bias units face each other and the trip comparators' NMOS their
+    # PMOS. The ramp sources, the second pair, the clear switch, the ramp capacitor and the first pair
+    # all meet the ramp in two neighbouring channels, and the level and bias capacitors lie on top.
+    "dacq_holdoff": {
+        "sequencer": [
+            ("n", "VSS", [], ["ladder"]),
+            ("n", "VSS", [], SEQUENCER),
+            ("~p", "VDD", [], SEQUENCER),
+            ("n", "VSS", [], OUTPUTS + ["mos", "cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
+            ("~p", "VDD", [], OUTPUTS + ["mos"]),
+            ("p", "VDDD", [], ["mos"]),
+        ],
+        "ramp": [
+            ("n", "VSS", [("aAbBX", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias"})], []),
+            ("~n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
+            ("p", "VDD", [], ["xtrip1.", "xtrip3."]),
+            ("~n", "VSS", [], ["xtrip1.", "xtrip3.", "xrun"]),
+            ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"}),
+                          ("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtref", "xempty", "xrun"]),
+            ("~n", "VSS", [], ["xclear", "xempty", "cap_cmim:xcap"]),
+            ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
+            ("n", "VSS", [], ["cap_cmim"]),
+        ],
+    },
 }
+PLANS["dacq_midrail"] = midrail
 
 
-def block_rows(cell, cells, devices, entry, outside):
-    """The rows of one block of cell, named and connected as in cell."""
-    model = entry.rstrip("~")
+def block_rows(cell, cells, devices, model, outside):
+    """The columns of one block of cell, each a list of rows, named and connected as in cell."""
     found = {block: (name, nodes) for name, block, nodes in instances(cell, cells)}
     name, nodes = found[model]
     nets = dict(zip(cells[model][0], nodes))
@@ -922,8 +1055,16 @@ def block_rows(cell, cells, devices, entry, outside):
 
     inside = [device for device in devices if device.name.startswith(name + ".")]
     used = {net for device in devices if not device.name.startswith(name + ".") for net in device.nodes}
-    plan = PLANS[model][::-1] if entry.endswith("~") else PLANS[model]
-    return rows_of(inside, plan, rename, outside | used), {net for device in inside for net in device.nodes}
+    if callable(PLANS[model]):
+        return PLANS[model](inside, rename)
+    columns = PLANS[model] if isinstance(PLANS[model], dict) else {"": PLANS[model]}
+    finger = STACK_FINGER if model == "dacq_stack" else FINGER
+    rows = rows_of(inside, [entry for plan in columns.values() for entry in plan], rename, outside | used, finger)
+    split, start = {}, 0
+    for column, plan in columns.items():
+        split[column] = rows[start:start + len(plan)]
+        start += len(plan)
+    return split
 
 
 def terminal_nets(rows):
@@ -933,94 +1074,107 @@ def terminal_nets(rows):
         nets |= {net for entry in plan.devices for net in entry[4:]}
         for device in plan.passives:
             nets |= set(getattr(device, "nodes", [])[:2]) | set(getattr(device, "exported", ()))
-        nets |= plan.nets
     return nets
 
 
+# FLOORPLAN
+# The blocks stand around the loop in the order the signal flows. The lower band holds, left to right,
+# the hold-off, the up-shifter and the stack at the CATH edge, and the upper band the down-shifter and
+# the comparator, which ends at the same edge. Lower blocks hang from the corridor's floor and upper ones
+# stand on its roof, and every net between blocks runs on one Metal3 track in the corridor. The
+# midrail's divider lies under the hold-off, and its plates over the hold-off's lower rows.
+LOWER = ["dacq_holdoff/ramp", "dacq_holdoff/sequencer", "dacq_shift_dn"]
+UPPER = ["dacq_shift_up", "dacq_stack", "dacq_comparator"]
+UNDER = "dacq_holdoff/sequencer"  # the part that stands on the midrail
+FLUSH = {"dacq_shift_up"}  # rows flush right, towards the stack
+CHANNEL = {"dacq_channel"}
+CHANNEL_BLOCKS = {part.split("/")[0] for part in LOWER + UPPER} | {"dacq_midrail"}
+BLOCK_GAP = HV_GAP
+PLATE_CLEARANCE = 1.0  # between the midrail's plates and any Metal5, TopVia1 or TopMetal1 of a block
+
+
 def assemble(top, cell, cells):
-    """The channel: its columns drawn as cells of their own, placed around the corridor, and flattened."""
+    """The channel: each block drawn as a cell of its own, placed around the corridor, and flattened."""
     layout = top.layout()
     ports = cells[cell][0]
-    blocks = [entry.rstrip("~") for column in BELOW + ABOVE for entry in column]
-    models = [model for _, model, _ in instances(cell, cells)]
-    if sorted(blocks) != sorted(models):
-        raise SystemExit(f"{cell}: the floorplan holds {', '.join(sorted(blocks))}, the schematic {', '.join(sorted(models))}")
+    found = {model: name for name, model, _ in instances(cell, cells)}
     devices = flatten(cell, cells)
 
-    # COLUMNS
-    columns, mirrored = [], []
-    for band, entries in [(0, column) for column in BELOW] + [(1, column) for column in ABOVE]:
-        mirrored.append(any(entry.rstrip("~") in MIRRORED for entry in entries))
-        rows, nets = [], set()
-        for entry in entries:
-            found, inside = block_rows(cell, cells, devices, entry, set(ports))
-            rows += found
-            nets |= inside
-        columns.append((band, rows, nets))
-    pins_of = []
-    for index, (band, rows, nets) in enumerate(columns):
-        others = {net for other, (_, _, found) in enumerate(columns) if other != index for net in found}
-        pins_of.append(sorted(nets & others & terminal_nets(rows)))
+    # BLOCKS
+    # A block drawn in columns gives a part for each, named BLOCK/COLUMN.
+    parts = {}
+    for model in found:
+        if model == "dacq_midrail":
+            continue
+        for column, rows in block_rows(cell, cells, devices, model, set(ports)).items():
+            parts[f"{model}/{column}" if column else model] = rows
+    if sorted(parts) != sorted(LOWER + UPPER):
+        raise SystemExit(f"{cell}: the floorplan holds {', '.join(sorted(LOWER + UPPER))}, the blocks {', '.join(sorted(parts))}")
+    rail_draw = block_rows(cell, cells, devices, "dacq_midrail", set(ports))
+    nets_of = {part: terminal_nets(rows) for part, rows in parts.items()}
+    tiles = {}
+    divider = layout.create_cell("dacq_midrail")
+    rail = rail_draw(Sheet(divider))
+    nets_of["dacq_midrail"] = set(rail.pins)
+    for part, rows in parts.items():
+        nets = nets_of[part]
+        others = {net for other, inside in nets_of.items() if other != part for net in inside}
+        tile = layout.create_cell(part.replace("/", "_"))
+        labels, xs, pin_y = draw_rows(Sheet(tile), rows, [net for net in ports if net in nets],
+                                      sorted(nets & others), downwards=part in UPPER, flush=part in FLUSH)
+        tiles[part] = (tile, labels, xs, pin_y)
+        box = tile.dbbox()
+        print(f"{part}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
 
-    pin_column = []
+    # PLACEMENT
+    # The lower blocks hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
+    # Two columns of one block stand GAP apart, since neither holds a VQ well.
+    offsets, cursor = {}, 0.0
+    for model, following in zip(LOWER, LOWER[1:] + [None]):
+        box = tiles[model][0].dbbox()
+        offsets[model] = db.DVector(snap(cursor - box.left), snap(-box.top))
+        same = following and following.split("/")[0] == model.split("/")[0]
+        cursor += box.width() + (GAP if same else BLOCK_GAP)
+    edge = cursor - BLOCK_GAP
+    for model in UPPER[::-1]:
+        box = tiles[model][0].dbbox()
+        offsets[model] = db.DVector(snap(edge - box.right), snap(-box.bottom))
+        edge -= box.width() + BLOCK_GAP
+    under = tiles[UNDER][0].dbbox().moved(offsets[UNDER])
+    rail_offset = db.DVector(snap(under.right - rail.edge), snap(under.bottom - rail.floor))
+    pins = [(net, offsets[model].x + x, pin_y + offsets[model].y, int(model in UPPER))
+            for model, (_, _, xs, pin_y) in tiles.items() for net, x in xs.items()]
+    pins += [(net, x + rail_offset.x, y + rail_offset.y, 0) for net, (x, y) in rail.pins.items()]
+    beside = LOWER[LOWER.index(UNDER) + 1] if UNDER != LOWER[-1] else None
+    if beside and max(x for x, _ in rail.pins.values()) + rail_offset.x + 2.0 > offsets[beside].x + tiles[beside][0].dbbox().left:
+        raise SystemExit(f"the midrail's risers have no room between {UNDER} and {beside}")
 
-    def place(targets):
-        """The columns drawn and placed side by side, with the upper band slid into place."""
-        tiles = []
-        for index, ((band, rows, nets), pins) in enumerate(zip(columns, pins_of)):
-            tile = layout.create_cell(f"{cell}_column{index}")
-            labels, xs, pin_y = draw_rows(Sheet(tile), arrange(rows, targets[index]), [net for net in ports if net in nets],
-                                          pins, downwards=band == 1)
-            tiles.append((band, tile, labels, xs, pin_y))
-
-        # PLACEMENT
-        # The lower columns hang from the corridor's floor at y = 0 and the upper ones stand on its roof.
-        # A mirrored column is turned over about its vertical axis, to bring its pins to its right side.
-        offsets, cursors = [], [0.0, 0.0]
-        for (band, tile, _, _, _), flip in zip(tiles, mirrored):
-            box = tile.dbbox().transformed(db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0))
-            offsets.append(db.DVector(snap(cursors[band] - box.left), snap(-box.top if band == 0 else -box.bottom)))
-            cursors[band] += box.width() + COLUMN_GAP
-        pins = [(net, offset.x + (-xs[net] if flip else xs[net]), pin_y + offset.y, band)
-                for (band, _, _, xs, pin_y), offset, flip in zip(tiles, offsets, mirrored) for net in xs]
-        pin_column[:] = [index for index, (_, _, _, xs, _) in enumerate(tiles) for _ in xs]
-
-        # The upper band slides along the lower one to the place where the corridor's timing nets are shortest.
-        def cost(shift):
-            spans = {}
-            for net, x, _, band in pins:
-                x += shift if band == 1 else 0.0
-                low, high = spans.get(net, (x, x))
-                spans[net] = (min(low, x), max(high, x))
-            return sum((high - low) * (TIMING_WEIGHT if timing(net) else 1.0) for net, (low, high) in spans.items())
-
-        slack = cursors[0] - cursors[1]
-        shift = min((snap(step * 0.5) for step in range(round(2 * min(0.0, slack)), round(2 * max(0.0, slack)) + 1)),
-                    key=cost)
-        offsets = [offset + db.DVector(shift if band == 1 else 0.0, 0) for offset, (band, *_) in zip(offsets, tiles)]
-        pins = [(net, x + (shift if band == 1 else 0.0), y, band) for net, x, y, band in pins]
-        return tiles, offsets, pins
-
-    # A first placement shows where each net's other pins lie. The columns are then drawn again with
-    # their devices on such nets drawn towards those pins, and placed again.
-    tiles, offsets, pins = place([{} for _ in columns])
-    targets = []
-    for index, ((band, tile, _, xs, _), offset, flip) in enumerate(zip(tiles, offsets, mirrored)):
-        found = {}
-        for net in xs:
-            others = [x for other, (name, x, _, _) in enumerate(pins) if name == net and pin_column[other] != index]
-            if others:
-                middle = sum(others) / len(others) - offset.x
-                found[net] = -middle if flip else middle
-        targets.append(found)
-        layout.prune_cell(tile.cell_index(), -1)
-    tiles, offsets, pins = place(targets)
     lanes = corridor_lanes(pins)
     floor = 1.0
     roof = max(floor + height(lanes) + 1.0, HV_GAP)
-    for (band, tile, _, _, _), offset, flip in zip(tiles, offsets, mirrored):
-        lift = db.DVector(0, roof if band == 1 else 0.0)
-        top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, offset + lift)))
+    # Each block stays a cell of its own, flat inside, and a block drawn in columns holds them.
+    blocks = {}
+    for part, (tile, _, _, _) in tiles.items():
+        tile.flatten(-1, True)
+        lift = db.DVector(0, roof if part in UPPER else 0.0)
+        model = part.split("/")[0]
+        if model != part and model not in blocks:
+            blocks[model] = layout.create_cell(model)
+            top.insert(db.DCellInstArray(blocks[model].cell_index(), db.DTrans()))
+        holder = blocks.get(model, top)
+        holder.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(offsets[part] + lift)))
+    divider.flatten(-1, True)
+    top.insert(db.DCellInstArray(divider.cell_index(), db.DTrans(rail_offset)))
+
+    # PLATES
+    # Nothing of a block may reach the midrail's plates on Metal5 or above.
+    plates = db.Region(rail.plates.moved(rail_offset).enlarged(PLATE_CLEARANCE, PLATE_CLEARANCE).to_itype(layout.dbu))
+    for model, (tile, _, _, _) in tiles.items():
+        moved = db.ICplxTrans(db.DCplxTrans(offsets[model] + db.DVector(0, roof if model in UPPER else 0.0)), layout.dbu)
+        for layer in (METAL[5], METAL[6], CUT[4], CUT[5]):
+            shapes = db.Region(tile.begin_shapes_rec(layout.layer(*layer))).transformed(moved)
+            if not (shapes & plates).is_empty():
+                raise SystemExit(f"{model} reaches the midrail's plates on layer {layer[0]}")
 
     # CORRIDOR
     sheet = Sheet(top)
@@ -1043,19 +1197,18 @@ def assemble(top, cell, cells):
         vias[net] = x
 
     labels = {}
-    for (band, _, found, _, _), offset, flip in zip(tiles, offsets, mirrored):
-        for net, (level, x, y) in found.items():
-            labels.setdefault(net, (level, offset.x + (-x if flip else x), y + offset.y + (roof if band == 1 else 0.0)))
+    for model, (_, found_labels, _, _) in tiles.items():
+        for net, (level, x, y) in found_labels.items():
+            labels.setdefault(net, (level, offsets[model].x + x, y + offsets[model].y + (roof if model in UPPER else 0.0)))
     for net in ports:
         if net in track_y:
             labels[net] = (3, track_y[net][0] + 0.3, track_y[net][1])
-    top.flatten(1, True)
     return labels
 
 
 def corridor_lanes(pins):
-    """Corridor tracks in lanes, bottom up. Where a lower and an upper column's pins of two nets would
-    meet on Metal4, the lower one's track lies below the upper one's."""
+    """Corridor tracks in lanes, bottom up. Where a lower and an upper pin of two nets would meet on
+    Metal4, the lower one's track lies below the upper one's."""
     spans = {}
     for net, x, _, _ in pins:
         low, high = spans.get(net, (x, x))
@@ -1089,64 +1242,41 @@ def corridor_lanes(pins):
     return lanes
 
 
-def arrange(rows, targets=None, rounds=12):
-    """Order the free MOS of every row so that each lies near the mean place of the devices that share
-    its nets, which shortens the tracks. Passives count as lying at their row's end. A net in targets
-    leaves the column, and its pin's place there pulls as hard as its devices."""
-
-    def pitch(entry):
-        _, _, l, ng, *_ = entry
-        return 0.9 + ng * l + (ng + 1) * 0.35 + DEVICE_GAP
-
-    counts = collections.Counter(net for plan in rows for entry in plan.devices for net in set(entry[4:]))
-    for _ in range(rounds):
-        places = collections.defaultdict(list)
-        for plan in rows:
-            x = 0.0
-            for entry in plan.devices:
-                for net in set(entry[4:]):
-                    places[net].append(x + pitch(entry) / 2)
-                x += pitch(entry)
-            for device in plan.passives:
-                for net in getattr(device, "nodes", [])[:2]:
-                    places[net].append(x + 10.0)
-        for net, x in (targets or {}).items():
-            places[net] += [x] * len(places[net])
-        for plan in rows:
-            free, x, keys = plan.devices[plan.fixed:], sum(map(pitch, plan.devices[:plan.fixed])), []
-            for entry in free:
-                nets = [net for net in set(entry[4:]) if 1 < counts[net] <= RAIL]
-                weights = [TIMING_WEIGHT if timing(net) else 1.0 for net in nets]
-                keys.append(sum(weight * sum(places[net]) / len(places[net]) for net, weight in zip(nets, weights))
-                            / sum(weights) if nets else x)
-                x += pitch(entry)
-            plan.devices[plan.fixed:] = [entry for _, entry in sorted(zip(keys, free), key=lambda pair: pair[0])]
-    return rows
-
-
 def draw(sheet, cell):
     cells = library()
     ports = cells[cell][0]
-    if cell in PLANS:
-        return draw_rows(sheet, arrange(rows_of(flatten(cell, cells), PLANS[cell], str, set(ports))), ports)[0]
-    return assemble(sheet.cell, cell, cells)
+    if cell in CHANNEL:
+        return assemble(sheet.cell, cell, cells)
+    return draw_rows(sheet, rows_of(flatten(cell, cells), PLANS[cell], str, set(ports)), ports)[0]
 
 
 def picture(layout_path, png_path, box):
+    import tempfile
     import klayout.lay as lay
 
-    view = lay.LayoutView()
-    view.load_layout(layout_path, True)
-    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    scale = 800 / max(box.width(), box.height())
-    view.save_image(png_path, max(320, round(box.width() * scale)), max(320, round(box.height() * scale)))
+    # The PCells' own annotations would hide the drawing, so only the port labels are shown.
+    drawn = db.Layout()
+    drawn.read(layout_path)
+    for index in drawn.layer_indexes():
+        if drawn.get_info(index).datatype != TEXT:
+            for cell in drawn.each_cell():
+                for text in list(cell.shapes(index).each(db.Shapes.STexts)):
+                    cell.shapes(index).erase(text)
+    with tempfile.TemporaryDirectory() as folder:
+        bare = os.path.join(folder, "picture.gds")
+        drawn.write(bare)
+        view = lay.LayoutView()
+        view.load_layout(bare, True)
+        view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+        view.max_hier()
+        view.zoom_fit()
+        scale = 800 / max(box.width(), box.height())
+        view.save_image(png_path, max(320, round(box.width() * scale)), max(320, round(box.height() * scale)))
 
 
 def arguments():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--block", choices=sorted(PLANS))
+    parser.add_argument("--block", choices=sorted(PLANS), help="one block alone, as drawn in the channel")
     parser.add_argument("--png")
     parser.add_argument("gds")
     given = sys.argv[1:]
@@ -1164,10 +1294,17 @@ def main():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    top = layout.create_cell(name)
+    top = layout.create_cell(name if name not in CHANNEL_BLOCKS else "dacq_channel")
     sheet = Sheet(top)
-    for net, (level, x, y) in draw(sheet, name).items():
+    for net, (level, x, y) in draw(sheet, top.name).items():
         sheet.label(level, net, x, y)
+    if name in CHANNEL_BLOCKS:
+        # A block of the channel is written as drawn there, without the rest.
+        block = layout.cell(name)
+        layout.delete_cell(top.cell_index())
+        for index in [cell.cell_index() for cell in layout.each_cell() if cell.is_top() and cell.name != name]:
+            layout.delete_cell_rec(index)
+        top = block
 
     os.makedirs(os.path.dirname(os.path.abspath(options.gds)), exist_ok=True)
     layout.write(options.gds)
