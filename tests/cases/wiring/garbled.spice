@@ -1,0 +1,3 @@
+.subckt dacq_channel A VSS
+C1 A VSS twelve
+.ends
