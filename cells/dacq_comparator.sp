@@ -19,41 +19,46 @@ xmhys1 ref_c1 DET hys VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xcref VQ ref cap_cmim w=8u l=8u                             $ holds ref to VQ against the pair's kick
 
 * INPUT PAIR
-xmin1 d1 sense tail VSS sg13_hv_nmos w=16u l=0.6u ng=4       $ wide, so 200 mV steers nearly all the tail at rest
-xmin2 d2 ref tail VSS sg13_hv_nmos w=16u l=0.6u ng=4
-xmtail0 tail_c IREF VSS VSS sg13_hv_nmos w=6u l=10u m=5      $ 100 uA, set by power at typical
-xmtail1 tail VMID tail_c VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xmin1 d1 sense tail VSS sg13_hv_nmos w=16u l=0.45u ng=4       $ wide, so 200 mV steers nearly all the tail at rest
+xmin2 d2 ref tail VSS sg13_hv_nmos w=16u l=0.45u ng=4
 xmload1 d1 d1 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 xmload2 d2 d2 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 
+* TAIL
+* The tail returns its current into VDD instead of VSS, which halves its power.
+* Its gate comes from a 5 uA diode at VDD, fed from VQ by a PMOS copy of a
+* quarter IREF unit.
+xmtbias0 tbias_c IREF VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1
+xmtbias1 tbias_p VMID tbias_c VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xmtbias2 tbias_p tbias_p VQ VQ sg13_hv_pmos w=1u l=2u ng=1
+xmtbias3 tbias_n tbias_p VQ VQ sg13_hv_pmos w=1u l=2u ng=1
+xmtbias4 tbias_n tbias_n VDD VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xctbias tbias_n VDD cap_cmim w=4u l=4u                       $ holds the tail gate against the pair's kick
+xmtail tail tbias_n VDD VSS sg13_hv_nmos w=22u l=0.5u ng=4     $ about 85 uA
+
 * OUTPUT STAGE
-* Diode loads leave the pair unbalanced at rest, about 90 % of the tail on the
+* Diode loads leave the pair unbalanced at rest, about 85 % of the tail on the
 * sense side, so the copy that pulls out2 down idles at a few microamps and
 * takes the whole tail on a detection. Both copies are twice the load, so out2
 * trips with the pair balanced.
-xmcopy1 out2 d1 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
-xmcopy2 n3 d2 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xmcopy1 out2 d1 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=2
+xmcopy2 n3 d2 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=2
 xmdiode n3 n3 VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xmsink out2 n3 VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * SCHMITT TRIGGER
-* Small, because out2 is driven by a current copy of the tail. Weak feedback
-* keeps the hysteresis to a few hundred millivolts at out2.
-xs1 s_p out2 VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
-xs2 schmitt out2 s_p VQ sg13_hv_pmos w=2u l=0.4u ng=1
-xs3 schmitt out2 s_n VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xs4 s_n out2 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xs5 VDD schmitt s_p VQ sg13_hv_pmos w=0.3u l=1u ng=1
-xs6 VQ schmitt s_n VSS sg13_hv_nmos w=0.3u l=1u ng=1
-* xs5 holds s_p only from above, so s_p gets a weak pull to VDD while xs1
-* is off.
-xs7 s_p out2 VDD VSS sg13_hv_nmos w=0.3u l=2u ng=1
+* An inverter that trips high, so out2 need only fall about 1 V. The feedback
+* PMOS adds a few microamps of pull-up on out2 while the output is low and
+* drops it once the output rises, which gives the hysteresis.
+xs1 schmitt out2 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
+xs2 schmitt out2 VDD VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 $ weak for the high trip, strong enough for a prompt release
+xs3 out2 schmitt VQ VQ sg13_hv_pmos w=0.3u l=4u ng=1
 
 * OUTPUT BUFFER
 xb1 schmitt_b schmitt VQ VQ sg13_hv_pmos w=3u l=0.4u ng=1
-xb2 schmitt_b schmitt VDD VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ pulls xb3 on at a detection
+xb2 schmitt_b schmitt VDD VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ pulls xb3 on at a detection
 xb3 DET_HI schmitt_b VQ VQ sg13_hv_pmos w=24u l=0.4u ng=4 $ about 30 fF of wire to the down-shifter in the drawing
-xb4 DET_HI schmitt_b VDD VSS sg13_hv_nmos w=12u l=0.45u ng=2
+xb4 DET_HI schmitt_b VDD VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
 * KEEPER ENABLE
 * KEEP follows DET_HI at once and QP after it. The latch post_quench is set by

@@ -1,14 +1,16 @@
 .subckt dacq_shift_dn DET_HI DET VQ VDD VSS VMID
 
 * UPPER TIMING
-* Each branch lets go on DET_HI or u1, three stages ahead of the kick that lowers
-* its latch node, and closes on u6 or u7, three stages after the kick that lifts it.
-xu1p u1 DET_HI VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
-xu1n u1 DET_HI VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xu2p u2 u1 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
+* Branch A lets go on u1, three stages ahead of the kick that lowers da. Branch B
+* lets go on DET_HI and db is kicked down from u1, one stage later, so a detection
+* reaches DET without waiting for the chain. Each branch closes on u6 or u7, well
+* after the kick that lifts its latch node.
+xu1p u1 DET_HI VQ VQ sg13_hv_pmos w=12u l=0.4u ng=2 $ drives the db kick
+xu1n u1 DET_HI VDD VSS sg13_hv_nmos w=12u l=0.45u ng=2
+xu2p u2 u1 VQ VQ sg13_hv_pmos w=12u l=0.4u ng=2
 xu2n u2 u1 VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xu3p u3 u2 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
-xu3n u3 u2 VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xu3n u3 u2 VDD VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xu4p u4 u3 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
 xu4n u4 u3 VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xu5p u5 u4 VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
@@ -22,13 +24,13 @@ xu7n u7 u6 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * Large, because at the end of the power-up a smaller kick left the latch near
 * its trip point while the branch pulled the middle node to VQ.
 xkick_a u4 kick_a cap_cmim w=10u l=10u
-xkick_b u3 kick_b cap_cmim w=10u l=10u
+xkick_b u1 kick_b cap_cmim w=10u l=10u
 
 * Each kick reaches its latch node through an NMOS gated by VDD, so a rising kick
 * stops at VDD - Vtn and the latch finishes it. The PMOS diodes hold each plate under
 * VDD + |Vtp|, because a plate left high by the VQ ramp would blunt the next falling kick.
 xlimit_a da VDD kick_a VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xlimit_b db VDD kick_b VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xlimit_b db VDD kick_b VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xclamp_a VDD VDD kick_a VDD sg13_hv_pmos w=4u l=0.4u ng=1
 xclamp_b VDD VDD kick_b VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
@@ -58,8 +60,7 @@ xlc db da VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
 xld db da VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * OUTPUT
-xo1 det_b da VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xo2 det_b da VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ 2u loads da and lets xna reach 4.28 V at power-up
-xo3 DET det_b VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2 $ about 45 fF of wire across the corridor in the drawing
-xo4 DET det_b VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
+* DET is taken from db with one inverter, because the falling kick pulls db down at once.
+xo1 DET db VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2
+xo2 DET db VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 .ends
