@@ -28,13 +28,13 @@ xmload2 d2 d2 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 * The tail returns its current into VDD instead of VSS, which halves its power.
 * Its gate comes from a 5 uA diode at VDD, fed from VQ by a PMOS copy of a
 * quarter IREF unit.
-xmtbias0 tbias_c IREF VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1
+xmtbias0 tbias_c IREF VSS VSS sg13_hv_nmos w=0.75u l=10u ng=1
 xmtbias1 tbias_p VMID tbias_c VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmtbias2 tbias_p tbias_p VQ VQ sg13_hv_pmos w=1u l=2u ng=1
 xmtbias3 tbias_n tbias_p VQ VQ sg13_hv_pmos w=1u l=2u ng=1
-xmtbias4 tbias_n tbias_n VDD VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmtbias4 tbias_n tbias_n VDD VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 xctbias tbias_n VDD cap_cmim w=4u l=4u                       $ holds the tail gate against the pair's kick
-xmtail tail tbias_n VDD VSS sg13_hv_nmos w=22u l=0.5u ng=4     $ about 85 uA
+xmtail tail tbias_n VDD VSS sg13_hv_nmos w=24u l=0.5u ng=4     $ about 85 uA
 
 * OUTPUT STAGE
 * Diode loads leave the pair unbalanced at rest, about 85 % of the tail on the
