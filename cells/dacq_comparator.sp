@@ -26,8 +26,8 @@ xmload2 d2 d2 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 
 * TAIL
 * The tail returns its current into VDD instead of VSS, which halves its power.
-* Its gate comes from a 5 uA diode at VDD, fed from VQ by a PMOS copy of a
-* quarter IREF unit.
+* Its gate comes from a 2.5 uA diode at VDD, fed from VQ by a PMOS copy of an
+* eighth of an IREF unit.
 xmtbias0 tbias_c IREF VSS VSS sg13_hv_nmos w=0.75u l=10u ng=1
 xmtbias1 tbias_p VMID tbias_c VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmtbias2 tbias_p tbias_p VQ VQ sg13_hv_pmos w=1u l=2u ng=1
