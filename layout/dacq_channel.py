@@ -858,13 +858,13 @@ PLANS = {
         ("p", "VQ", [], ["mos", "cap_cmim"]),
     ],
 
-    # The tail, hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
+    # The hysteresis and reference mirrors share one row of 6u/10u units around the reference unit.
     "dacq_comparator": [
         ("p", "VQ", [], ["mos"]),
         ("n", "VSS", [], ["mos"]),
-        ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
-                                                                  "rppd:xrref", "cap_cmim:xcref"]),
-        ("n", "VSS", [("TTHTRHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
+        ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail", "xmref", "xmhys1", "xmdiode", "xmsink",
+                                                                  "rppd:xrref", "cap_cmim:xcref", "cap_cmim:xctbias"]),
+        ("n", "VSS", [("HRH", {"H": "xmhys0", "R": "xmref0"})], []),
     ],
 
     # The VDD well sits below the substrate row and the VQ well above it.
