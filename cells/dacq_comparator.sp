@@ -33,7 +33,7 @@ xmtbias1 tbias_p VMID tbias_c VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmtbias2 tbias_p tbias_p VQ VQ sg13_hv_pmos w=1u l=2u ng=1
 xmtbias3 tbias_n tbias_p VQ VQ sg13_hv_pmos w=1u l=2u ng=1
 xmtbias4 tbias_n tbias_n VDD VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-xctbias tbias_n VDD cap_cmim w=4u l=4u                       $ holds the tail gate against the pair's kick
+xctbias VQ tbias_n cap_cmim w=4u l=4u                        $ to VQ, so the VQ ramp lifts the tail gate at power-up
 xmtail tail tbias_n VDD VSS sg13_hv_nmos w=24u l=0.5u ng=4     $ about 85 uA
 
 * OUTPUT STAGE
