@@ -7,10 +7,10 @@
 * after the kick that lifts its latch node.
 xu1p u1 DET_HI VQ VQ sg13_hv_pmos w=12u l=0.4u ng=2 $ drives the db kick
 xu1n u1 DET_HI VDD VSS sg13_hv_nmos w=12u l=0.45u ng=2
-xu2p u2 u1 VQ VQ sg13_hv_pmos w=12u l=0.4u ng=2
+xu2p u2 u1 VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xu2n u2 u1 VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xu3p u3 u2 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
-xu3n u3 u2 VDD VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xu3n u3 u2 VDD VSS sg13_hv_nmos w=6u l=0.45u ng=1
 xu4p u4 u3 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
 xu4n u4 u3 VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xu5p u5 u4 VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
@@ -45,7 +45,7 @@ xka2 pa u7 VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xpa ma VMID pa VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xna ma VMID da VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
-xsb1 pb DET_HI sb VQ sg13_hv_pmos w=8u l=0.4u ng=1
+xsb1 pb DET_HI sb VQ sg13_hv_pmos w=5u l=0.4u ng=1 $ small, because DET_HI rising couples pb over VQ
 xsb2 sb u6 VQ VQ sg13_hv_pmos w=8u l=0.4u ng=1
 xsb3 sb u1 VQ VQ sg13_hv_pmos w=0.3u l=0.4u ng=1            $ holds sb while xsb1 is off
 xkb1 pb DET_HI VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1
