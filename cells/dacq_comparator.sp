@@ -24,7 +24,6 @@ xmin2 d2 ref tail VSS sg13_hv_nmos w=16u l=0.45u ng=4
 xmload1 d1 d1 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 xmload2 d2 d2 VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 
-* TAIL
 * The tail returns its current into VDD instead of VSS, which halves its power.
 * Its gate comes from a 2.5 uA diode at VDD, fed from VQ by a PMOS copy of an
 * eighth of an IREF unit.

@@ -61,6 +61,6 @@ xld db da VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1            $ stronger than xl
 
 * OUTPUT
 * DET is taken from db with one inverter, because the falling kick pulls db down at once.
-xo1 DET db VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2
+xo1 DET db VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 $ DET carries about 25 fF of wire to the hold-off
 xo2 DET db VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 .ends
