@@ -54,10 +54,10 @@ xpb mb VMID pb VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xnb mb VMID db VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * CORE LATCH
-xla da db VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 $ strong, finishes each limited rising kick
+xla da db VDD VDD sg13_hv_pmos w=5u l=0.4u ng=1 $ strong, finishes each limited rising kick and brings the latch up with DET high
 xlb da db VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1            $ weak, so a branch can flip it
-xlc db da VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ finishes db ahead of branch B, which closes on u6
-xld db da VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1            $ stronger than xlb, so the latch comes up with DET high
+xlc db da VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
+xld db da VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * OUTPUT
 * DET is taken from db with one inverter, because the falling kick pulls db down at once.
