@@ -975,17 +975,17 @@ PLANS = {
     ],
 
     # The upper-domain logic lies next to the corridor, its VQ well facing its NMOS across the
-    # high-voltage gap. The tail, hysteresis and reference mirrors are 6u/10u units in two rows
+    # high-voltage gap. The hysteresis and reference mirrors are 6u/10u units in a row
     # facing the input pair.
     "dacq_comparator": [
         ("p", "VQ", [], ["xclamp", "xrb", "xk", "xph7", "xao4", "xph8", "xph", "xao", "xdn", "xmload", "xmcopy", "xs", "xb",
                          "mos"]),
         ("~n", "VSS", [], ["xksense", "xrb", "xk", "xph9", "xhn3", "xhn5", "xao1", "xhn6", "xhn1", "xph", "xhn", "xao", "xdn",
                            "xmdiode", "xmsink", "xs", "xb", "mos"]),
-        ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail1", "xmref", "xmhys1", "xmdiode", "xmsink",
-                                                                  "rppd:xrref", "cap_cmim:xcref"]),
-        ("~n", "VSS", [("TTHT", {"T": "xmtail0", "H": "xmhys0"})], []),
-        ("n", "VSS", [("RHTT", {"T": "xmtail0", "H": "xmhys0", "R": "xmref0"})], []),
+        ("n", "VSS", [("ABBAABBA", {"A": "xmin1", "B": "xmin2"})], ["xmtail", "xmtbias", "xmref", "xmhys1", "xmdiode",
+                                                                  "xmsink", "rppd:xrref", "cap_cmim:xcref",
+                                                                  "cap_cmim:xctbias"]),
+        ("~n", "VSS", [("HRH", {"H": "xmhys0", "R": "xmref0"})], []),
     ],
 
     # Each upper inverter's NMOS faces its PMOS across the high-voltage gap, and the core latch and its
