@@ -41,13 +41,14 @@ xmidrail vq 0 vmid dacq_midrail
 xstack cath vq vdd 0 vmid vmid qn pre keep rch_b dacq_stack
 xcomparator cath vq vdd 0 vmid ib0 rch_b qp det_hi det keep dacq_comparator
 xshift_dn det_hi det vq vdd 0 vmid dacq_shift_dn
-xshift_up rch qn rch_b qp vq vdd 0 vmid dacq_shift_up
+xshift_up rch qb rch_b qp vq vdd 0 vmid dacq_shift_up
 xspad cath anode trig dacq_spad
 vanode anode 0 {vq-24}
 vtrig trig 0 0
 
 * SEQUENCER STATE
 vqn qn 0 {qn_on*vdd}
+vqb qb 0 {vdd-qn_on*vdd}
 vpre pre 0 {pre_on*vdd}
 vrch rch 0 {rch_on*vdd}
 
@@ -56,7 +57,7 @@ vrch rch 0 {rch_on*vdd}
 * them free.
 .ic v(xshift_dn.da)={det_on*vdd} v(xshift_dn.db)={vdd-det_on*vdd}
 .ic v(xshift_up.rch_lo)={vq-rch_on*(vq-vdd)} v(xshift_up.rch_hi)={vdd+rch_on*(vq-vdd)}
-.ic v(xshift_up.qn_lo)={vq-qn_on*(vq-vdd)} v(xshift_up.qn_hi)={vdd+qn_on*(vq-vdd)}
+.ic v(xshift_up.qn_hi)={vq-qn_on*(vq-vdd)} v(xshift_up.qn_lo)={vdd+qn_on*(vq-vdd)}
 .ic v(xcomparator.post_quench)={vdd+set_on*(vq-vdd)} v(xcomparator.post_quench_b)={vq-set_on*(vq-vdd)}
 .ic v(det_hi)={vdd+det_on*(vq-vdd)} v(keep)={vdd+det_on*(vq-vdd)} v(xcomparator.sense)={vq-det_on*(vq-vdd)}
 .ic v(cath)={vq-det_on*vq} v(xspad.lat)=0

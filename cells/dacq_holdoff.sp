@@ -1,4 +1,4 @@
-.subckt dacq_holdoff DET IB VDD VSS VDDD QN QH PRE RCH DOUT
+.subckt dacq_holdoff DET IB VDD VSS VDDD QN QB PRE RCH DOUT
 
 * BIAS
 * The ramp sources and the trip comparators take separate bias nodes, because
@@ -91,18 +91,16 @@ xl3 quench_n go VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xl4 quench_n quench VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xl5 quench trip1 l5 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xl6 l5 quench_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xl7 quench trip1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xl7 quench trip1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xl8 quench quench_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xstart_q quench VSS cap_cmim w=1.5u l=1.5u $ start in ARMED
 xstart_qn quench_n VDD cap_cmim w=1.5u l=1.5u
 
 * EARLY QUENCH STATE
-* quench leads quench_n by the latch's slow pull-up, so the keeper release (QH, through
-* the QN up-shifter to QP) and RCH take it through buffers of their own.
-xqb1 quench_b quench VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xqb2 quench_b quench VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xqh1 QH quench_b VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
-xqh2 QH quench_b VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1 $ up-shifter input and its wire
+* quench leads quench_n by the latch's slow pull-up, so the keeper release (QB, through
+* the quench up-shifter to QP) and RCH take it through a buffer of their own.
+xqb1 QB quench VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+xqb2 QB quench VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1 $ up-shifter input and its wire
 
 * QN DRIVER
 xqnn QN quench_n VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
@@ -157,10 +155,10 @@ xen6 rch_ready_n trip3_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xen7 rch_ready rch_ready_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xen8 rch_ready rch_ready_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
-xrc1 rch_n quench_b rc2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ the latch state, not QN, so RCH starts with QN's fall
+xrc1 rch_n QB rc2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ the latch state, not QN, so RCH starts with QN's fall
 xrc2 rc2 rch_ready rc3 VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xrc3 rc3 DET VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ at the bottom, so its fall cannot kick an inner node below ground
-xrc4 rch_n quench_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrc4 rch_n QB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrc5 rch_n rch_ready VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrc6 rch_n DET VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrcn RCH rch_n VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1

@@ -1,4 +1,4 @@
-.subckt dacq_shift_up RCH QN RCH_B QP VQ VDD VSS VMID
+.subckt dacq_shift_up RCH QB RCH_B QP VQ VDD VSS VMID
 
 * RECHARGE PATH
 * rch_lo is kicked down as RCH rises, so the chain starts there.
@@ -13,9 +13,10 @@ xrb7 RCH_B rb3 VQ VQ sg13_hv_pmos w=60u l=0.4u ng=6          $ M2 gate, about 0.
 xrb8 RCH_B rb3 VDD VSS sg13_hv_nmos w=60u l=0.45u ng=6          $ as wide as the PMOS, body effect weakens it
 
 * QUENCH PATH
-xqn QN qn_hi qn_lo VQ VDD VSS VMID dacq_upshift
-xqp1 QP qn_lo VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
-xqp2 QP qn_lo VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ QP falling releases the keepers, which M2 must wait for
+* QB is the quench state inverted, a stage ahead of QN, so QP comes from qn_hi.
+xqn QB qn_hi qn_lo VQ VDD VSS VMID dacq_upshift
+xqp1 QP qn_hi VQ VQ sg13_hv_pmos w=2u l=0.4u ng=1
+xqp2 QP qn_hi VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ QP falling releases the keepers, which M2 must wait for
 .ends
 
 .subckt dacq_upshift IN OUT OUT_B VQ VDD VSS VMID
