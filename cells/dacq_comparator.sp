@@ -93,8 +93,8 @@ xhn6 keep_p in_recharge VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * hold_b = not (QP or (DET_HI and post_quench_b))
 xao1 hold_b QP VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xao2 hold_b DET_HI aoi_m VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xao3 aoi_m post_quench_b VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xao2 hold_b DET_HI aoi_m VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ small, its gate edge lifts hold_b over VQ
+xao3 aoi_m post_quench_b VDD VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ holds hold_b at VDD when KEEP falls by in_recharge
 xao4 aoi_p QP VQ VQ sg13_hv_pmos w=4u l=0.4u ng=1
 xao5 hold_b DET_HI aoi_p VQ sg13_hv_pmos w=4u l=0.4u ng=1
 xao6 hold_b post_quench_b aoi_p VQ sg13_hv_pmos w=4u l=0.4u ng=1
@@ -102,6 +102,6 @@ xao6 hold_b post_quench_b aoi_p VQ sg13_hv_pmos w=4u l=0.4u ng=1
 * KEEP = not (in_recharge or hold_b)
 xk1 keep_p in_recharge VQ VQ sg13_hv_pmos w=6u l=0.4u ng=1
 xk2 KEEP hold_b keep_p VQ sg13_hv_pmos w=6u l=0.4u ng=1
-xk3 KEEP in_recharge VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xk3 KEEP in_recharge VDD VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ slow, the release comes through hold_b, and a fast edge here kicks hold_b under VDD
 xk4 KEEP hold_b VDD VSS sg13_hv_nmos w=2u l=0.45u ng=1
 .ends
