@@ -23,9 +23,9 @@ xthold pbias_trip VSS cap_cmim w=6u l=6u $ to VSS, so the diode pulls it up at p
 xsource1 ramp pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=1 $ twice the reference each
 xsource2 ramp pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 xclear ramp hold_ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xcap ramp VSS cap_cmim w=9.55u l=9.55u $ at least ten times the ramp node's own gates, drains and wiring
+xcap ramp VSS cap_cmim w=9.75u l=9.75u $ at least ten times the ramp node's own gates, drains and wiring
 xempty_n ramp_empty ramp VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 $ low threshold, confirms the ramp is cleared
-xempty_p ramp_empty ramp VDD VDD sg13_hv_pmos w=0.5u l=0.8u ng=1
+xempty_p ramp_empty ramp VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 
 * TRIP LEVELS
 * Eight equal segments, 4 uA at 3.3 V, with taps at 1/8 and 3/8 of VDD. Each
@@ -204,7 +204,7 @@ xdop2 DOUT dout_n VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=1 $ 20 fF load at VDDD
 * INPUT STAGE
 * Diode loads keep both drains a threshold off ground.
 xenable tail_top ENABLE_N VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xtail TAIL PBIAS tail_top VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ 8 uA, small, so its channel charge does not pull TAIL down at wake-up
+xtail TAIL PBIAS tail_top VDD sg13_hv_pmos w=6u l=0.5u ng=1 $ 12 uA, small, so its channel charge does not pull TAIL down at wake-up
 xin1 d1 IN TAIL VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ wide, so the pair switches over about 0.15 V of ramp
 xin2 D2 LEVEL TAIL VDD sg13_hv_pmos w=4u l=0.4u ng=1
 xload1 d1 d1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -217,13 +217,13 @@ xload2 D2 D2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * stage without current until the ramp is cleared.
 xgain gain D2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3
 xcascode out2 CASCODE gain VSS sg13_hv_nmos w=4u l=0.45u ng=2
-xsource pull PBIAS VDD VDD sg13_hv_pmos w=1.5u l=0.5u ng=1 $ 3 uA, behind the cut switch so its drain stays off out2
+xsource pull PBIAS VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ 3 uA, behind the cut switch so its drain stays off out2
 xcut out2 out2_n pull VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xpreset out2 RUN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ drops the latch at once when the ramp is cleared
 
 * OUTPUT
 xsn out2_n out2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsp out2_n out2 VDD VDD sg13_hv_pmos w=1.5u l=0.4u ng=1
+xsp out2_n out2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ strong, so it switches early on out2's fall
 xbn TRIP_N out2_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xbp TRIP_N out2_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xon TRIP TRIP_N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
