@@ -889,17 +889,17 @@ PLANS = {
     # The ladder lies alone at the bottom, outside, and the bias units above it sit around xbias
     # with the ramp legs and the trip legs alternating. The trip comparators' tails and sources
     # follow. The ramp's devices fill the next three rows, the VDD well with the ramp sources and
-    # the second comparator's pair, the tail1 well with the first pair and the ramp capacitor, and
+    # the second comparator's pair, a second VDD well with the first pair and the ramp capacitor, and
     # the NMOS clear switch, each pair interdigitated. The sequencer and the output drivers lie at
     # the top, next to the corridor.
     "dacq_holdoff": [
         ("n", "VSS", [], ["ladder"]),
         ("n", "VSS", [], ["cap_cmim:xlevel", "cap_cmim:xhold", "cap_cmim:xthold"]),
         ("n", "VSS", [("aAbBXcCdD", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias",
-                                     "c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
+                                     "c": "xleg3", "C": "xtleg3", "d": "xtleg5", "D": "xtleg4"})], []),
         ("p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], TRIP_BIAS),
         ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xempty", "xtrip1.", "xtrip3."]),
-        ("p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], ["cap_cmim:xcap"]),
+        ("p", "VDD", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], ["cap_cmim:xcap"]),
         ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "xtrip3."]),
         ("n", "VSS", [], SEQUENCER + ["cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
         ("p", "VDD", [], SEQUENCER),
