@@ -2,7 +2,7 @@
 
 * BIAS
 * The ramp sources and the trip comparators take separate bias nodes, because
-* the second comparator wakes at the first trip and would kick the ramp current.
+* the comparator tails wake during the ramp and would kick the ramp current.
 xbias IB IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1 $ unit shared with the comparator mirrors
 xleg1 pbias IB leg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ three units in series give 6.7 uA
 xleg2 leg1 IB leg2 VSS sg13_hv_nmos w=6u l=10u ng=1
@@ -54,7 +54,7 @@ xtrip3 ramp level3 trip3 trip3_b tail3 trip3_d2 tap4 pbias_trip run trip1_n VDD 
 xshare trip1_d2 idle trip3_d2 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 xshare_d1 trip1_d2 run trip1_d2 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half-size dummies on run take back the switch's channel charge
 xshare_d3 trip3_d2 run trip3_d2 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-xwarm1 tail1 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 $ about 0.25 uA each, hold the first's tail and level side while armed
+xwarm1 tail1 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 $ 0.25 uA and 0.5 uA, hold the tail and both level sides while armed
 xwarm2 trip1_d2 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 xt3n trip3_n trip3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xt3p trip3_n trip3 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
@@ -205,7 +205,7 @@ xdop2 DOUT dout_n VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=1 $ 20 fF load at VDDD
 * Diode loads keep both drains a threshold off ground.
 xenable tail_top ENABLE_N VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xtail TAIL PBIAS tail_top VDD sg13_hv_pmos w=6u l=0.5u ng=1 $ 12 uA, small, so its channel charge does not pull TAIL down at wake-up
-xin1 d1 IN TAIL VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ wide, so the pair switches over about 0.15 V of ramp
+xin1 d1 IN TAIL VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ wide, for a narrow switching range
 xin2 D2 LEVEL TAIL VDD sg13_hv_pmos w=4u l=0.4u ng=1
 xload1 d1 d1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xload2 D2 D2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -217,7 +217,7 @@ xload2 D2 D2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * stage without current until the ramp is cleared.
 xgain gain D2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3
 xcascode out2 CASCODE gain VSS sg13_hv_nmos w=4u l=0.45u ng=2
-xsource pull PBIAS VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ 3 uA, behind the cut switch so its drain stays off out2
+xsource pull PBIAS VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ 2 uA, behind the cut switch so its drain stays off out2
 xcut out2 out2_n pull VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xpreset out2 RUN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ drops the latch at once when the ramp is cleared
 
