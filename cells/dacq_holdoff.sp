@@ -7,7 +7,7 @@ xbias IB IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1 $ unit shared with the comparat
 xleg1 pbias IB leg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ three units in series give 6.7 uA
 xleg2 leg1 IB leg2 VSS sg13_hv_nmos w=6u l=10u ng=1
 xleg3 leg2 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1
-xref pbias pbias VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+xref pbias pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1
 xhold pbias VDD cap_cmim w=12u l=12u
 xtleg1 pbias_trip IB tleg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ five units in series give 4 uA
 xtleg2 tleg1 IB tleg2 VSS sg13_hv_nmos w=6u l=10u ng=1
@@ -20,10 +20,10 @@ xthold pbias_trip VSS cap_cmim w=6u l=6u $ to VSS, so the diode pulls it up at p
 * RAMP
 * The sources run all the time and the clear switch takes their 27 uA while
 * armed. Their drains then never swing, so starting the ramp does not kick pbias.
-xsource1 ramp pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=1 $ twice the reference each
-xsource2 ramp pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xsource1 ramp pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1 $ twice the reference each
+xsource2 ramp pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1
 xclear ramp hold_ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xcap ramp VSS cap_cmim w=9.75u l=9.75u $ at least ten times the ramp node's own gates, drains and wiring
+xcap ramp VSS cap_cmim w=9.8u l=9.8u $ at least ten times the ramp node's own gates, drains and wiring
 xempty_n ramp_empty ramp VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 $ low threshold, confirms the ramp is cleared
 xempty_p ramp_empty ramp VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 
