@@ -23,7 +23,7 @@ xthold pbias_trip VSS cap_cmim w=6u l=6u $ to VSS, so the diode pulls it up at p
 xsource1 ramp pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1 $ twice the reference each
 xsource2 ramp pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1
 xclear ramp hold_ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xcap ramp VSS cap_cmim w=9.8u l=9.8u $ at least ten times the ramp node's own gates, drains and wiring
+xcap ramp VSS cap_cmim w=10u l=10u $ at least ten times the ramp node's own gates, drains and wiring
 xempty_n ramp_empty ramp VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 $ low threshold, confirms the ramp is cleared
 xempty_p ramp_empty ramp VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 
@@ -47,15 +47,13 @@ xlevel1_dn level1 VSS cap_cmim w=16u l=16u
 
 * TRIP COMPARATORS
 * The first wakes with the ramp and the second once the first has fired, about
-* 4 ns ahead of its own crossing. While armed the second's level side shares
-* the first's trickle, and it keeps that charge until its own tail wakes.
+* 4 ns ahead of its own crossing. Trickles hold the tail and both level sides a
+* threshold off ground while armed.
 xtrip1 ramp level1 trip1 trip1_n tail1 trip1_d2 tap4 pbias_trip run idle VDD VSS dacq_trip
 xtrip3 ramp level3 trip3 trip3_b tail3 trip3_d2 tap4 pbias_trip run trip1_n VDD VSS dacq_trip
-xshare trip1_d2 idle trip3_d2 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-xshare_d1 trip1_d2 run trip1_d2 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half-size dummies on run take back the switch's channel charge
-xshare_d3 trip3_d2 run trip3_d2 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-xwarm1 tail1 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 $ 0.25 uA and 0.5 uA, hold the tail and both level sides while armed
-xwarm2 trip1_d2 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
+xwarm1 tail1 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 $ 0.25 uA each
+xwarm2 trip1_d2 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
+xwarm3 trip3_d2 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
 xt3n trip3_n trip3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xt3p trip3_n trip3 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
