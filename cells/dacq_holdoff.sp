@@ -47,10 +47,12 @@ xlevel1_dn level1 VSS cap_cmim w=16u l=16u
 
 * TRIP COMPARATORS
 * The first wakes with the ramp and the second once the first has fired, about
-* 4 ns ahead of its own crossing. Trickles hold the tail and both level sides a
+* 4 ns ahead of its own crossing. The second is released only after the first,
+* because the ramp falls below level3 first and the PRE gate would see trip1
+* without trip3 for a moment. Trickles hold the tail and both level sides a
 * threshold off ground while armed.
-xtrip1 ramp level1 trip1 trip1_n tail1 trip1_d2 tap4 pbias_trip run idle VDD VSS dacq_trip
-xtrip3 ramp level3 trip3 trip3_b tail3 trip3_d2 tap4 pbias_trip run trip1_n VDD VSS dacq_trip
+xtrip1 ramp level1 trip1 trip1_n tail1 trip1_d2 tap4 pbias_trip run VSS idle VDD VSS dacq_trip
+xtrip3 ramp level3 trip3 trip3_b tail3 trip3_d2 tap4 pbias_trip run trip1 trip1_n VDD VSS dacq_trip
 xwarm1 tail1 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 $ 0.25 uA each
 xwarm2 trip1_d2 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
 xwarm3 trip3_d2 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
@@ -197,7 +199,7 @@ xdop2 DOUT dout_n VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=1 $ 20 fF load at VDDD
 
 .ends dacq_holdoff
 
-.subckt dacq_trip IN LEVEL TRIP TRIP_N TAIL D2 CASCODE PBIAS RUN ENABLE_N VDD VSS
+.subckt dacq_trip IN LEVEL TRIP TRIP_N TAIL D2 CASCODE PBIAS RUN HOLD ENABLE_N VDD VSS
 
 * INPUT STAGE
 * Diode loads keep both drains a threshold off ground.
@@ -217,7 +219,8 @@ xgain gain D2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3
 xcascode out2 CASCODE gain VSS sg13_hv_nmos w=4u l=0.45u ng=2
 xsource pull PBIAS VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ 2 uA, behind the cut switch so its drain stays off out2
 xcut out2 out2_n pull VDD sg13_hv_pmos w=1u l=0.4u ng=1
-xpreset out2 RUN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ drops the latch at once when the ramp is cleared
+xpreset out2 RUN preset VDD sg13_hv_pmos w=1.5u l=0.4u ng=1 $ drops the latch once the ramp is cleared and HOLD is low, strong enough to beat the mirror
+xafter preset HOLD VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
 
 * OUTPUT
 xsn out2_n out2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
