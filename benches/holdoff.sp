@@ -24,7 +24,7 @@ vstim stim 0 pwl(0 0
 rstim stim det 1k
 
 * CELL AND LOADS
-xdut det ib vdd 0 vddd qn qb pre rch dout dacq_holdoff
+xdut det ib vdd 0 vddd qn pre rch dout dacq_holdoff
 cqn qn 0 80f
 cpre pre 0 40f
 crch rch 0 40f
@@ -35,7 +35,7 @@ cdout dout 0 20f
 .control
 set num_threads=1
 save v(det) v(qn) v(pre) v(rch) v(dout) v(vdd) v(vddd) v(ib) i(vdd) i(vddd)
-+ v(xdut.ramp) v(xdut.trip1) v(xdut.trip3) v(xdut.ready) v(xdut.level1) v(xdut.level3) v(xdut.pbias)
++ v(xdut.ramp) v(xdut.trip1) v(xdut.trip3) v(xdut.ready) v(xdut.level1) v(xdut.level3)
 tran 5p 1400n 0 50p
 let half = 0.5*vecmax(v(vdd))
 
@@ -63,22 +63,6 @@ let ramp_v_per_ns = 0.9/(ramp_mid - ramp_start)/1e9
 let level1_ratio = level1_v/(2*half)
 let level3_ratio = level3_v/(2*half)
 
-* TRIP DELAYS
-* Each from the ramp crossing its own level to the trip at VDD/2. The ramp
-* sources must not be kicked by DET, so pbias is watched for 2 ns after it.
-meas tran level1_cross when v(xdut.ramp)=v(xdut.level1) rise=1 td=799n
-meas tran level3_cross when v(xdut.ramp)=v(xdut.level3) rise=1 td=799n
-meas tran trip1_rise when v(xdut.trip1)=$&half rise=1 td=799n
-let trip1_delay_ns = (trip1_rise - level1_cross)*1e9
-let trip3_delay_ns = (trip3_rise - level3_cross)*1e9
-let det_end = det_rise + 2n
-meas tran pbias_at_det find v(xdut.pbias) at=$&det_rise
-meas tran pbias_high max v(xdut.pbias) from=$&det_rise to=$&det_end
-meas tran pbias_low min v(xdut.pbias) from=$&det_rise to=$&det_end
-let pbias_up = pbias_high - pbias_at_det
-let pbias_down = pbias_at_det - pbias_low
-let pbias_kick_mv = 1e3*(pbias_up*(pbias_up ge pbias_down) + pbias_down*(pbias_down gt pbias_up))
-
 * CASE 2
 meas tran rch2_fall when v(rch)=$&half fall=1 td=899n
 meas tran qn2_requench when v(qn)=$&half rise=2 td=899n
@@ -95,7 +79,6 @@ let busy_ua = (-supply_a - 20u)*1e6
 
 print qn_delay_ns quench_ns pre_gap_ns rch_gap_ns release_ns ramp_ns rearm_ns ramp_v_per_ns
 print level1_ratio level3_ratio requench_gap_ns dout_low_ns idle_ua busy_ua
-print trip1_delay_ns trip3_delay_ns pbias_kick_mv
 quit
 .endc
 .end

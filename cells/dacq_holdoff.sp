@@ -2,60 +2,53 @@
 
 * BIAS
 * The ramp sources and the trip comparators take separate bias nodes, because
-* the comparator tails wake during the ramp and would kick the ramp current.
+* the comparator tails switch on as the ramp starts and would kick the ramp current.
 xbias IB IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1 $ unit shared with the comparator mirrors
-xleg1 pbias IB leg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ three units in series give 6.7 uA
+xleg1 pbias IB leg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ four units in series give 5 uA
 xleg2 leg1 IB leg2 VSS sg13_hv_nmos w=6u l=10u ng=1
-xleg3 leg2 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1
-xref pbias pbias VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+xleg3 leg2 IB leg3 VSS sg13_hv_nmos w=6u l=10u ng=1
+xleg4 leg3 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1
+xref pbias pbias VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 xhold pbias VDD cap_cmim w=12u l=12u
-xtleg1 pbias_trip IB tleg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ five units in series give 4 uA
+xtleg1 pbias_trip IB tleg1 VSS sg13_hv_nmos w=6u l=10u ng=1 $ four units in series give 5 uA
 xtleg2 tleg1 IB tleg2 VSS sg13_hv_nmos w=6u l=10u ng=1
 xtleg3 tleg2 IB tleg3 VSS sg13_hv_nmos w=6u l=10u ng=1
-xtleg4 tleg3 IB tleg4 VSS sg13_hv_nmos w=6u l=10u ng=1
-xtleg5 tleg4 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1
-xtref pbias_trip pbias_trip VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ short, as the comparator devices it feeds
+xtleg4 tleg3 IB VSS VSS sg13_hv_nmos w=6u l=10u ng=1
+xtref pbias_trip pbias_trip VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 xthold pbias_trip VSS cap_cmim w=6u l=6u $ to VSS, so the diode pulls it up at power-up and the tails are never starved
 
 * RAMP
-* The sources run all the time and the clear switch takes their 27 uA while
+* The sources run all the time and the clear switch takes their 20 uA while
 * armed. Their drains then never swing, so starting the ramp does not kick pbias.
-xsource1 ramp pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1 $ twice the reference each
-xsource2 ramp pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-xclear ramp hold_ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xcap ramp VSS cap_cmim w=10u l=10u $ at least ten times the ramp node's own gates, drains and wiring
-xempty_n ramp_empty ramp VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 $ low threshold, confirms the ramp is cleared
+xsource1 ramp pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=1 $ twice the reference, 10 uA each
+xsource2 ramp pbias VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xclear ramp hold_ramp VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xcap ramp VSS cap_cmim w=6.2u l=6.2u $ sets the dead time, large against the ramp's wiring
+xempty_n ramp_empty ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ low threshold, confirms the ramp is cleared
 xempty_p ramp_empty ramp VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 
 * TRIP LEVELS
-* Eight equal segments, 4 uA at 3.3 V, with taps at 1/8 and 3/8 of VDD. Each
-* tap is held by cap_cmim split to VDD and VSS in its own ratio, so a
-* comparator's kick moves it by millivolts and VDD still sets it at once. The
-* middle tap only biases the comparators' cascodes.
+* Seven full segments, a half and two quarters, 4 uA at 3.3 V. Taps at 1/32
+* and 1/2 of VDD. Each tap is held by cap_cmim split to VDD and VSS in its own
+* ratio, so a comparator's kick moves it by millivolts and VDD still sets it at once.
 xr8 VDD tap7 VSS rppd w=0.5u l=192u
 xr7 tap7 tap6 VSS rppd w=0.5u l=192u
 xr6 tap6 tap5 VSS rppd w=0.5u l=192u
-xr5 tap5 tap4 VSS rppd w=0.5u l=192u
-xr4 tap4 level3 VSS rppd w=0.5u l=192u
-xr3 level3 tap2 VSS rppd w=0.5u l=192u
-xr2 tap2 level1 VSS rppd w=0.5u l=192u
-xr1 level1 VSS VSS rppd w=0.5u l=192u
-xlevel3_up level3 VDD cap_cmim w=10.8u l=10.8u
-xlevel3_dn level3 VSS cap_cmim w=14u l=14u
-xlevel1_up level1 VDD cap_cmim w=6u l=6u
-xlevel1_dn level1 VSS cap_cmim w=16u l=16u
+xr5 tap5 level3 VSS rppd w=0.5u l=192u
+xr4 level3 tap3 VSS rppd w=0.5u l=192u
+xr3 tap3 tap2 VSS rppd w=0.5u l=192u
+xr2 tap2 tap1 VSS rppd w=0.5u l=192u
+xseg_half tap1 half1 VSS rppd w=0.5u l=95.8u $ half segment
+xseg_upper half1 level1 VSS rppd w=0.5u l=47.8u $ quarter segment
+xseg_lower level1 VSS VSS rppd w=0.5u l=47.8u $ quarter segment
+xlevel3_up level3 VDD cap_cmim w=13u l=13u
+xlevel3_dn level3 VSS cap_cmim w=13u l=13u
+xlevel1_up level1 VDD cap_cmim w=3.3u l=3.3u
+xlevel1_dn level1 VSS cap_cmim w=18.2u l=18.2u
 
 * TRIP COMPARATORS
-* The first wakes with the ramp and the second once the first has fired, about
-* 4 ns ahead of its own crossing. The second is released only after the first,
-* because the ramp falls below level3 first and the PRE gate would see trip1
-* without trip3 for a moment. Trickles hold the tail and both level sides a
-* threshold off ground while armed.
-xtrip1 ramp level1 trip1 trip1_n tail1 trip1_d2 tap4 pbias_trip run VSS idle VDD VSS dacq_trip
-xtrip3 ramp level3 trip3 trip3_b tail3 trip3_d2 tap4 pbias_trip run trip1 trip1_n VDD VSS dacq_trip
-xwarm1 tail1 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 $ 0.25 uA each
-xwarm2 trip1_d2 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
-xwarm3 trip3_d2 pbias_trip VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
+xtrip1 ramp level1 trip1 tail1 tail1 pbias_trip run idle VDD VSS dacq_trip $ well on its tail, body effect would hold the pair off this low
+xtrip3 ramp level3 trip3 tail3 VDD pbias_trip run idle VDD VSS dacq_trip $ well on VDD, so the tail follows the ramp without charging a well
 xt3n trip3_n trip3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xt3p trip3_n trip3 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
@@ -201,34 +194,32 @@ xdop2 DOUT dout_n VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=1 $ 20 fF load at VDDD
 
 .ends dacq_holdoff
 
-.subckt dacq_trip IN LEVEL TRIP TRIP_N TAIL D2 CASCODE PBIAS RUN HOLD ENABLE_N VDD VSS
+.subckt dacq_trip IN LEVEL TRIP TAIL WELL PBIAS RUN IDLE VDD VSS
 
 * INPUT STAGE
-* Diode loads keep both drains a threshold off ground.
-xenable tail_top ENABLE_N VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xtail TAIL PBIAS tail_top VDD sg13_hv_pmos w=6u l=0.5u ng=1 $ 12 uA, small, so its channel charge does not pull TAIL down at wake-up
-xin1 d1 IN TAIL VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ wide, for a narrow switching range
-xin2 D2 LEVEL TAIL VDD sg13_hv_pmos w=4u l=0.4u ng=1
-xload1 d1 d1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xload2 D2 D2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* Switched at VDD, where the switch keeps its drive. A trickle keeps the tail
+* a threshold above the ramp while idle, so it wakes in step with the ramp.
+xenable tail_top IDLE VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
+xtail1 TAIL PBIAS tail_top VDD sg13_hv_pmos w=8u l=2u ng=1
+xtail2 TAIL PBIAS tail_top VDD sg13_hv_pmos w=8u l=2u ng=1
+xtail3 TAIL PBIAS tail_top VDD sg13_hv_pmos w=8u l=2u ng=1
+xtail4 TAIL PBIAS tail_top VDD sg13_hv_pmos w=8u l=2u ng=1
+xwarm TAIL PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ about 1 uA, always on
+xin1 d1 IN TAIL WELL sg13_hv_pmos w=4u l=0.5u ng=1
+xin2 d2 LEVEL TAIL WELL sg13_hv_pmos w=4u l=0.5u ng=1
+xload1 d1 d1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+xload2 d2 d1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+xclear d2 IDLE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * GAIN STAGE
-* out2 falls once D2 carries a sixth of the pull-up's current. The cascode
-* keeps the out2 swing off D2 and gives the mirror the load's drain voltage.
-* The pull-up is cut as out2 falls, which latches the trip and leaves the
-* stage without current until the ramp is cleared.
-xgain gain D2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3
-xcascode out2 CASCODE gain VSS sg13_hv_nmos w=4u l=0.45u ng=2
-xsource pull PBIAS VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 $ 2 uA, behind the cut switch so its drain stays off out2
-xcut out2 out2_n pull VDD sg13_hv_pmos w=1u l=0.4u ng=1
-xpreset out2 RUN preset VDD sg13_hv_pmos w=1.5u l=0.4u ng=1 $ drops the latch once the ramp is cleared and HOLD is low, strong enough to beat the mirror
-xafter preset HOLD VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
+* xsnap lifts d2 once out2 starts to fall, so the trip latches.
+xgain out2 d2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 $ wide, so out2 falls as soon as d2 leaves the rail
+xsource1 out2 PBIAS VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xsource2 out2 PBIAS VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xsnap d2 out2 VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xpreset out2 RUN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ drops the latch at once when idle
 
 * OUTPUT
-xsn out2_n out2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsp out2_n out2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ strong, so it switches early on out2's fall
-xbn TRIP_N out2_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xbp TRIP_N out2_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-xon TRIP TRIP_N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xop TRIP TRIP_N VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ trip1 fans out to eight gates across the sequencer rows
+xon TRIP out2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xop TRIP out2 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ trip1 fans out to eight gates across the sequencer rows
 .ends dacq_trip

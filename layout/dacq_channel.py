@@ -778,7 +778,7 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False):
             clear = all(abs(x - other) >= (width(net) + width(taken)) / 2 + RISER_SPACE for taken, other in risers.items()
                         if reaches[taken][0] <= reach[1] and reach[0] <= reaches[taken][1])
             clear = clear and not any(low <= x <= high for low, high in blocked)
-            if clear and 0.0 <= x <= limit + 60.0:
+            if clear and 0.0 <= x <= limit + 20.0:
                 risers[net], reaches[net] = x, reach
                 break
         else:
@@ -1024,19 +1024,19 @@ PLANS = {
             ("n", "VSS", [], ["ladder"]),
             ("n", "VSS", [], SEQUENCER),
             ("~p", "VDD", [], SEQUENCER),
-            ("n", "VSS", [], OUTPUTS + ["mos", "cap_cmim:xstart", "cap_cmim:xms7"]),
+            ("n", "VSS", [], OUTPUTS + ["mos", "cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
             ("~p", "VDD", [], OUTPUTS + ["mos"]),
             ("p", "VDDD", [], ["mos"]),
         ],
         "ramp": [
             ("n", "VSS", [("aAbBX", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias"})], []),
-            ("~n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xtleg5", "D": "xtleg4"})], []),
+            ("~n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
             ("p", "VDD", [], ["xtrip1.", "xtrip3."]),
             ("~n", "VSS", [], ["xtrip1.", "xtrip3.", "xrun"]),
             ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"}),
                           ("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtref", "xempty", "xrun"]),
             ("~n", "VSS", [], ["xclear", "xempty", "cap_cmim:xcap"]),
-            ("~p", "VDD", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
+            ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
             ("n", "VSS", [], ["cap_cmim"]),
         ],
     },
