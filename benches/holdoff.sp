@@ -24,7 +24,7 @@ vstim stim 0 pwl(0 0
 rstim stim det 1k
 
 * CELL AND LOADS
-xdut det ib vdd 0 vddd qn pre rch dout dacq_holdoff
+xdut det ib vdd 0 vddd qn qb pre rch dout dacq_holdoff
 cqn qn 0 80f
 cpre pre 0 40f
 crch rch 0 40f
