@@ -399,6 +399,10 @@ Each attempt below was run with the channel or arrivals bench.
 Hold-off timer
 --------------
 
+This entry describes the first single-ramp timer. Its ladder, ramp and trip
+comparators were replaced later (Hold-off trip comparators), and its RCH, PRE and
+quench latch changed with the recharge path (Recharge path from the quench latch).
+
 The hold-off is one ramp. A mirror of the channel's IB charges a single
 cap_cmim (``xcap``) from the moment the quench latch is set, and two PMOS-input
 comparators read it against taps of an rppd ladder at 1/32 and 1/2 of VDD. The
@@ -1121,3 +1125,600 @@ other (the down-shifter, the hold-off latches, both up-shifters, the trip compar
 and the re-arm), each taking 20 to 90 points at reltol 1e-4. No node rings and no
 source forces a small step. A shorter run would need fewer events or fewer devices, and
 both are fixed by the rows. The clean-clone CI run of 0f1bc30 took 75 minutes on 8 cores.
+
+Recharge path from the quench latch
+-----------------------------------
+
+QN falling to M2 on (RCH_B at VQ - 0.6 V) took 1.57 ns at slow_hot on the schematic,
+and the recharge row read 3.08 ns there. Edge times at slow_hot from QN falling through
+VDD/2 (hand runs of the deck that ``signoff sim signoff/dacq.toml channel --corner
+slow_hot`` writes, with the sequencer, shifter and stack nodes saved) showed three
+causes:
+
+- The quench latch let go slowly. trip1 pulled ``quench`` down within 0.15 ns, but
+  ``quench_n`` rose 0.6 ns later through two 2 um PMOS in series against the QN driver's
+  gates, so QN fell 0.9 ns after trip1.
+- RCH waited for QN. It took qn_settled, two inverters behind a level detector on QN,
+  and rose 0.53 ns after QN fell.
+- The keepers let go only after QP, the QN up-shifter's output, had fallen (0.61 ns)
+  and passed the comparator's AOI and NOR (another 0.44 ns), and M2 had to follow them.
+
+The latch's pull-up pair is now 4 um each, and ``quench`` drives two small buffers of its
+own: quench_b, which starts RCH, and QH, a new output of the hold-off that feeds the QN
+up-shifter in place of QN. The slow RCH conditions (trip1, released_n, trip3_n) are
+gathered in rch_ready while the quench is held, so RCH follows quench_b through a
+three-input NAND and its inverter. PRE takes quench_n in place of the level detector,
+which is gone with qn_settled. At slow_hot QN falling to M2 on is now 1.05 ns and the
+recharge 2.59 ns; at typical 0.73 and 1.97 ns, at fast_cold 0.65 and 1.67 ns.
+
+Attempts on the same path, each with ``signoff sim signoff/dacq.toml channel --corner
+slow_hot`` and, for stress, the first 16 arrivals of the arrivals list (a scratch copy
+of the configuration with ``--count 16``):
+
+================================================  ===========  ==========================
+Attempt                                           QN to M2     Outcome
+================================================  ===========  ==========================
+RCH from quench_n, latch pull-up 6 um              1.29 ns     quench delay 2.51 ns, over
+                                                               2.5 ns, from the heavier
+                                                               quench_n
+Keepers released by a NAND of rch_lo and RCH_B     1.18 ns     4.26 V drain-source on M3a
+in the up-shifter (RCH_UP)                                     at 5.4 ns: at the end of
+                                                               the VQ ramp rch_lo lags VQ,
+                                                               the NAND reads it as low
+                                                               and lets the keepers go
+M2 driver from rch_hi in three stages              0.92 ns     4.06 V on M3a at 5.3 ns:
+                                                               the lagging rch_lo lifts
+                                                               rch_hi through the latch,
+                                                               so RCH_B falls at power-up
+RCH_UP from rb1 into a three-input KEEP NOR        1.21 ns     3.55 V gate on xk3 at
+                                                               slow_hot, keep_q kicked
+                                                               under VDD; with the stack
+                                                               reordered, 3.99 V on M1 at
+                                                               typical, NA kicked under
+                                                               VDD by the faster release
+Kick of rch_hi from s2 instead of s4               1.17 ns     s2 slowed by the 96 fF kick
+Keeper release through QH and QP (kept)            1.05 ns     stress as before
+================================================  ===========  ==========================
+
+The 0.8 ns aim at slow_hot is not met. The up-shifter takes 0.38 ns from RCH to its
+latch and the four stages to RCH_B another 0.64 ns, and neither can be made faster
+without loading rch_lo, whose lag at the end of the VQ ramp decides how the power-up
+ends. A smaller kick capacitor or a stronger latch PMOS would cure that lag at its
+cause, but a stronger latch put 3.95 V on the shifter cascode in an earlier attempt.
+
+Two stress edges came with the changes and were mended where they arise:
+
+- Removing the level detector from QN made QN's rising edge faster, and the starved
+  pull-down of qn_mid (xm5d2, 0.5 by 3 um, gate on QN) coupled it into qn_mid, which rose
+  0.31 V over VDD, so xm5d3 saw 3.63 V gate-drain. The starving device (xm5d5) now sits
+  below a short switch with its gate on VDD, so QN reaches qn_mid through a small gate.
+- A faster keeper release kicked NA under VDD through M8's gate-drain capacitance, and
+  M1 saw 3.96 V. M8 is now 1 um, enough for M1's 50 uA.
+
+M2's turn-off compensation on the drawn channel
+-----------------------------------------------
+
+With the recharge path above, the extracted channel (``make layout``, then ``signoff sim
+signoff/channel.toml channel``) leaves the cathode 16 to 44 mV under VQ 5 ns after
+re-arm, where the schematic reads -9 to +15 mV, and the recharge figure counts the dip
+(5.87 ns at typical, 8.23 ns at slow_hot). The wiring moves the balance of M2's gate
+charge against xm2c3 by about 30 mV at every corner. We tried two sizes against the
+drawing, each with the RCH_B pull-up cut to 20 um so that M2 lets go more slowly:
+
+=========================  =========================  ===========================
+xm2c3                      Schematic offset           Extracted offset, recharge
+=========================  =========================  ===========================
+6.1 um, 60 um pull-up      -9.4 to 15.2 mV            -44.2 to -16.2 mV, 2.03 to
+(kept)                                                8.23 ns
+4.5 um, 20 um pull-up      20.2 to 40.1 mV            -7.3 to 13.4 mV, 2.00 to 2.90 ns
+5.3 um, 20 um pull-up      -3.5 to 19.3 mV            -32.3 to -8.8 mV, 2.00 to 6.46 ns
+=========================  =========================  ===========================
+
+The slower turn-off does not narrow the gap, and no size holds both the schematic's
+cathode_offset row, which the schematic sign-off judges, and the extracted recharge. The
+size that suits the drawing (4.5 um) waits for the sign-off to simulate the drawn
+channel. The gap itself comes from the edge rates: in the drawing RCH_B carries 55 fF
+and rises more slowly, so M2 couples less of its gate charge into nr, while rch_n,
+which drives xm2c3, keeps its fast edge.
+
+Keeper enable at the end of the power-up
+----------------------------------------
+
+With the faster DET_HI edge and the QB path together, the first 16 arrivals at fast_cold
+read 3.73 V gate-drain on the AOI's xao2 at 8.7 ns. In the power-up the channel detects
+before QP has ever risen, so hold_b is low through xao2 and xao3 when M2 closes, and
+KEEP then falls through xk3 (in_recharge) in 0.1 ns and drags hold_b to 2.89 V through
+the gates of xk2 and xk4. A 4 um xao2 held hold_b but its own gate lifted hold_b over
+VQ on every detection (3.61 V on xk4 at typical). xao3 is now 4 um, xao2 stays at 2 um,
+and xk3 is 1 um, since the release in a normal event comes through hold_b and
+in_recharge only holds the keepers off afterwards. The short runs read 3.59 V (typical,
+xk4) and 3.58 V (fast_cold, xk4) gate-source.
+
+Detection path and comparator power
+-----------------------------------
+
+Detection to DET read 2.01 ns at slow_hot on the schematic and the channel drew 3.49 mW at
+typical, so the comparator front end and the down-shifter were reworked together. Figures
+are from ``signoff sim signoff/dacq.toml BENCH --corner CORNER`` on the schematic unless
+stated. Stage delays and idle currents come from hand runs of the channel deck that
+``signoff sim`` writes (``build/.../spec/channel/CORNER/run.sp``), with inner nodes saved, the
+comparator's VQ and VDD pins fed through 0 V sources and the same options.
+
+Where the time went
+~~~~~~~~~~~~~~~~~~~
+
+At slow_hot on the first circuit, from the cathode crossing VQ - 0.2 V:
+
+======================================  ========
+Step                                    Delay
+======================================  ========
+out2 through (VQ + VDD)/2               512 ps
+Schmitt output                          296 ps
+schmitt_b                               244 ps
+DET_HI                                  75 ps
+u1 to u4, four upper inverters          470 ps
+rising kick to da                       98 ps
+det_b, then DET                         314 ps
+Total                                   2.01 ns
+======================================  ========
+
+The Schmitt trigger tripped only once out2 had fallen to about 3.4 V, 2.6 V below its rest
+level, because its feedback PMOS pulled s_p down to VDD. schmitt_b was pulled down by a 3 um
+NMOS with 3 V of back bias against 36 um of buffer gates, and det_b by a 1 um NMOS against
+18 um. The down-shifter flipped on the kick from u4, four stages after DET_HI, and then
+needed two more inverters.
+
+What we changed
+~~~~~~~~~~~~~~~
+
+- The comparator tail returns its current into VDD. A 24/0.5 um NMOS (four fingers) with
+  its source on VDD is biased from a 2.5 uA diode at VDD, fed from VQ by a PMOS copy of an
+  eighth of an IREF unit, and its gate is held to VQ by cap_cmim. The tail current still
+  comes from VQ, but VDD takes it back, so the tail costs half its former power. It runs
+  at about 83 uA at typical instead of 100 uA. The old tail mirror (five units) and its
+  cascode are gone.
+- The Schmitt trigger is a single inverter that trips high (4 um PMOS, 0.7 um NMOS) with a
+  0.3/4 um PMOS from VQ onto out2, gated by its own output, as current hysteresis. out2
+  now falls about 1.5 V before the output moves, against 2.6 V.
+- In the buffer xb2 is 8 um, xb1 3 um and xb4 8 um, so both edges of DET_HI are prompt.
+- The input pair is 0.45 um long instead of 0.6 um (7.2 um2 a device), and the copies
+  have two fingers.
+- DET comes from db through one inverter (10 um / 5 um). db is kicked down from u1, one
+  stage after DET_HI, and u1 is 12 um / 12 um so that it swings the kick plate quickly in
+  both directions. The db limiter is 4 um, u2's PMOS and u3's NMOS 6 um.
+- The core latch is no longer symmetric: xla is 5 um against 3 um for xlc, so the latch
+  comes up with DET high at power-up. The branch B switch xsb1 is 5 um instead of 8 um.
+
+The layout script's comparator row lost the tail mirror units. Its matched row now holds
+the hysteresis and reference units (HRH), and the pair's row takes xmtail and the new
+cap_cmim in place of xmtail1.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Smaller pair loads
+  Diode loads of 2 um with 4 um copies, to cut the d1 and d2 capacitance, left the sense
+  device in triode at rest (d1 at 4.38 V over a tail at 4.28 V at slow_hot). The rest
+  steering fell and the comparator's idle VQ current rose from 213 to 270 uA at slow_hot
+  (hand run). The loads stay at 4 um with 8 um copies.
+
+Output inverter that never fell
+  A 0.3/1.5 um NMOS in the output inverter, to raise its trip point, could not pull the
+  output down after the power-up once about 10 fF of wiring was put on it (hand run at
+  slow_hot with estimated wire loads, 10 fF on each comparator and shifter net and 25 fF
+  on DET_HI and DET). The channel stayed in detection and never armed. The NMOS is
+  0.7/0.45 um.
+
+Cathode offset at fast_cold
+  With the first cut of the new comparator the cathode rested 21.6 mV above VQ at
+  fast_cold (``channel --corner fast_cold``, limit 20 mV, 15.8 mV before). The release had
+  become slower: from the cathode rising through VQ - 0.6 V to DET_HI falling took 1182 ps
+  against 1031 ps, so M2 opened later in the recharge. Moving the tail back to VSS did not
+  change it (21.6 mV). A stronger release (xs2 from 0.5 to 0.7 um, xb1 from 2 to 3 um,
+  xb4 from 6 to 8 um) gave 16.4 mV. With the db kick taken from u1, a 4 um PMOS in u1
+  could not swing the kick plate quickly on the falling edge, DET fell 737 ps after DET_HI
+  and the offset read 19.9 mV. The 12 um PMOS brought that to 330 ps and 11.8 mV, and the
+  kept circuit reads 15.7 mV.
+
+Tail gate at power-up
+  The first tail bias held its gate with cap_cmim to VDD. Its 2.5 uA diode then needed
+  about 20 ns after the VQ ramp to lift the gate, so the comparator still held DET_HI high
+  when the power-up recharge brought the cathode home. The hold-off re-quenched with the
+  cathode at VQ and M4 read 4.44 V drain-source at 30.3 ns (full arrivals run at typical).
+  The cap now goes to VQ, so the VQ ramp lifts the gate and the diode only trims it.
+
+Down-shifter latch at the end of the power-up
+  The same arrivals runs read 4.24 V drain-source on xna at 5.10 ns (fast_cold) and, once
+  the tail gate was mended, 4.30 V at typical (two-arrival runs of the arrivals command,
+  ``--count 2``, in a configuration of our own under build/). The latch came up between
+  states (da 1.7 V, db 1.9 V) with DET low, because the DET inverter loads db and the
+  upper chain, resized, no longer left a kick that pushed da up during the VQ ramp. DET_HI
+  rose at 4.4 ns while VQ was still ramping, the falling kick from u1 swung only 1.7 V,
+  and branch A closed on u7 over da at 2.2 V. Moving the kick back to u3, or adding a
+  second kick from u3, left 4.28 V.
+
+  A stronger xld (0.7 um, with xlc at 2 um) fixed the start but read 4.05 V on xnb at
+  15.6 ns in the power-up release, because db then rose too slowly before branch B closed
+  on u6. xld at 0.8 um with xlc at 4 um read 3.84 V (typical, xm1) and 3.94 V (fast_cold,
+  xnb) and passed the full arrivals runs, but the extracted channel then read 2.06 ns from
+  detection to DET at typical, against 1.72 ns with the symmetric latch. With the wiring of
+  the drawing (42 fF on u1, 25 fF on the kick plate) the u1 kick no longer beat the 4 um
+  xlc, and db waited for the u4 kick. With our wire estimates the schematic at slow_hot
+  read 1.84 ns against 1.63 ns.
+
+  The kept latch has symmetric 0.5 um NMOS and xla at 5 um against 3 um for xlc, so it
+  comes up with DET high, and the stronger xla only helps da up after the db kick. The
+  two-arrival runs read 3.84 V (typical, xm1), 3.86 V (fast_cold, xnb), 3.50 V (slow_hot)
+  and 3.57 V (slow_cold) drain-source, and the schematic with wire estimates 1.64 ns at
+  slow_hot.
+
+Branch cascode gate over the DET_HI edge
+  The stronger buffer and the 12 um u1 inverter steepened the DET_HI edge, which couples
+  through xsb1 onto pb and lifts it over VQ. The full arrivals runs read 3.651 V
+  gate-source on xpb at 5491.9 ns (typical) and 3.649 V at 5073.5 ns (fast_cold), against
+  3.613 V before. In the two-arrival run at typical the largest pb - VMID read 3.582 V
+  against 3.550 V on the first circuit. A larger pb keeper (xkb1 at 8 um) made it worse,
+  3.600 V, because its own gate couples the same edge. xsb1 at 5 um instead of 8 um gave
+  3.524 V. The worst gate then moved to xu4p (3.595 V), because u3 still had the 16 um
+  pull-down sized for the kick it no longer drives. xu3n at 6 um and xu2p at 6 um left
+  3.594 V on the comparator's xk4, whose gate hold_b is lifted by the same edge (3.556 V
+  on the first circuit), so the edge costs about 40 mV of gate margin in the keeper
+  enable.
+
+Results
+~~~~~~~
+
+Before is commit 87c6caa, after is the kept circuit. Channel rows from ``signoff sim
+signoff/dacq.toml channel --corner typical,slow_hot,slow_cold,fast_cold``, extracted rows
+from ``make layout`` and ``signoff sim signoff/channel.toml channel --corner
+typical,slow_hot`` on the present drawing.
+
+============================  ==========  ==========  ==========  ==========
+Figure                        typical     slow_hot    slow_cold   fast_cold
+============================  ==========  ==========  ==========  ==========
+detect_to_det, before         1.57 ns     2.01 ns     1.70 ns     1.34 ns
+detect_to_det, after          0.97 ns     1.12 ns     1.09 ns     0.92 ns
+quench_delay, before          1.87 ns     2.43 ns     2.05 ns     1.59 ns
+quench_delay, after           1.28 ns     1.55 ns     1.43 ns     1.17 ns
+keeper_lead, after            0.37 ns     0.45 ns     0.37 ns     0.34 ns
+cathode_offset, before        5.9 mV      -8.0 mV     -9.5 mV     15.8 mV
+cathode_offset, after         2.9 mV      -8.6 mV     -11.0 mV    11.1 mV
+dead_time, after              9.70 ns     10.29 ns    9.76 ns     8.83 ns
+detect_to_det extracted, bef  2.54 ns     3.26 ns
+detect_to_det extracted, aft  1.81 ns     1.67 ns
+quench_delay extracted, bef   2.99 ns     3.90 ns
+quench_delay extracted, aft   2.27 ns     2.30 ns
+============================  ==========  ==========  ==========  ==========
+
+At slow_hot the new path takes 870 ps from detection to DET_HI (1127 ps before) and
+249 ps from DET_HI to DET (882 ps before), in a hand run of the channel deck.
+
+One channel at 20 Mcounts/s draws 3.041 mW at typical (VQ 2.733 mW, VDD 0.307 mW), against
+3.487 mW (VQ 3.003 mW, VDD 0.483 mW) before (``signoff sim signoff/dacq.toml power
+--corner typical``). The comparator alone, armed, draws 149 uA from VQ and returns 127 uA
+into VDD at typical, against 186 uA and 66 uA before (hand run, 0 V sources in the
+comparator's VQ and VDD pins).
+
+The threshold over 30 fixed-seed samples a corner reads 176.6 to 210.4 mV (typical),
+200.6 to 232.9 mV (slow_hot), 197.8 to 229.2 mV (slow_cold) and 154.9 to 189.5 mV
+(fast_cold). The recovery and rest benches hold every row at the four corners. The full
+arrivals runs read:
+
+=========  =======  ======================================  =======  ================================
+Corner     Gate     Device                                  Drain    Device
+=========  =======  ======================================  =======  ================================
+typical    3.597 V  xcomparator.xk4 at 1784.7 ns            3.839 V  xholdoff.xar1 at 3428.6 ns
+fast_cold  3.591 V  xshift_dn.xpb at 5073.3 ns              3.877 V  xshift_up.xrch.xpa at 4970.7 ns
+=========  =======  ======================================  =======  ================================
+
+Before, the typical run read 3.613 V on xshift_dn.xpb at 5492.7 ns and 3.842 V on xm1.
+The 3 mV of gate margin left on xk4 comes from the DET_HI edge, which lifts hold_b
+through the keeper enable's AOI (3.556 V on the first circuit in the two-arrival run).
+Those devices lie outside the sections changed here.
+
+The recharge row misses at slow_hot on the schematic before and after (3.080 ns against
+3.0 ns). On the present drawing the extracted dead time falls with the detection delay
+(14.55 to 13.87 ns at typical, 16.12 to 14.48 ns at slow_hot) but still misses, and the
+extracted cathode offset reads -29.3 and -43.1 mV (-27.6 and -41.5 mV before).
+
+Attempts not kept
+~~~~~~~~~~~~~~~~~
+
+Each is a hand run against the circuit of its time, slow_hot, detection to DET.
+
+- Tail of 100 uA instead of about 85 uA: 40 to 90 ps faster, 20 uA more from VQ at typical
+  (the copies take more at rest as the pair steers less).
+- Pair 24 um wide: 7 uA less from VQ, 50 ps slower.
+- Copies equal to the loads (4 um): 13 uA less from VQ, 87 ps slower.
+- Sink and out2 copy twice as large: 12 to 20 ps faster, 28 uA more from VQ.
+- Hysteresis PMOS at 0.3/2 um: 21 ps faster, threshold 4 to 5 mV higher (3 samples at
+  typical and slow_hot). At 0.3/12 um: 100 ps slower.
+- Output PMOS xs1 at 6 um: no gain, because out2 carries more gate.
+- Kicks of 100 fF instead of 150 fF: the DET stage took 190 to 200 ps instead of 100 to
+  115 ps.
+
+Hold-off trip comparators
+-------------------------
+
+The hold-off now reads one ramp at taps of 1/8 (level1) and 3/8 (level3) of VDD
+on an eight-segment rppd ladder, so the quench hold ends at a third of the last
+trip's level. The ramp is 150 fF of cap_cmim (10 um square) on 26.7 uA. Three
+series units set the reference at a third of IB, and each of the two sources
+carries twice the reference. Below 0.8 V the comparators' and the empty
+inverter's gates and the clear switch's drain add 7.6 fF (schematic, from the
+source current and the slope at typical). Near level3 this rises to 14.7 fF,
+because trip1's input device has turned off and no longer follows the ramp.
+With the 5 fF of wiring budgeted for the compact drawing the capacitor is then
+7.6 times the rest of the node, short of the tenfold rule.
+
+Both comparators are PMOS pairs on diode loads. The level side is mirrored six
+times through a cascode, biased at the ladder's middle tap, into a node held up
+by a 2 uA pull-up. The pull-up is cut as the trip rises, which latches the
+trip. trip1's 12 uA tail wakes with the ramp, and trip3's wakes at trip1. Trickles
+of 0.25 uA hold trip1's tail and both level sides a threshold off ground. trip3
+is released only once trip1 has fallen.
+
+Figures are the channel bench (``signoff sim signoff/dacq.toml channel --corner
+C``) on the schematic unless stated.
+
+Trip delays that set the dead time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparators fired 2.49 ns (trip1) and 1.90 ns (trip3) after the ramp
+crossed their levels at typical. At slow_hot they took 3.02 and 2.17 ns and at
+fast_cold 2.22 and 1.71 ns, so trip1 alone spread by 0.80 ns. Extracted from the
+present drawing they took 4.82 and 3.84 ns at slow_hot and 3.48 and 2.98 ns at
+fast_cold. We tried the following in the holdoff bench (a scratch configuration
+with benches/holdoff.sp added) before one came close.
+
+1. An always-on trip1 with a 4 uA tail, 2 um inputs, a mirror gain stage and
+   the well on the tail. It gave 2.85 and 4.27 ns. A third to all of the tail
+   went into the tail node as it followed the ramp. The tail node carries the
+   level side's gate-source capacitance, the pair's junctions and, with the
+   well on the tail, the well. d2 took 2 ns to rise after the crossing.
+2. The pull-up was two 8 um by 2 um devices on out2 itself. Their drains held
+   out2's fall to 1.3 V/ns (1.72 and 1.95 ns). The pull-up now sits behind
+   the cut switch, so its drain is off out2.
+3. An 8:1 gain mirror with no cascode. DIBL let the output device carry 35
+   times the diode's current while armed (5.3 uA wasted). As out2 fell, about
+   4 uA left d2 through the mirror's gate-drain capacitance, so d2 stalled at
+   0.78 V (1.83 and 2.10 ns). A cascode now holds the mirror's drain near the
+   diode's drain voltage.
+4. A pull-up at L = 1 um delivered 43 uA where the ratio to the 2 um
+   reference gave 24 uA. The stage's threshold then sat at the top of d2's
+   range and it never tripped cleanly (3.46 ns). All comparator mirrors now
+   use L = 0.5 um, the reference diode too.
+5. A 16 um by 2 um tail took about 19 fC of channel charge out of the tail
+   node as it woke and dipped it to 0.55 V. The tail is now 6 um by 0.5 um.
+6. Switching the gain mirror off while armed kicked d2 at DET, down by 0.2 V
+   with a foot switch at its source and up by 0.15 V with the cascode's gate
+   on RUN. The second gave trip1 0.54 ns, but out2 sagged to 2.0 V at DET and
+   trip3 took 1.49 ns. The cascode's gate is now the static middle tap, and
+   each mirror carries about 1.8 uA while armed.
+7. A plain NMOS switch sharing trip1's trickle with trip3's d2 kicked both
+   from 0.59 to 0.39 V as it opened. Half-size dummies on RUN take the charge
+   back (0.58 V).
+8. The tails at 16 uA with the output drivers three times wider gave 0.80 and
+   1.18 ns at slow_hot, but the drivers' crowbar and the reset fight between
+   the preset and the mirror took the timer to 68.8 uA at 20 Mcounts/s,
+   2.8 uA over the first timer's. The drivers went back to their old sizes
+   and the tails to 12 uA (64.3 uA).
+9. A weaker preset (L = 1 um) cut the reset current further but stretched the
+   re-quench in the holdoff bench from 1.32 to 2.09 ns, because the quench
+   latch waits for trip1 to fall. Not kept.
+10. Inputs of 8 um instead of 4 um added ramp and tail capacitance and made
+    both delays 0.1 ns longer. Not kept.
+11. The shared trickle left trip3's level side floating during the ramp, and
+    on the present drawing ramp_empty couples 3.3 fF onto it. Each level side
+    now has its own 0.25 uA trickle, which also brought trip3 from 1.23 to
+    0.96 ns at slow_hot on the schematic.
+12. With that change trip3 let go before trip1 at re-arm, since the cleared
+    ramp falls below level3 before level1. PRE saw trip1 without trip3 and
+    gave a second 0.25 ns pulse on every event. The power bench read
+    3.514 mW, over the 3.5 mW limit, and the holdoff bench counted 16 PRE
+    pulses for 8 events. trip3's preset now waits for trip1 to fall. At first
+    that stretched the re-quench to 2.32 ns, because trip1's 0.5 um preset
+    needed about 1 ns to beat its mirror. The preset is now 1.5 um, and the
+    re-quench takes 1.39 ns (1.32 ns before). Power is 3.478 mW.
+
+The kept circuit gives these delays:
+
+==========  =====  =====  =====  =========
+Corner      trip1  trip3  ramp   dead time
+==========  =====  =====  =====  =========
+typical     0.90   0.88   8.50   10.39
+slow_hot    1.06   1.00   8.63   11.12
+slow_cold   0.85   0.82   8.33   10.41
+fast_cold   0.82   0.81   7.74   9.35
+==========  =====  =====  =====  =========
+
+The spread between slow_hot and fast_cold is 0.24 ns for trip1 and 0.19 ns
+for trip3 on the schematic. The timer (bias, ramp, ladder and comparators)
+draws 63.5 uA at 20 Mcounts/s in the holdoff bench at typical, against 66.0 uA
+for the first timer.
+
+Trip delays on the present drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the present drawing (``make layout``, then ``signoff sim
+signoff/channel.toml channel --corner C``) the spread is far over the limit.
+At slow_hot trip1 takes 2.52 ns and trip3 3.99 ns, at fast_cold 1.57 and
+3.02 ns, and the dead time reads 16.8 and 13.6 ns (first timer 4.82 and
+3.84 ns, 3.48 and 2.98 ns, 16.1 and 13.0 ns). The drawing puts 33 fF on each
+d2, 26 fF on tail1 and 27 fF on the ramp. quench_n couples 2.7 fF onto trip1's
+d2 and kicks it by about 0.3 V at DET, and the trickle then needs most of the
+ramp to bring it back. An earlier version with a shared trickle read 4.21 and
+4.74 ns at slow_hot, and the same circuit with smaller ramp sources read 6.74 ns
+for trip3, because the rows moved and ramp_empty came to lie beside trip3's
+d2. The figures on this drawing follow its routing more than the circuit.
+
+We estimated the compact drawing by adding 6 fF to every inner comparator net,
+10 fF to trip1 and trip3, 4 fF to each d2 and 5 fF to the ramp, on the
+schematic in scratch copies of the holdoff runs. These are ideal capacitors,
+so it is an estimate, not a run of a drawing. trip1 then took 2.25 ns at
+slow_hot and 1.72 ns at fast_cold, and trip3 2.27 and 1.73 ns, so each spread
+grows to about 0.53 ns. Each group of nets adds about 0.3 ns at
+slow_hot: the d2 nodes, out2, and the cascode and pull-up nodes. The decision
+is made at a fraction of a microamp on d2, where a few femtofarads take
+nanoseconds to charge.
+
+Recharge at slow_hot before this work
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel bench at slow_hot reads a recharge of 3.079 ns on the schematic,
+over the 3.0 ns limit, with the first timer (3.0796 ns) as with this one
+(3.0794 ns). The timer does not set it, since QN falling to the cathode at
+VQ - 50 mV runs through the stack and the up-shifter.
+
+Files that follow the timer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- tests/faults/ramp_cap_quarter.patch patched the 6.2 um capacitor line and no
+  longer applied. It now draws the 10 um capacitor at 5 um. With it the
+  channel bench at typical reads a dead time of 6.13 ns and 11 DOUT pulses in
+  the single-photon window, so the dead_time row still catches it.
+- doc/layout.rst still describes the first comparator's pair and xcap in a
+  tail1 well. The pair is now in a VDD well, and the plan's row says so.
+- The Sizes table under Hold-off timer in doc/design_notes.rst lists the
+  first timer (29 fF ramp, 10 uA, taps at 1/32 and 1/2, four-unit tails).
+
+Trip comparators on the drawn channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the comparators above merged into the block-cell drawing, the extracted channel
+reads trip3 9.3 to 10.6 ns after the ramp crosses level3 and a dead time of 18.9 to
+22.0 ns (``signoff sim signoff/channel.toml channel`` at the four corners), against
+11.9 to 14.9 ns with the first timer on the same drawing. Waveforms of trip3 at typical
+show why. At DET, trip3's d2 falls from 0.58 V to 20 mV and stays there, because its
+track carries 11.2 fF to hold_ramp, which falls as the ramp is released, out of 58.8 fF
+in all (13.2 fF to trip1's d2). Its 0.25 uA trickle would need about 80 ns to bring it
+back, and the trickle cannot be raised past a sixth of the pull-up's 2 uA without
+tripping the gain stage while armed. A pull-up of 6 uA changed nothing on the drawing
+(dead time 19.1 to 22.4 ns). The comparators need d2 under the 10 fF budget and away
+from hold_ramp.
+
+The same timer also lost a run. In the threshold bench at typical (``signoff sim
+signoff/dacq.toml threshold --corner typical``, 30 samples), sample 19 stopped at 12.6 ns
+with a time step too small at node ibias, while samples 1 to 20 of the first timer all
+completed on the same circuit otherwise. DET is high through the power-up, so trip1 is
+enabled while pbias still settles and the ramp climbs at 0.04 V/ns. Because trip1 fires
+once d2 carries a sixth of the pull-up's current, it decides with the ramp still 0.23 V
+under level1, and out2 then falls so slowly that its latching pull-up closes over
+nanoseconds. With the extracted dead time 5 to 7 ns longer than the first timer's and a
+run that stops, this timer was not kept. The channel carries the first timer, and its
+trip delays stay open on the drawn channel.
+
+The channel redrawn in block cells
+----------------------------------
+
+We redrew the channel with each block as a cell of its own, drawn from a table of rows in
+``layout/dacq_channel.py``, and the blocks set around the loop in two bands. The automatic row
+arranger is gone, and the order of each row is the table's. Figures are from ``make layout``,
+``signoff run signoff/channel.toml --only drc,lvs,pex -j 2``, ``signoff extract
+signoff/channel.toml dacq_channel`` and ``signoff sim signoff/channel.toml channel --corner
+CORNER`` on the extracted channel.
+
+The drawing came down from 128,985 um2 to 92,275 um2, against a budget of 45,000 um2, and its
+wiring stayed near 3,070 fF (3,091 fF), against 1,200 fF. The steps, each DRC and LVS clean:
+
+=====================================================================  ===========  =========
+Step                                                                   Area (um2)   Wiring
+=====================================================================  ===========  =========
+first drawing, arranger and flat columns                                   128,985   3,070 fF
+blocks as cells in table order, sources on the tie strapped                165,228
+rails left of the rows, device gap 2.6 to 1.5 um                           145,832
+one channel between two rows, facing rows, fingers split above 4 um        126,395
+hold-off in two columns, upper band of four blocks                         103,929   3,263 fF
+matched sets over two rows, down-shifter below the comparator               90,476   3,140 fF
+timing devices ordered and the up-shifter flush                             93,845   3,094 fF
+present drawing, the hold-off's columns 4 um apart                          92,275   3,091 fF
+=====================================================================  ===========  =========
+
+Timing nets longer than in the arranged drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rows in schematic order, the first two-band placement of the block cells left QN at
+74 fF, RCH_B at 85 fF and CATH at 64 fF (43, 58 and 36 fF in the arranged drawing). The rows
+that carry the nets between blocks lay away from the corridor, so each of those nets climbed the
+whole block on its riser. We turned the blocks over so that the VQ wells and the upper NMOS face
+the corridor in the upper band and the core outputs in the lower band, and ordered the devices of
+each timing net to the end of their row that faces the other block. CATH came back to 36 fF and
+KEEP to 27 fF (38 and 27 fF now), but QN, DET and RCH_B still read 45 to 60 fF, because every net
+between blocks runs on one corridor track across the channel.
+
+Dead time longer with the ramp spread over five rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ramp sources, the clear switch, the ramp capacitor and both trip pairs in five rows of
+the ramp column, the ramp net carried 34 fF and the extracted dead time at typical read 15.76 ns
+(ramp_ns 12.82). We put the sources and the second pair in one VDD row, facing the clear switch
+and the ramp capacitor, with the first pair's tail1 well right above, so the ramp meets two
+neighbouring channels. The ramp came down to 26.5 fF and the dead time to 14.20 ns at typical
+(ramp_ns 11.28), below the 14.55 ns of the arranged drawing.
+
+Keeper non-overlap under the limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The keepers let go when QP falls, and M2 closes when RCH_B falls. The block cells made the
+recharge path's inner nets lighter (rch_lo, rb1 and rb2 of the up-shifter) while QN, QP and KEEP
+grew, and the non-overlap read 0.096 ns at typical against at least 0.1 ns. Placing the
+comparator's QP gates next to its keeper drivers gave 0.13 to 0.15 ns at typical, but slow_hot
+then read 0.067 ns. The up-shifter's rows ended at its left, far from the stack, and its kick capacitors sat
+at the end of the upper NMOS row, so QP's driver and the QN inputs lay 50 to 80 um from the stack.
+We drew the up-shifter's rows flush right, towards the stack, and moved its kick capacitors to the
+far core row. QN came to 45 fF and QP to 31 fF, and the non-overlap reads 0.37 ns at typical,
+0.34 ns at slow_hot, 0.28 ns at slow_cold and 0.39 ns at fast_cold.
+
+First trip slower when the ramp column was flush right
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Drawing the ramp column flush right, towards the sequencer, cut hold_ramp from 54 to 33 fF and the
+wiring by 50 fF, but trip1 fired 8.90 ns after detection against 8.08 ns at typical (trip1_delay_ns
+5.31 against 4.30), which moves the start of the recharge by 0.8 ns, and the column grew by 13 um.
+We kept the ramp column left aligned. The first trip is still 0.3 to 0.35 ns slower than in the
+arranged drawing at every corner, because trip1 crosses the corridor between the hold-off's two
+columns to its eight gates in the sequencer (73 fF against 44 fF).
+
+Two narrower hold-off columns that cost more than they gave
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower band (353 um) is wider than the upper one (316 um), so we tried to narrow the hold-off's
+columns. Moving the sequencer's six small capacitors from the end of its output NMOS row into the
+VDDD row brought the channel to 86,632 um2, but a capacitor's via stacks keep risers out of its
+row, and the VDDD row is the one that every pin of the column crosses. The pins of QN, RCH and PRE
+were pushed 70 to 100 um to the right, and QN read 68 fF against 45 fF, RCH 62 fF and PRE 36 fF.
+Drawing the ramp column's free MOS with fingers of up to 8 um shortened its row of 8u/2u tails and
+sources from 128 to about 100 um and brought the channel to 91,147 um2, but the taller rows moved
+the ramp's channels apart, the ramp net rose from 26.5 to 29.3 fF and the dead time at typical from
+14.16 to 14.42 ns. We kept neither.
+
+Metal2 spacing at the tracks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first merged channels failed DRC with V2.a, V2.b and M2.b. Two stubs of one net that landed
+within 0.4 um of each other on one track each took a Via2, and the cuts overlapped. We let a stub
+that lands within 1 um of a via of its own net join it on Metal2. A later drawing failed M2.b at a
+0.05 um notch between two such joins, so stubs of one net are now gathered into one run as long as
+each lands less than 1.2 um from the last, and the run takes one via. A 0.8 um stub of a rail that
+stood 1.4 um from the previous device's drain bar left 0.2 um, so rail stubs are 0.6 um wide.
+
+Extracted run time
+~~~~~~~~~~~~~~~~~~
+
+Splitting fingers wider than 4 um (10 um in the stack) keeps a row as high as its narrowest
+devices need, but Magic extracts one MOS a finger. The extracted channel holds 523 MOS and 2,059
+capacitors against 427 and 1,881, and the channel bench takes about 14 s against 11.6 s. This adds
+to every extracted run once signoff/dacq.toml takes the drawn channel.
+
+Found outside the repository
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- ../shared/tool-notes.md says that [[spec]] rows can judge CELL.wiring_fF from pex. signoff 1.6c
+  refuses such a row with "there is no [[bench]] named dacq_channel yet", and report.json records
+  the pex figure as not recorded. We added a command bench named dacq_channel
+  (``benches/wiring.py``) that sums the wiring capacitors of ``$SIGNOFF_NETLIST`` and prints
+  wiring_fF, so the row on dacq_channel.wiring_fF judges the extracted wiring.
+- The kit's KLayout LVS deck extracts every ptap1 and ntap1 as a tap device between the tie and
+  its substrate or well, so it expects tap devices and well nets in the schematic. Our schematics
+  put each bulk on its supply, and ``make lvs-klayout`` fails with 355 of 460 device pairs and 155
+  of 184 nets mismatched.
