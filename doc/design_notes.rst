@@ -1440,8 +1440,8 @@ Each is a hand run against the circuit of its time, slow_hot, detection to DET.
 Hold-off trip comparators
 -------------------------
 
-The hold-off now reads one ramp at taps of 1/8 (level1) and 3/8 (level3) of VDD
-on an eight-segment rppd ladder, so the quench hold ends at a third of the last
+We tried a second timer that reads one ramp at taps of 1/8 (level1) and 3/8 (level3)
+of VDD on an eight-segment rppd ladder, so the quench hold ends at a third of the last
 trip's level. The ramp is 150 fF of cap_cmim (10 um square) on 26.7 uA. Three
 series units set the reference at a third of IB, and each of the two sources
 carries twice the reference. Below 0.8 V the comparators' and the empty
@@ -1521,7 +1521,7 @@ with benches/holdoff.sp added) before one came close.
     needed about 1 ns to beat its mirror. The preset is now 1.5 um, and the
     re-quench takes 1.39 ns (1.32 ns before). Power is 3.478 mW.
 
-The kept circuit gives these delays:
+Its last version gives these delays on the schematic:
 
 ==========  =====  =====  =====  =========
 Corner      trip1  trip3  ramp   dead time
@@ -1569,18 +1569,6 @@ The channel bench at slow_hot reads a recharge of 3.079 ns on the schematic,
 over the 3.0 ns limit, with the first timer (3.0796 ns) as with this one
 (3.0794 ns). The timer does not set it, since QN falling to the cathode at
 VQ - 50 mV runs through the stack and the up-shifter.
-
-Files that follow the timer
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-- tests/faults/ramp_cap_quarter.patch patched the 6.2 um capacitor line and no
-  longer applied. It now draws the 10 um capacitor at 5 um. With it the
-  channel bench at typical reads a dead time of 6.13 ns and 11 DOUT pulses in
-  the single-photon window, so the dead_time row still catches it.
-- doc/layout.rst still describes the first comparator's pair and xcap in a
-  tail1 well. The pair is now in a VDD well, and the plan's row says so.
-- The Sizes table under Hold-off timer in doc/design_notes.rst lists the
-  first timer (29 fF ramp, 10 uA, taps at 1/32 and 1/2, four-unit tails).
 
 Trip comparators on the drawn channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
