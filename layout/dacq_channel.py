@@ -1016,9 +1016,11 @@ PLANS = {
 
     # Two columns. The ladder lies at the bottom of the sequencer column, under the midrail's plates,
     # so that column's capacitors stand in its upper rows, and each NMOS row there faces its PMOS. In
-    # the ramp column the two rows of bias units face each other and the trip comparators' NMOS their
-    # PMOS. The ramp sources, the second pair, the clear switch, the ramp capacitor and the first pair
-    # all meet the ramp in two neighbouring channels, and the level and bias capacitors lie on top.
+    # the ramp column the two rows of bias units face each other, and each trip comparator has an NMOS
+    # row facing its PMOS row, so that the column is no wider than the bias rows. The second pair and
+    # the ramp sources share a row that faces the first pair's tail1 well, and the clear switch and the
+    # ramp capacitor sit with the first comparator's NMOS right above it. The bias capacitors end the
+    # second comparator's NMOS row, and the level capacitors lie on top.
     "dacq_holdoff": {
         "sequencer": [
             ("n", "VSS", [], ["ladder"]),
@@ -1031,12 +1033,13 @@ PLANS = {
         "ramp": [
             ("n", "VSS", [("aAbBX", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias"})], []),
             ("~n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
-            ("p", "VDD", [], ["xtrip1.", "xtrip3."]),
-            ("~n", "VSS", [], ["xtrip1.", "xtrip3.", "xrun"]),
+            ("p", "VDD", [], ["xtrip3."]),
+            ("~n", "VSS", [], ["xtrip3.", "xrun", "cap_cmim:xhold", "cap_cmim:xthold"]),
             ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"}),
                           ("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtref", "xempty", "xrun"]),
-            ("~n", "VSS", [], ["xclear", "xempty", "cap_cmim:xcap"]),
             ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
+            ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "cap_cmim:xcap"]),
+            ("~p", "VDD", [], ["xtrip1."]),
             ("n", "VSS", [], ["cap_cmim"]),
         ],
     },
