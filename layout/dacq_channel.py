@@ -958,6 +958,9 @@ SEQUENCER = ["xhr", "xr1", "xr2", "xar", "xt3", "xa", "xf"] + [f"xl{index}" for 
     + [f"xq{index}" for index in range(1, 7)]
 OUTPUTS = ["xqn", "xlow", "xdon", "xrcn", "xrcp", "xpron", "xprop", "xpr", "xset", "xrc", "xms", "xrl", "xdl"]
 
+# Each trip comparator's gain stage first, over its NMOS, then its tail
+TRIP_P = ["xsnap", "xsource", "xpreset", "xop", "xenable", "xtail", "xwarm"]
+
 # The core chain of each up-shifter runs right to left, so its input lies next to the stack.
 CHAIN_N = [f"xs{index}n" for index in range(7, 0, -1)] + ["xsa", "xsb"]
 CHAIN_P = [f"xs{index}p" for index in range(7, 0, -1)] + ["xka", "xkb"]
@@ -1033,13 +1036,13 @@ PLANS = {
         "ramp": [
             ("n", "VSS", [("aAbBX", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias"})], []),
             ("~n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
-            ("p", "VDD", [], ["xtrip3."]),
+            ("p", "VDD", [], [f"xtrip3.{name}" for name in TRIP_P]),
             ("~n", "VSS", [], ["xtrip3.", "xrun", "cap_cmim:xhold", "cap_cmim:xthold"]),
-            ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"}),
-                          ("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtref", "xempty", "xrun"]),
+            ("p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"}),
+                          ("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xtref", "xempty", "xrun"]),
             ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
-            ("n", "VSS", [], ["xclear", "xempty", "xtrip1.", "cap_cmim:xcap"]),
-            ("~p", "VDD", [], ["xtrip1."]),
+            ("n", "VSS", [], ["xtrip1.", "xclear", "xempty", "cap_cmim:xcap"]),
+            ("~p", "VDD", [], [f"xtrip1.{name}" for name in TRIP_P]),
             ("n", "VSS", [], ["cap_cmim"]),
         ],
     },
