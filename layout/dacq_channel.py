@@ -629,8 +629,10 @@ def drop_over(sheet, terminal, track_y, joined=None):
     sheet.via(3, 4, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
 
 
-def lanes_of(terminals, risers):
-    """Tracks packed into lanes, left edge first; returns [(width, [(net, left, right)])]."""
+def lanes_of(lower, upper, risers):
+    """Tracks packed into lanes, left edge first, and the lanes ordered so that nets met mostly from
+    below lie low; returns [(width, [(net, left, right)])]."""
+    terminals = lower + upper
     spans = {}
     for terminal in terminals:
         low, high = spans.get(terminal.net, (terminal.x, terminal.x))
@@ -647,7 +649,21 @@ def lanes_of(terminals, risers):
                 break
         else:
             lanes.append((width(net), [track]))
-    return lanes
+
+    # LANE ORDER
+    # Every stub crosses the lanes between its terminal and its track, so short stubs lighten the nets
+    # of both.
+    side = collections.Counter()
+    for terminal in lower:
+        side[terminal.net] -= 1
+    for terminal in upper:
+        side[terminal.net] += 1
+    count = collections.Counter(terminal.net for terminal in terminals)
+
+    def leaning(lane):
+        return sum(side[net] / count[net] for net, _, _ in lane[1] if count[net]) / len(lane[1])
+
+    return sorted(lanes, key=leaning)
 
 
 def channel(sheet, terminals, lanes, base, risers, over=()):
@@ -787,7 +803,7 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False):
     # PLACEMENT
     # Bottom up: a channel, then a row. A well keeps HV_GAP from the next row when that row is at another
     # potential, far beyond NW.b1, because VQ stands 6.6 V over the substrate and 3.3 V over a VDD well.
-    lanes = [lanes_of(lower + upper, risers) for lower, upper in sides]
+    lanes = [lanes_of(lower, upper, risers) for lower, upper in sides]
     y = 0.0
     tracks_of = {}
     previous = None
