@@ -629,9 +629,9 @@ def drop_over(sheet, terminal, track_y, joined=None):
     sheet.via(3, 4, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
 
 
-def lanes_of(lower, upper, risers, packed=False):
-    """Tracks packed into lanes, left edge first, and the lanes ordered so that nets met mostly from
-    below lie low; returns [(width, [(net, left, right)])]."""
+def lanes_of(lower, upper, risers, ordered=True):
+    """Tracks packed into lanes, left edge first, and if ordered the lanes sorted so that nets met
+    mostly from below lie low; returns [(width, [(net, left, right)])]."""
     terminals = lower + upper
     spans = {}
     for terminal in terminals:
@@ -663,7 +663,7 @@ def lanes_of(lower, upper, risers, packed=False):
     def leaning(lane):
         return sum(side[net] / count[net] for net, _, _ in lane[1] if count[net]) / len(lane[1])
 
-    return lanes if packed else sorted(lanes, key=leaning)
+    return sorted(lanes, key=leaning) if ordered else lanes
 
 
 def channel(sheet, terminals, lanes, base, risers, over=()):
@@ -711,7 +711,7 @@ def lay_row(sheet, plan, tie_bottom):
     return terminals + [tie_terminal], top, right, [extent for extent, blocks in extents if blocks]
 
 
-def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False, packed=False):
+def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False, ordered_lanes=True):
     """Rows stacked upwards, with one channel of tracks between each two, one below the first and one
     above the last. A flipped row is turned over, so that its tie lies on top. The nets in pins leave
     on Metal4 at the top edge, or at the bottom edge when downwards. Returns the labels of the ports,
@@ -803,7 +803,7 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False, packed=
     # PLACEMENT
     # Bottom up: a channel, then a row. A well keeps HV_GAP from the next row when that row is at another
     # potential, far beyond NW.b1, because VQ stands 6.6 V over the substrate and 3.3 V over a VDD well.
-    lanes = [lanes_of(lower, upper, risers, packed) for lower, upper in sides]
+    lanes = [lanes_of(lower, upper, risers, ordered_lanes) for lower, upper in sides]
     y = 0.0
     tracks_of = {}
     previous = None
@@ -1109,9 +1109,10 @@ LOWER = ["dacq_holdoff/ramp", "dacq_holdoff/sequencer", "dacq_shift_dn"]
 UPPER = ["dacq_shift_up", "dacq_stack", "dacq_comparator"]
 UNDER = "dacq_holdoff/sequencer"  # the part that stands on the midrail
 FLUSH = {"dacq_shift_up"}  # rows flush right, towards the stack
-# The up-shifter keeps its lanes in packing order. Ordered lanes lighten its recharge path, and M2
-# then closes before the keepers have let go at slow_hot.
-PACKED = {"dacq_shift_up"}
+# Only the hold-off orders its lanes. In the other blocks ordered lanes lightened the recharge path
+# more than the keepers' path, so M2 closed before the keepers let go at slow_hot, and they slowed
+# the detection path by 0.05 ns there.
+ORDERED = {"dacq_holdoff/ramp", "dacq_holdoff/sequencer"}
 CHANNEL = {"dacq_channel"}
 CHANNEL_BLOCKS = {part.split("/")[0] for part in LOWER + UPPER} | {"dacq_midrail"}
 BLOCK_GAP = HV_GAP
@@ -1147,7 +1148,7 @@ def assemble(top, cell, cells):
         tile = layout.create_cell(part.replace("/", "_"))
         labels, xs, pin_y = draw_rows(Sheet(tile), rows, [net for net in ports if net in nets],
                                       sorted(nets & others), downwards=part in UPPER, flush=part in FLUSH,
-                                      packed=part in PACKED)
+                                      ordered_lanes=part in ORDERED)
         tiles[part] = (tile, labels, xs, pin_y)
         box = tile.dbbox()
         print(f"{part}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
