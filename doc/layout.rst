@@ -35,6 +35,13 @@ instead. A net met in more than one channel climbs on one Metal4 riser, and each
 ties a row) climbs on a riser of its own left of the rows, which the ties reach in Metal1. Tracks of
 one lane stand 0.6 um apart, and a lane that holds a timing net keeps 1.2 um from its neighbours.
 
+In the hold-off's two columns the lanes of a channel are ordered by the side their stubs come from,
+so that a net met mostly from the row below lies low and one met from above lies high. Every stub
+crosses the lanes between its terminal and its track, so this shortens the stubs and lightens the
+nets on both sides. The other blocks keep their lanes in packing order. With ordered lanes in every
+block, the keeper non-overlap at slow_hot fell from 0.03 to 0.00 ns, and ordered lanes in the
+comparator, the down-shifter and the stack added 0.05 ns to the quench delay at slow_hot.
+
 Floorplan
 ---------
 
@@ -67,6 +74,14 @@ them. The hold-off is drawn in two columns, because its rows in one column would
 tall beside blocks of 60 to 100 um. The nets between its columns (trip1, trip3, ramp_empty,
 hold_ramp, level1, level3) run in the corridor.
 
+Each trip comparator has a pair of facing rows in the ramp column, an NMOS row and a PMOS row. The
+PMOS row starts with the gain stage (xsnap, the sources, xpreset, xop) over the NMOS loads, clear
+switch, gain device and output, so d2 and out2 stay in one channel at the left end of the rows, and
+the tails follow. The second comparator's pair starts its row, above its loads, ahead of the ramp
+sources. With both comparators in one PMOS row, as before, the column was 134 um wide. Now the bias
+rows set its width (98 um), but the column stands 155 um tall against the 138 um of the sequencer
+column on the divider, so the lower band is taller than before.
+
 .. list-table::
    :header-rows: 1
 
@@ -79,22 +94,23 @@ hold_ramp, level1, level3) run in the corridor.
      - 132.1 x 75.6
      - 9,992
    * - dacq_holdoff, ramp column
-     - bias units (two rows), trip comparators' PMOS and NMOS, ramp sources and the second pair,
-       clear switch and ramp capacitor, first pair in the tail1 well, level and bias capacitors
-     - 133.8 x 129.2
-     - 17,289
+     - bias units (two rows), second trip comparator's PMOS and NMOS with the bias capacitors,
+       second pair and ramp sources, first pair in the tail1 well, first comparator's NMOS with the
+       clear switch and the ramp capacitor, its PMOS, level capacitors
+     - 97.9 x 155.5
+     - 15,217
    * - dacq_holdoff, sequencer column
      - ladder, sequencer NMOS and PMOS, output drivers NMOS and PMOS, VDDD well
-     - 139.7 x 122.8
-     - 17,154
+     - 132.2 x 121.3
+     - 16,040
    * - dacq_shift_up
      - VQ well, upper NMOS, quench path core NMOS and PMOS, recharge path core NMOS and PMOS
-     - 112.5 x 98.8
-     - 11,111
+     - 112.5 x 97.6
+     - 10,976
    * - dacq_stack
      - VQ well, NMOS, VDD well
-     - 62.1 x 59.7
-     - 3,708
+     - 62.1 x 61.3
+     - 3,807
    * - dacq_comparator
      - VQ well, upper NMOS, input pair and reference, mirror units (two rows)
      - 121.5 x 86.9
@@ -105,15 +121,16 @@ hold_ramp, level1, level3) run in the corridor.
      - 4,165
    * - dacq_channel
      - all of the above
-     - 352.6 x 261.7
-     - 92,275
+     - 316.2 x 278.3
+     - 87,983
    * - dacq_bias
      - mirror units, PMOS (not in the channel)
      - 68.3 x 22.5
      - 1,536
 
-The first drawing, with the automatic row arranger and a flat channel, was 327.3 x 394.0 um
-(128,985 um2).
+The drawing before the trip comparators got rows of their own (commit d2b8c77) was 345.1 x 261.2 um
+(90,150 um2). The first drawing, with the automatic row arranger and a flat channel, was 327.3 x
+394.0 um (128,985 um2).
 
 Matching
 --------
@@ -220,9 +237,9 @@ What was run
 After ``make layout``, each change to the tables was tried with ``signoff run signoff/channel.toml
 --only drc,lvs,pex -j 2`` and ``signoff extract signoff/channel.toml dacq_channel``, and the
 channel bench was run on the extracted channel with ``signoff sim signoff/channel.toml channel
---corner CORNER``. The final drawing was checked with ``signoff run signoff/channel.toml --only
-drc,lvs,pex,spec -j 2`` (39 s), which ended with the three spec rows open, as listed in
-signoff/pending, and the fault with ``--only faults``. The whole configuration was not run.
+--corner CORNER``. The present drawing was checked with ``signoff run signoff/channel.toml --only
+drc,lvs,pex -j 2``, ``--only lvs,pex,spec -j 2`` (which ends with four spec rows open, as listed in
+signoff/pending) and ``--only faults``. The whole configuration was not run.
 
 .. list-table::
    :header-rows: 1
@@ -232,28 +249,29 @@ signoff/pending, and the fault with ``--only faults``. The whole configuration w
    * - drc
      - no violation in dacq_channel or dacq_bias (the kit's KLayout deck, one thread)
    * - lvs
-     - dacq_channel: 375 devices and 7 ports match; dacq_bias: 7 devices and 7 ports
+     - dacq_channel: 377 devices and 7 ports match; dacq_bias: 7 devices and 7 ports
    * - pex
-     - 3,091 fF of wiring in dacq_channel (3,070 fF before) and 56 fF in dacq_bias, capacitance only
+     - 3,009 fF of wiring in dacq_channel (3,103 fF before) and 55 fF in dacq_bias, capacitance only
    * - spec, area
-     - 92,275 um2 against 45,000 um2, missed
-   * - spec, wiring
-     - 3,091 fF against 1,200 fF, missed
+     - 87,983 um2 against 45,000 um2, missed (90,150 um2 before)
+   * - spec, wiring_sum
+     - 3,009 fF against 1,200 fF, missed
+   * - spec, dead_time
+     - 12.34 to 15.48 ns against 8 to 12 ns, missed (12.40 to 16.14 ns before)
    * - faults
      - m5_half_fingers caught by LVS (xstack/xm5b W=18 in the schematic, W=9 in the layout)
    * - lvs-klayout
-     - fails on the tap devices, as above
+     - not run again; it failed on the tap devices, as above
 
-Antenna and density rules were not run, nor was resistance extracted. Magic extracts one MOS a
-finger, so with the split fingers the extracted channel holds 523 MOS and 2,059 capacitors against
-427 and 1,881 before, and the channel bench takes about 14 s against 11.6 s.
+Antenna and density rules were not run, nor was resistance extracted.
 
 Wiring of the timing nets
 -------------------------
 
 Each figure is the sum of the extracted wiring capacitors on the net, to every other net, without
-the devices' own capacitance, from ``signoff extract signoff/channel.toml dacq_channel``. The budget
-is 10 fF for a net inside a block and 25 fF for a net between blocks.
+the devices' own capacitance, read from ``build/extracted/dacq_channel.spice`` after ``signoff
+extract signoff/channel.toml dacq_channel``. Before is the drawing of commit d2b8c77. The budget is
+10 fF for a net inside a block and 25 fF for a net between blocks.
 
 .. list-table::
    :header-rows: 1
@@ -263,64 +281,126 @@ is 10 fF for a net inside a block and 25 fF for a net between blocks.
      - Now (fF)
      - Budget (fF)
    * - xholdoff.ramp
-     - 27.7
      - 26.5
+     - 25.0
+     - 10
+   * - xholdoff.xtrip1.d1
+     - 15.2
+     - 10.3
+     - 10
+   * - xholdoff.xtrip1.d2
+     - 20.7
+     - 12.9
+     - 10
+   * - xholdoff.xtrip1.out2
+     - 18.0
+     - 15.1
+     - 10
+   * - xholdoff.xtrip1.tail_top
+     - 14.9
+     - 12.2
+     - 10
+   * - xholdoff.tail1
+     - 24.1
+     - 27.2
+     - 10
+   * - xholdoff.xtrip3.d1
+     - 10.8
+     - 9.8
+     - 10
+   * - xholdoff.xtrip3.d2
+     - 27.3
+     - 13.5
+     - 10
+   * - xholdoff.xtrip3.out2
+     - 24.1
+     - 14.9
+     - 10
+   * - xholdoff.xtrip3.tail_top
+     - 14.2
+     - 13.5
+     - 10
+   * - xholdoff.tail3
+     - 21.9
+     - 21.5
+     - 10
+   * - xholdoff.trip1
+     - 76.3
+     - 64.6
+     - 10
+   * - xholdoff.trip3
+     - 64.4
+     - 58.7
+     - 10
+   * - xholdoff.hold_ramp
+     - 48.8
+     - 43.0
+     - 10
+   * - xholdoff.pbias_trip
+     - 116.3
+     - 89.2
      - 10
    * - xcomparator.sense
-     - 19.2
+     - 17.3
      - 17.3
      - 10
    * - xstack.nr
-     - 49.1
-     - 42.5
+     - 42.2
+     - 42.2
      - 10
    * - QN
-     - 43.3
-     - 44.8
+     - 26.6
+     - 26.1
      - 25
-   * - DET
-     - 48.3
-     - 52.7
-     - 25
-   * - DET_HI
-     - 30.1
-     - 35.7
-     - 25
-   * - KEEP
-     - 22.9
-     - 27.0
-     - 25
-   * - RCH_B
-     - 57.5
-     - 59.7
-     - 25
-   * - QP
-     - 29.3
-     - 31.2
-     - 25
-   * - RCH
-     - 36.6
-     - 50.7
+   * - QH
+     - 39.5
+     - 43.0
      - 25
    * - PRE
-     - 18.5
-     - 21.9
+     - 30.8
+     - 29.8
+     - 25
+   * - DET
+     - 54.9
+     - 53.2
+     - 25
+   * - DET_HI
+     - 35.9
+     - 35.8
+     - 25
+   * - KEEP
+     - 25.8
+     - 25.8
+     - 25
+   * - RCH
+     - 54.7
+     - 53.5
+     - 25
+   * - RCH_B
+     - 60.6
+     - 60.5
+     - 25
+   * - QP
+     - 31.3
+     - 31.5
      - 25
    * - CATH
-     - 35.7
-     - 37.7
+     - 35.8
+     - 34.8
      - 25
 
-Only PRE meets its budget. Of the 190 nets inside blocks, 125 carry more than 10 fF, and the
-largest is xholdoff.pbias_trip (116 fF), which joins the fourteen 2 um long tail and source gates of
-the trip comparators, xtref, a bias unit and xthold across the ramp column. The corridor spans the
-whole channel, so a net between blocks runs 40 to 180 um there, at about 0.1 fF/um, before its risers
-and tracks inside each block.
+Only the second trip comparator's d1 meets its budget. Of the 153 named nets inside blocks, 98
+carry more than 10 fF (102 before). The nets between blocks hardly moved, because most of their
+wiring lies inside the blocks. DET_HI runs 4 um in the corridor and still carries 36 fF on its way
+through the comparator and the down-shifter. The corridor spans the whole channel, so a net such as
+QP or RCH runs 125 to 130 um there, at about 0.1 fF/um, before its risers and tracks inside each
+block.
 
 Extracted timing
 ----------------
 
-The channel bench on the extracted channel, before (the drawing of commit 87c6caa) and now:
+The channel bench on the extracted channel, before (the drawing of commit d2b8c77) and now, with the
+same cells:
 
 .. list-table::
    :header-rows: 1
@@ -330,89 +410,117 @@ The channel bench on the extracted channel, before (the drawing of commit 87c6ca
      - typical, now
      - slow_hot, before
      - slow_hot, now
+     - slow_cold, before
+     - slow_cold, now
      - fast_cold, before
      - fast_cold, now
-   * - quench_delay_ns
-     - 2.99
-     - 2.69
-     - 3.90
-     - 3.51
-     - 2.53
-     - 2.27
    * - dead_time_ns
-     - 14.55
-     - 14.16
-     - 16.12
-     - 16.12
-     - 13.03
-     - 12.45
-   * - recharge_ns
-     - 3.56
-     - 2.99
-     - 8.12
-     - 7.53
-     - 3.10
-     - 2.52
-   * - detect_to_det_ns
-     - 2.54
-     - 2.24
-     - 3.26
-     - 2.86
-     - 2.17
-     - 1.91
+     - 14.13
+     - 13.83
+     - 16.14
+     - 15.48
+     - 14.66
+     - 14.14
+     - 12.40
+     - 12.34
    * - ramp_ns
+     - 11.19
+     - 10.94
+     - 12.24
+     - 11.58
      - 11.40
-     - 11.25
-     - 11.95
-     - 12.26
-     - 10.38
-     - 10.02
+     - 10.92
+     - 9.94
+     - 9.91
    * - trip1_delay_ns
-     - 3.95
      - 4.29
-     - 4.82
-     - 5.17
-     - 3.48
-     - 3.78
-   * - qn_to_m2_ns
-     - 2.44
-     - 1.85
+     - 3.64
+     - 5.16
+     - 4.60
+     - 4.63
+     - 4.03
+     - 3.79
+     - 3.13
+   * - trip3_delay_ns
+     - 3.75
      - 3.18
-     - 2.44
-     - 2.20
-     - 1.60
-   * - cath_offset_mv
-     - -27.5
-     - -27.4
-     - -41.5
-     - -42.4
-     - -11.1
-     - -10.9
+     - 4.35
+     - 3.65
+     - 4.05
+     - 3.36
+     - 3.32
+     - 2.84
+   * - quench_delay_ns
+     - 2.69
+     - 2.67
+     - 3.51
+     - 3.55
+     - 2.97
+     - 2.97
+     - 2.27
+     - 2.27
+   * - detect_to_det_ns
+     - 2.24
+     - 2.22
+     - 2.87
+     - 2.91
+     - 2.45
+     - 2.45
+     - 1.91
+     - 1.91
+   * - recharge_ns
+     - 2.39
+     - 5.87
+     - 8.11
+     - 8.26
+     - 6.89
+     - 6.96
+     - 2.06
+     - 2.05
    * - nonoverlap_ns
-     - 0.61
-     - 0.37
-     - 0.59
-     - 0.34
-     - 0.59
-     - 0.39
+     - 0.162
+     - 0.154
+     - 0.032
+     - 0.023
+     - 0.025
+     - 0.017
+     - 0.241
+     - 0.234
+   * - cath_offset_mv
+     - -28.0
+     - -32.0
+     - -42.1
+     - -44.2
+     - -42.1
+     - -43.9
+     - -13.6
+     - -16.3
 
-At slow_cold the present drawing reads a quench delay of 2.97 ns, a dead time of 14.69 ns, a
-recharge of 7.11 ns and a non-overlap of 0.28 ns (the spec run above). The blocks' inner nets are
-lighter than in the first drawing, so the detection path, the quench
-delay and the path from QN falling to M2 on are faster at every corner. The first trip comparator
-is slower by 0.3 to 0.35 ns. Its output trip1 carries 73 fF against 44 fF, because it crosses the
-corridor between the hold-off's columns to its eight gates in the sequencer, and its d1 node carries
-15 fF against 10 fF. The keeper non-overlap is smaller, because the recharge path got
-faster than the keepers' path through QP and KEEP. An intermediate drawing that left the
-up-shifter's rows flush left read 0.07 ns at slow_hot, under the 0.1 ns limit.
+The trip comparators fire 0.5 to 0.7 ns sooner at every corner, and the dead time is 0.06 to
+0.66 ns shorter. The quench delay and the detection path stay within 0.05 ns of before at every
+corner, the largest change being at slow_hot.
+
+The keeper non-overlap was under its 0.1 ns limit at slow_hot and slow_cold before this drawing
+(0.032 and 0.025 ns), and it is 8 to 9 ps smaller now. We found no drawing that restores it, since
+the keepers let go only after QP has come back through the up-shifter. The recharge at typical
+reads 5.87 ns against 2.39 ns, although the SPAD junction reaches VQ - 0.5 V 2.60 ns after release
+in both drawings. The cathode now rests 32 mV below VQ instead of 28 mV, and its last rise through
+VQ - 50 mV, which the bench takes as settled, comes at 313.9 ns, just after M2 opens at re-arm
+(313.7 ns), instead of at 311.3 ns. The rest offset is set by M2's turn-off compensation in the
+schematic.
 
 What is left
 ------------
 
-The drawing misses the area budget by a factor of two and the wiring budget by 2.6. The devices cover
-about an eighth of the area, and a channel of tracks between every two rows takes more height than
-the rows themselves. The corridor alone is 24 um high (15 lanes) across the channel's 353 um. Meeting 45,000 um2 and 1,200 fF needs denser blocks, with the NMOS and PMOS of each
-gate aligned so that their shared gate and drain meet on one straight Metal2 stub instead of a track,
-and local routing in Metal1 inside each gate, so that the channels carry only the nets between
-gates. The hold-off would then fit in one column, which keeps trip1, trip3 and the bias nets out of
-the corridor.
+The drawing misses the area budget by a factor of two and the wiring budget by 2.5. The devices
+cover about an eighth of the area, and a channel of tracks between every two rows takes more height
+than the rows themselves. The lower band is now set by the ramp column (155 um), the corridor holds
+16 lanes, and the two bands are each about 316 um wide, with the midrail (132 um wide) setting the
+sequencer column.
+
+Meeting 45,000 um2 and 1,200 fF needs denser blocks, with the NMOS and PMOS of each gate aligned so
+that their shared gate and drain meet on one straight Metal2 stub instead of a track, and local
+routing in Metal1 inside each gate, so that the channels carry only the nets between gates. The
+nets between blocks need their drivers and loads at the block edges that face each other, since
+their wiring lies mostly inside the blocks, and the hold-off's columns need to exchange trip1,
+trip3 and hold_ramp at their common edge rather than in the corridor.

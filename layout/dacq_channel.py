@@ -1109,9 +1109,8 @@ LOWER = ["dacq_holdoff/ramp", "dacq_holdoff/sequencer", "dacq_shift_dn"]
 UPPER = ["dacq_shift_up", "dacq_stack", "dacq_comparator"]
 UNDER = "dacq_holdoff/sequencer"  # the part that stands on the midrail
 FLUSH = {"dacq_shift_up"}  # rows flush right, towards the stack
-# Only the hold-off orders its lanes. In the other blocks ordered lanes lightened the recharge path
-# more than the keepers' path, so M2 closed before the keepers let go at slow_hot, and they slowed
-# the detection path by 0.05 ns there.
+# Only the hold-off orders its lanes. Ordered lanes in the other blocks let M2 close before the
+# keepers let go at slow_hot, and added 0.05 ns to the quench delay there.
 ORDERED = {"dacq_holdoff/ramp", "dacq_holdoff/sequencer"}
 CHANNEL = {"dacq_channel"}
 CHANNEL_BLOCKS = {part.split("/")[0] for part in LOWER + UPPER} | {"dacq_midrail"}
