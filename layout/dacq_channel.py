@@ -629,8 +629,10 @@ def drop_over(sheet, terminal, track_y, joined=None):
     sheet.via(3, 4, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
 
 
-def lanes_of(terminals, risers):
-    """Tracks packed into lanes, left edge first; returns [(width, [(net, left, right)])]."""
+def lanes_of(lower, upper, risers, ordered=True):
+    """Tracks packed into lanes, left edge first, and if ordered the lanes sorted so that nets met
+    mostly from below lie low; returns [(width, [(net, left, right)])]."""
+    terminals = lower + upper
     spans = {}
     for terminal in terminals:
         low, high = spans.get(terminal.net, (terminal.x, terminal.x))
@@ -647,7 +649,21 @@ def lanes_of(terminals, risers):
                 break
         else:
             lanes.append((width(net), [track]))
-    return lanes
+
+    # LANE ORDER
+    # Every stub crosses the lanes between its terminal and its track, so short stubs lighten the nets
+    # of both.
+    side = collections.Counter()
+    for terminal in lower:
+        side[terminal.net] -= 1
+    for terminal in upper:
+        side[terminal.net] += 1
+    count = collections.Counter(terminal.net for terminal in terminals)
+
+    def leaning(lane):
+        return sum(side[net] / count[net] for net, _, _ in lane[1] if count[net]) / len(lane[1])
+
+    return sorted(lanes, key=leaning) if ordered else lanes
 
 
 def channel(sheet, terminals, lanes, base, risers, over=()):
@@ -695,7 +711,7 @@ def lay_row(sheet, plan, tie_bottom):
     return terminals + [tie_terminal], top, right, [extent for extent, blocks in extents if blocks]
 
 
-def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False):
+def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False, ordered_lanes=True):
     """Rows stacked upwards, with one channel of tracks between each two, one below the first and one
     above the last. A flipped row is turned over, so that its tie lies on top. The nets in pins leave
     on Metal4 at the top edge, or at the bottom edge when downwards. Returns the labels of the ports,
@@ -787,7 +803,7 @@ def draw_rows(sheet, rows, ports, pins=(), downwards=False, flush=False):
     # PLACEMENT
     # Bottom up: a channel, then a row. A well keeps HV_GAP from the next row when that row is at another
     # potential, far beyond NW.b1, because VQ stands 6.6 V over the substrate and 3.3 V over a VDD well.
-    lanes = [lanes_of(lower + upper, risers) for lower, upper in sides]
+    lanes = [lanes_of(lower, upper, risers, ordered_lanes) for lower, upper in sides]
     y = 0.0
     tracks_of = {}
     previous = None
@@ -958,6 +974,9 @@ SEQUENCER = ["xhr", "xr1", "xr2", "xar", "xt3", "xa", "xf"] + [f"xl{index}" for 
     + [f"xq{index}" for index in range(1, 7)]
 OUTPUTS = ["xqn", "xlow", "xdon", "xrcn", "xrcp", "xpron", "xprop", "xpr", "xset", "xrc", "xms", "xrl", "xdl"]
 
+# Each trip comparator's gain stage first, over its NMOS, then its tail
+TRIP_P = ["xsnap", "xsource", "xpreset", "xop", "xenable", "xtail", "xwarm"]
+
 # The core chain of each up-shifter runs right to left, so its input lies next to the stack.
 CHAIN_N = [f"xs{index}n" for index in range(7, 0, -1)] + ["xsa", "xsb"]
 CHAIN_P = [f"xs{index}p" for index in range(7, 0, -1)] + ["xka", "xkb"]
@@ -1016,9 +1035,11 @@ PLANS = {
 
     # Two columns. The ladder lies at the bottom of the sequencer column, under the midrail's plates,
     # so that column's capacitors stand in its upper rows, and each NMOS row there faces its PMOS. In
-    # the ramp column the two rows of bias units face each other and the trip comparators' NMOS their
-    # PMOS. The ramp sources, the second pair, the clear switch, the ramp capacitor and the first pair
-    # all meet the ramp in two neighbouring channels, and the level and bias capacitors lie on top.
+    # the ramp column the two rows of bias units face each other, and each trip comparator has an NMOS
+    # row facing its PMOS row, so that the column is no wider than the bias rows. The second pair and
+    # the ramp sources share a row that faces the first pair's tail1 well, and the clear switch and the
+    # ramp capacitor sit with the first comparator's NMOS right above it. The bias capacitors end the
+    # second comparator's NMOS row, and the level capacitors lie on top.
     "dacq_holdoff": {
         "sequencer": [
             ("n", "VSS", [], ["ladder"]),
@@ -1031,12 +1052,13 @@ PLANS = {
         "ramp": [
             ("n", "VSS", [("aAbBX", {"a": "xleg1", "A": "xtleg1", "b": "xleg2", "B": "xtleg2", "X": "xbias"})], []),
             ("~n", "VSS", [("cCdD", {"c": "xleg3", "C": "xtleg3", "d": "xleg4", "D": "xtleg4"})], []),
-            ("p", "VDD", [], ["xtrip1.", "xtrip3."]),
-            ("~n", "VSS", [], ["xtrip1.", "xtrip3.", "xrun"]),
-            ("p", "VDD", [("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"}),
-                          ("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"})], ["xtref", "xempty", "xrun"]),
-            ("~n", "VSS", [], ["xclear", "xempty", "cap_cmim:xcap"]),
+            ("p", "VDD", [], [f"xtrip3.{name}" for name in TRIP_P]),
+            ("~n", "VSS", [], ["xtrip3.", "xrun", "cap_cmim:xhold", "cap_cmim:xthold"]),
+            ("p", "VDD", [("ABBA", {"A": "xtrip3.xin1", "B": "xtrip3.xin2"}),
+                          ("ABRBA", {"A": "xsource1", "R": "xref", "B": "xsource2"})], ["xtref", "xempty", "xrun"]),
             ("~p", "tail1", [("ABBA", {"A": "xtrip1.xin1", "B": "xtrip1.xin2"})], []),
+            ("n", "VSS", [], ["xtrip1.", "xclear", "xempty", "cap_cmim:xcap"]),
+            ("~p", "VDD", [], [f"xtrip1.{name}" for name in TRIP_P]),
             ("n", "VSS", [], ["cap_cmim"]),
         ],
     },
@@ -1087,6 +1109,9 @@ LOWER = ["dacq_holdoff/ramp", "dacq_holdoff/sequencer", "dacq_shift_dn"]
 UPPER = ["dacq_shift_up", "dacq_stack", "dacq_comparator"]
 UNDER = "dacq_holdoff/sequencer"  # the part that stands on the midrail
 FLUSH = {"dacq_shift_up"}  # rows flush right, towards the stack
+# Only the hold-off orders its lanes. Ordered lanes in the other blocks let M2 close before the
+# keepers let go at slow_hot, and added 0.05 ns to the quench delay there.
+ORDERED = {"dacq_holdoff/ramp", "dacq_holdoff/sequencer"}
 CHANNEL = {"dacq_channel"}
 CHANNEL_BLOCKS = {part.split("/")[0] for part in LOWER + UPPER} | {"dacq_midrail"}
 BLOCK_GAP = HV_GAP
@@ -1121,7 +1146,8 @@ def assemble(top, cell, cells):
         others = {net for other, inside in nets_of.items() if other != part for net in inside}
         tile = layout.create_cell(part.replace("/", "_"))
         labels, xs, pin_y = draw_rows(Sheet(tile), rows, [net for net in ports if net in nets],
-                                      sorted(nets & others), downwards=part in UPPER, flush=part in FLUSH)
+                                      sorted(nets & others), downwards=part in UPPER, flush=part in FLUSH,
+                                      ordered_lanes=part in ORDERED)
         tiles[part] = (tile, labels, xs, pin_y)
         box = tile.dbbox()
         print(f"{part}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
