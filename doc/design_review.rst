@@ -3,8 +3,8 @@ Design review
 
 The plan in the architecture notes was reviewed before design work by reviewers who
 had only the requirements and the plan. A second reading added two cases (R2-1 and
-R2-2), the review of the first landing added FL-1 to FL-9 and the review of the revised
-plan RV-1 to RV-5. Each row names the failing case, its severity, the fix and the run
+R2-2), the review of the first landing added FL-1 to FL-9, the review of the revised
+plan RV-1 to RV-5 and the review of the drawn channel DC-1 to DC-12. Each row names the failing case, its severity, the fix and the run
 that covers it. Status is at this landing, from the schematic sign-off run at the four corners
 (``signoff run signoff/dacq.toml``) unless stated.
 
@@ -267,3 +267,111 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - arrivals bench shared with the model's comparison (model_rate within 1.2 %);
        top keeps four bits in CI and twelve in ``make top12`` (0 errors at typical on the
        schematic of 170f8c4, design notes). The 30-minute budget is open
+   * - DC-1
+     - The trip comparators, not the ramp, set half the dead time (trip1 2.5 ns after
+       the ramp passes level1 on the schematic, 4.0 ns extracted), and the quench hold
+       is trip1's wake-up delay, since level1 is VDD/32.
+     - serious
+     - Every interval a fraction of one ramp, the quench hold ending at a level at
+       least 0.3 of the last trip's, each trip's delay folded into the centring.
+     - channel bench prints ``trip1_delay_ns`` and ``trip3_delay_ns`` at every corner
+     - open. A timer with taps at 1/8 and 3/8 of VDD gave trip delays of 0.82 to
+       1.06 ns on the schematic, but 18.9 to 22.0 ns of extracted dead time and a
+       stopped threshold sample, so it was not kept (design notes, Hold-off trip
+       comparators). The first timer reads 2.23 to 3.01 ns (trip1) on the schematic
+       and 3.17 to 4.63 ns extracted
+   * - DC-2
+     - The drawing is 128,985 um2 with 3,070 fF of wiring, 20 to 60 fF on most timing
+       nets.
+     - serious
+     - Each block its own cell, placed around the loop; at most 45,000 um2 and
+       1,200 fF.
+     - rows area, wiring and wiring_sum in signoff/channel.toml
+     - open. Block cells from row tables, around the loop: 98,024 um2 and 2,996 fF
+       (``signoff run signoff/channel.toml --only lvs,pex,spec``). The pex figure
+       cannot be judged by a row (a 'tool:' item), so benches/wiring.py stands in
+   * - DC-3
+     - signoff/dacq.toml simulates the schematics, so the rows asked of the extracted
+       channel are judged without wiring.
+     - serious
+     - dacq_channel and dacq_bias listed with their layout key in signoff/dacq.toml.
+     - every bench of signoff/dacq.toml on the extracted channel
+     - open, the next step once the extracted rows are closer; signoff/channel.toml
+       runs the channel bench extracted at the four corners
+   * - DC-4
+     - The sign-off took 31 minutes and 208 CPU minutes with schematics, and extracted
+       runs cost a third more.
+     - serious
+     - A run-time table per bench, armed-state starts, fewer devices and edges, the
+       arrival list split at its two longest gaps.
+     - the timed clean-clone run, each bench's CPU minutes in the README
+     - open. The README gives the times of the clean-clone run of this landing
+   * - DC-5
+     - Quench delay extracted reads 2.53 to 3.90 ns, detection to DET 2.17 to 3.26 ns.
+     - serious
+     - Detection to DET at most 1.2 ns at slow_hot on the schematic.
+     - channel bench, ``detect_to_det_ns`` and ``quench_delay_ns``, schematic and
+       extracted
+     - met. Comparator tail returned into VDD, one high-trip output inverter, DET
+       from the down-shifter's latch through one inverter: detection to DET 0.93 to
+       1.12 ns and quench delay 1.18 to 1.56 ns on the schematic, 1.60 to 2.24 ns
+       extracted (``signoff sim signoff/channel.toml channel`` at the four corners)
+   * - DC-6
+     - Recharge extracted reads 3.10 to 8.12 ns. QN falling to M2 on takes 2.45 ns,
+       because the keepers wait for QP; M2's compensation leaves the cathode 27 to
+       41 mV low.
+     - serious
+     - Keepers released from trip1 alongside QN; compensation set on the extracted
+       netlist.
+     - channel bench, ``qn_to_m2_ns``, ``m2_to_home_ns``, ``cath_offset_mv``
+     - partly met. RCH and the keeper release start from the quench latch (QB): QN
+       falling to M2 on 0.57 to 0.89 ns on the schematic and 1.08 to 1.41 ns
+       extracted, recharge 1.60 to 2.45 ns on the schematic. Extracted, the cathode
+       rests 16 to 44 mV low and the recharge counts that dip (2.03 to 7.76 ns); no
+       size of xm2c3 holds both the schematic offset row and the extracted recharge
+   * - DC-7
+     - The kit's KLayout LVS deck was never run on the channel.
+     - moderate
+     - ``make lvs-klayout`` runs it once and records the result.
+     - doc/layout.rst
+     - run. It fails, because the kit's deck extracts every ntap1 and ptap1 as a
+       device and the schematics have none (doc/layout.rst)
+   * - DC-8
+     - Power judged extracted misses: the wiring adds about 0.16 uW a femtofarad.
+     - serious
+     - Power table from measured parts; the schematic gives up 0.4 to 0.5 mW,
+       the comparator's idle current first.
+     - power bench at typical, schematic and extracted
+     - schematic met at 3.06 mW (from 3.49 mW). Extracted 3.72 mW, missed; the power
+       table is in the datasheet
+   * - DC-9
+     - The path budgets lay below the schematic figures at slow_hot.
+     - serious
+     - Budgets as the schematic figure plus a quarter for wiring, with a circuit
+       change on each path that is over.
+     - channel bench at slow_hot, schematic and extracted
+     - slow_hot, schematic: detection to DET 1.12 ns (1.2), quench delay 1.56 ns
+       (1.9), QN falling to M2 on 0.89 ns (0.8, missed), recharge 2.45 ns (2.3,
+       missed, within the 3.0 ns row)
+   * - DC-10
+     - Switching the ramp sources off at DET kicks pbias by about 0.15 V.
+     - serious
+     - No terminal of a ramp source moves at DET; the current is steered.
+     - channel bench ``pbias_kick_mv``
+     - met: 2.6 to 3.8 mV on the schematic, 5.9 to 7.9 mV extracted
+   * - DC-11
+     - A 0.3 ns trip delay needs about 0.3 mA and 12 fF on the ramp.
+     - serious
+     - Bound the spread (at most 0.3 ns between slow_hot and fast_cold), idle the
+       inner nodes off the rails, wake trip3 at trip1.
+     - trip delays at slow_hot and fast_cold, extracted
+     - open. The first timer spreads 0.78 ns (trip1) on the schematic and 1.46 ns
+       extracted; the timer tried under DC-1 met 0.24 ns on the schematic only
+   * - DC-12
+     - The extracted channel costs a third more a run, the arrival split repeats its
+       start, and circuit faults keep the unpatched layout.
+     - serious
+     - Budget from a measured table; split at the two longest gaps; armed-state
+       starts; every circuit fault rebuilds the layout.
+     - timed run; faults with the layout key
+     - open, with DC-3
