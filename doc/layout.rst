@@ -112,24 +112,26 @@ column on the divider, so the lower band is taller than before.
      - 62.1 x 61.3
      - 3,807
    * - dacq_comparator
-     - VQ well, upper NMOS, input pair and reference, mirror units (two rows)
-     - 121.5 x 86.9
-     - 10,568
+     - VQ well, upper NMOS, input pair, tail and reference, mirror units (HRH)
+     - 155.6 x 73.2
+     - 11,393
    * - dacq_shift_dn
      - VQ well, upper NMOS, core NMOS, VDD well
-     - 65.1 x 64.0
-     - 4,165
+     - 68.2 x 62.0
+     - 4,229
    * - dacq_channel
      - all of the above
-     - 316.2 x 278.3
-     - 87,983
+     - 350.3 x 279.9
+     - 98,024
    * - dacq_bias
      - mirror units, PMOS (not in the channel)
      - 68.3 x 22.5
      - 1,536
 
-The drawing before the trip comparators got rows of their own (commit d2b8c77) was 345.1 x 261.2 um
-(90,150 um2). The first drawing, with the automatic row arranger and a flat channel, was 327.3 x
+With the comparator's tail returned into VDD and its single output inverter, the comparator
+is 34 um wider and sets the upper band, so the channel grew from 316.2 x 278.3 um (87,983 um2,
+the same drawing on the comparator before) to its present size. The drawing before the trip
+comparators got rows of their own (commit d2b8c77) was 345.1 x 261.2 um (90,150 um2). The first drawing, with the automatic row arranger and a flat channel, was 327.3 x
 394.0 um (128,985 um2).
 
 Matching
@@ -251,13 +253,15 @@ signoff/pending) and ``--only faults``. The whole configuration was not run.
    * - lvs
      - dacq_channel: 377 devices and 7 ports match; dacq_bias: 7 devices and 7 ports
    * - pex
-     - 3,009 fF of wiring in dacq_channel (3,103 fF before) and 55 fF in dacq_bias, capacitance only
+     - 2,996 fF of wiring in dacq_channel (3,103 fF on the drawing of d2b8c77) and 55 fF in
+       dacq_bias, capacitance only
    * - spec, area
-     - 87,983 um2 against 45,000 um2, missed (90,150 um2 before)
+     - 98,024 um2 against 45,000 um2, missed (87,983 um2 on the comparator before)
    * - spec, wiring_sum
-     - 3,009 fF against 1,200 fF, missed
+     - 2,996 fF against 1,200 fF, missed
    * - spec, dead_time
-     - 12.34 to 15.48 ns against 8 to 12 ns, missed (12.40 to 16.14 ns before)
+     - 11.73 ns (fast_cold, met) to 14.10 ns (slow_hot) against 8 to 12 ns, missed at three
+       corners, on the present circuit
    * - faults
      - m5_half_fingers caught by LVS (xstack/xm5b W=18 in the schematic, W=9 in the layout)
    * - lvs-klayout
@@ -508,6 +512,64 @@ in both drawings. The cathode now rests 32 mV below VQ instead of 28 mV, and its
 VQ - 50 mV, which the bench takes as settled, comes at 313.9 ns, just after M2 opens at re-arm
 (313.7 ns), instead of at 311.3 ns. The rest offset is set by M2's turn-off compensation in the
 schematic.
+
+On the present circuit
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table above was taken on the circuit of commit d2b8c77. With the faster detection
+path and the recharge path started from the quench latch, the present drawing gives, from
+``signoff sim signoff/channel.toml channel`` (extracted) and ``signoff sim
+signoff/dacq.toml channel`` (schematic) at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+   * - quench_delay_ns, extracted (schematic)
+     - 1.80 (1.29)
+     - 2.24 (1.56)
+     - 1.93 (1.44)
+     - 1.60 (1.18)
+     - at most 2.5
+   * - dead_time_ns, extracted (schematic)
+     - 12.99 (9.71)
+     - 14.10 (10.30)
+     - 13.09 (9.78)
+     - 11.73 (8.85)
+     - 8 to 12
+   * - recharge_ns, extracted (schematic)
+     - 2.33 (1.92)
+     - 7.76 (2.45)
+     - 6.59 (2.13)
+     - 2.03 (1.60)
+     - at most 3.0
+   * - cath_offset_mv, extracted (schematic)
+     - -30.7 (3.0)
+     - -43.6 (-7.5)
+     - -43.7 (-10.8)
+     - -15.6 (10.9)
+     - within 20
+   * - nonoverlap_ns, extracted (schematic)
+     - 0.34 (0.21)
+     - 0.28 (0.26)
+     - 0.22 (0.21)
+     - 0.41 (0.19)
+     - at least 0.1
+   * - trip1_delay_ns, extracted (schematic)
+     - 3.70 (2.50)
+     - 4.63 (3.01)
+     - 4.07 (2.66)
+     - 3.17 (2.23)
+     -
+
+Quench delay and the keeper non-overlap are met on the drawn channel at every corner.
+The dead time misses at three corners, set by the first timer's trip comparators, and the
+recharge at the slow corners counts the cathode's dip after M2 opens (doc/design_notes.rst).
 
 What is left
 ------------
