@@ -11,7 +11,8 @@ detections over a 20 ns bit and declares a one when k of the four channels fired
 
 Every figure below names its source: the schematic (transistors with junction areas,
 no wiring), the extracted layout, or the Python model. Figures from ``signoff sim``
-were taken on the circuit of commit 170f8c4 unless a row says otherwise. The limits are
+were taken on the circuit of commit cf5a2d0, one bench at a time at each corner, unless a
+row says otherwise. The limits are
 the specification's, and open items are listed in ``signoff/pending``.
 
 Pins
@@ -68,14 +69,14 @@ channel bench and the top bench place their first photon 300 ns and 100 ns after
 start. The power-up and power-down ramps at 1 and 10 us (``make powerup``) have not
 been run on this circuit.
 
-The upper domain returns its current into VDD. In the power run at typical one channel
-and the bias block draw 91 uA from VDD at rest, but VDD takes back spikes of up to
-13.4 mA for a few hundred picoseconds at the quench and recharge edges
-(``vdd_sink_peak_ma``), so VDD needs local decoupling next to the IP. At rest, four
-armed channels and the bias block draw 28 uA from VDD at typical but return 31 uA into
-it at slow_hot (``vdd_idle_ua`` of the top bench). Both figures are from the clean-clone
-CI run of commit 0f1bc30. VDD's regulator must therefore be able to sink current, or
-VDD must be loaded by other circuits on the chip.
+The upper domain returns its current into VDD, and the comparator's tail returns its
+current there too. In the power run at typical one channel and the bias block draw 30 uA
+from VDD at rest and 90 uA on average at 20 Mcounts/s, but VDD takes back spikes of up to
+12.9 mA for a few hundred picoseconds at the quench and recharge edges
+(``vdd_sink_peak_ma``), so VDD needs local decoupling next to the IP. At rest, four armed
+channels and the bias block return 231 uA into VDD at typical (``vdd_idle_ua`` of the top
+bench). VDD's regulator must therefore be able to sink current, or VDD must be loaded by
+other circuits on the chip.
 
 Operation
 ---------
@@ -94,7 +95,7 @@ counted with a fresh DOUT pulse.
 
 The figure shows the cathode, QN, RCH_B and DOUT over one event at typical, slow_hot
 and fast_cold (schematic, ``doc/plot_event.py`` on the channel runs of ``signoff sim
-signoff/dacq.toml channel`` on commit 0f1bc30).
+signoff/dacq.toml channel`` on the circuit of commit cf5a2d0).
 
 Results
 -------
@@ -110,59 +111,69 @@ Results
      - Source
    * - Detection threshold below VQ
      - 140 to 260 mV
-     - 184 to 218 mV
-     - 162 mV (fast_cold) to 243 mV (slow_hot), 30 mismatch samples at each of the four corners, all completed
-     - schematic, threshold bench, 120 samples, clean-clone CI run of commit 0f1bc30
+     - 178 to 210 mV
+     - 157 mV (fast_cold) to 232 mV (slow_hot), 30 mismatch samples at each of the four corners, all completed
+     - schematic, threshold bench, 120 samples
    * - Detection to quench onset
      - at most 2.5 ns
-     - 1.87 ns
-     - 1.58 ns (fast_cold) to 2.43 ns (slow_hot)
-     - schematic, channel bench, clean-clone CI run of commit 0f1bc30
+     - 1.29 ns
+     - 1.18 ns (fast_cold) to 1.56 ns (slow_hot)
+     - schematic, channel bench
+   * - Detection to quench onset, extracted
+     - at most 2.5 ns
+     - 1.80 ns
+     - 1.60 ns (fast_cold) to 2.24 ns (slow_hot)
+     - extracted, channel bench of signoff/channel.toml
    * - Dead time
      - 8 to 12 ns
-     - 10.27 ns
-     - 9.21 ns (fast_cold) to 11.20 ns (slow_hot)
-     - schematic, channel bench, the same run
+     - 9.71 ns
+     - 8.85 ns (fast_cold) to 10.30 ns (slow_hot)
+     - schematic, channel bench
    * - Dead time, extracted
      - 8 to 12 ns
-     - 14.55 ns
-     - 13.03 ns (fast_cold) to 16.12 ns (slow_hot), missed
-     - extracted, ``signoff run signoff/channel.toml``, the same run
+     - 12.99 ns, missed
+     - 11.73 ns (fast_cold) to 14.10 ns (slow_hot), missed at three corners
+     - extracted, channel bench of signoff/channel.toml
    * - Recharge to within 50 mV of VQ
      - at most 3.0 ns
-     - 2.35 ns
-     - 1.93 ns (fast_cold) to 3.08 ns (slow_hot), missed at slow_hot
-     - schematic, channel bench, the same run
+     - 1.92 ns
+     - 1.60 ns (fast_cold) to 2.45 ns (slow_hot)
+     - schematic, channel bench
+   * - Recharge to within 50 mV of VQ, extracted
+     - at most 3.0 ns
+     - 2.33 ns
+     - 2.03 ns (fast_cold) to 7.76 ns (slow_hot), missed at the slow corners, where the cathode's dip after M2 opens is counted
+     - extracted, channel bench of signoff/channel.toml
    * - Keeper lead before QN
      - at least 0.1 ns
-     - 0.80 ns
-     - 0.66 to 1.08 ns
-     - schematic, channel bench, the same run
+     - 0.40 ns
+     - 0.37 to 0.49 ns
+     - schematic, channel bench
    * - Keeper non-overlap before M2
      - at least 0.1 ns
-     - 0.39 ns
-     - 0.34 to 0.52 ns
-     - schematic, channel bench, the same run
+     - 0.21 ns
+     - 0.19 to 0.26 ns (0.22 to 0.41 ns extracted)
+     - schematic and extracted, channel bench
    * - Cathode at M2 closing
      - at least 1.5 V
-     - 2.02 V
-     - 1.75 to 2.07 V
-     - schematic, channel bench, the same run
+     - 1.90 V
+     - 1.61 to 1.98 V
+     - schematic, channel bench
    * - Cathode offset 5 ns after re-arm
      - within 20 mV
-     - +5.9 mV
-     - -9.5 to +15.8 mV
-     - schematic, channel bench, the same run
+     - +3.0 mV
+     - -10.8 to +10.9 mV (-43.7 to -15.6 mV extracted, missed)
+     - schematic and extracted, channel bench
    * - Power per channel at 20 Mcounts/s
      - at most 3.5 mW
-     - 3.49 mW
-     - typical only
-     - schematic, power bench, the same run
+     - 3.06 mW
+     - typical only (3.70 mW extracted, missed)
+     - schematic and extracted, power bench
    * - Four channels and logic, errors
      - 0
      - 0
      - 0 at the four corners and in 5 mismatch samples at each
-     - schematic with the RTL in d_cosim, top bench, 24 runs of the clean-clone CI run of commit 0f1bc30
+     - schematic with the RTL in d_cosim, top bench, 24 runs
    * - Four channels and logic, twelve bits, errors
      - 0
      - 0
@@ -170,14 +181,14 @@ Results
      - schematic with the RTL in d_cosim, ``make top12`` on the circuit of commit 170f8c4
    * - MOS gate voltage over 100 events
      - at most 3.6 V
-     - 3.61 V, missed
-     - 3.30 V (slow_cold) to 3.61 V (typical and fast_cold), missed
-     - schematic, arrivals bench, clean-clone CI run of commit 0f1bc30
+     - 3.59 V
+     - 3.28 V (slow_cold) to 3.59 V (typical)
+     - schematic, arrivals bench
    * - MOS drain-source voltage over 100 events
      - at most 4.0 V
      - 3.84 V
-     - 3.56 V (slow_hot) to 3.88 V (fast_cold)
-     - schematic, arrivals bench, the same run
+     - 3.55 V (slow_hot) to 3.89 V (fast_cold)
+     - schematic, arrivals bench
    * - Nodes outside their domain at rest
      - 0
      - 0
@@ -199,28 +210,73 @@ Results
      - 5 % derate, no route violation
      - routed logic, logic_flow
 
-The channel bench splits the dead time at typical into detection to DET (1.46 ns),
-the ramp from DET to the last trip (8.35 ns) and the last trip to re-arm (0.34 ns).
+The channel bench splits the dead time at typical into detection to DET (0.98 ns),
+the ramp from DET to the last trip (8.41 ns) and the last trip to re-arm (0.33 ns). The
+recharge at slow_hot splits into QN falling to M2 on (0.89 ns) and M2 on to the cathode
+within 50 mV of VQ (1.56 ns).
 The recovery bench places photons by the cathode's state (early and late in
 recharge, in nine 50 ps steps around the last trip, and 0.5 ns after re-arm), and each
 gives exactly two DOUT pulses and re-arms at the four corners, with no runt on QN or
 RCH_B. The crossings of the supply, temperature and passive corners are in
 doc/crossings.rst.
 
-Stretch rows. A dead time under 9 ns for 100 Mbit/s is not reached (9.21 to 11.20 ns,
-schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
+Stretch rows. A dead time under 9 ns for 100 Mbit/s is reached at fast_cold only (8.85 to
+10.30 ns, schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
 6.99 mean detected photons per channel per one at typical and 6.99 to 7.20 over the
 four corners, against at most 8 and a Poisson limit of 6.91 (model with the reference
 SPAD, ``ber`` bench, 60,000 bits, timing from the channel run at each corner,
-clean-clone CI run of commit 0f1bc30).
+clean-clone CI run of commit 0f1bc30, on the circuit before this landing's detection and
+recharge paths; not run again here).
+
+Power
+-----
+
+The power bench runs one channel with the bias block at 20 Mcounts/s (20 photons in 1 us,
+typical) and splits each supply into its idle part, the armed channel before the first
+photon, and the charge drawn by the events. VDD counts as zero power when its mean
+current flows back into the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Schematic
+     - Extracted
+   * - VQ at rest (159 uA schematic, 218 uA extracted)
+     - 1.05 mW
+     - 1.44 mW
+   * - VQ per event (13.0 pC schematic, 14.6 pC extracted)
+     - 1.72 mW
+     - 1.93 mW
+   * - VDD at rest
+     - 0.10 mW
+     - -0.10 mW
+   * - VDD per event (3.0 pC schematic, 6.4 pC extracted)
+     - 0.20 mW
+     - 0.42 mW
+   * - VDDD
+     - 0.001 mW
+     - 0.001 mW
+   * - Total, against at most 3.5 mW
+     - 3.06 mW
+     - 3.70 mW
+
+The schematic figures are ``signoff sim signoff/dacq.toml power --corner typical`` on the
+circuit of commit cf5a2d0, and the extracted ones the same bench on the drawn channel and
+bias block (a configuration like signoff/channel.toml with the power bench added). The
+difference of 0.64 mW is the wiring's: about 3,000 fF, charged at each event, and the
+drawn channel's cathode resting 30 mV under VQ between events, which moves the
+comparator's pair off its rest point and raises the idle current from VQ. The largest
+share is still the charge from VQ per event, about three times the cathode's own.
 
 Model
 -----
 
 The Python model of one channel (doc/model.rst) takes its timing from a channel run at
 each corner and its SPAD figures from the reference documents. On the arrivals bench's
-100 seeded arrivals at 20 Mcounts/s its count is within 1.2 % of the transistor channel's at the four corners (rate_error_pct 0 % at typical, slow_hot and fast_cold, -1.14 % at slow_cold (clean-clone CI run of commit 0f1bc30). Earlier runs on the hold-off before the 58 fF ramp were within 1.2 % at the
-four corners. The comparator's input noise from .noise gives a
+100 seeded arrivals at 20 Mcounts/s its count is within 2.2 % of the transistor channel's
+at the four corners (rate_error_pct -2.17 % at typical and 0 % at slow_hot, slow_cold and
+fast_cold, schematic, arrivals bench). The comparator's input noise from .noise gives a
 threshold spread of about 0.2 mV rms and a jitter under 0.1 ps rms, printed as
 estimates, because ngspice has no periodic noise analysis.
 
@@ -242,20 +298,21 @@ Layout
 
 .. image:: ../layout/dacq_channel.png
 
-One channel is drawn flat (327 by 394 um, 128,985 um2) from the schematics by
-``layout/dacq_channel.py``. It has no DRC error in the kit's KLayout deck and matches
-its schematic in LVS (375 devices). Its extracted timing misses (doc/layout.rst has the
-wiring of each timing net), so the rows above marked schematic are not yet met on the
-drawn channel.
+One channel is drawn by ``layout/dacq_channel.py`` (350 by 280 um, 98,024 um2), each block
+a cell of its own placed around the loop, from the schematics. It has no DRC error in the
+kit's KLayout deck and matches its schematic in LVS (377 devices). It misses its own
+budgets of 45,000 um2 and 1,200 fF of wiring (2,996 fF), and its extracted dead time,
+recharge, cathode offset and power miss (doc/layout.rst has the wiring of each timing
+net). The kit's own KLayout LVS deck (``make lvs-klayout``) does not match, because it
+extracts every tap as a device and the schematics have none.
 
 Open items
 ----------
 
-- The extracted channel's timing: dead time, quench delay, recharge and the cathode
-  offset (signoff/channel.toml and doc/layout.rst).
-- Recharge at slow_hot (3.08 ns), schematic. A wider recharge switch meets it but takes
-  the power over 3.5 mW.
-- Gate voltage over 100 events: 3.61 V on the down-shifter's branch cascode in an event
-  whose photon lands 8.2 ns into the dead time of the one before, at typical and
-  fast_cold.
+- The extracted channel's dead time (12.99 ns at typical, 14.10 ns at slow_hot), its
+  recharge at the slow corners and its cathode offset, set by the first timer's trip
+  comparators and by M2's turn-off compensation (signoff/channel.toml, doc/layout.rst).
+- The drawing's area and wiring budgets.
+- Power on the drawn channel, 3.70 mW.
+- The sign-off still simulates the schematics in signoff/dacq.toml.
 - The power-up and power-down ramps at 1 and 10 us.

@@ -342,7 +342,7 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - Power table from measured parts; the schematic gives up 0.4 to 0.5 mW,
        the comparator's idle current first.
      - power bench at typical, schematic and extracted
-     - schematic met at 3.06 mW (from 3.49 mW). Extracted 3.72 mW, missed; the power
+     - schematic met at 3.06 mW (from 3.49 mW). Extracted 3.70 mW, missed; the power
        table is in the datasheet
    * - DC-9
      - The path budgets lay below the schematic figures at slow_hot.
