@@ -178,7 +178,7 @@ xms7 m2_safe VSS cap_cmim w=1.5u l=1.5u $ holds m2_safe within the rails when sa
 
 * PRE OUTPUT
 xpr1 pre_n trip1 pr2 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
-xpr2 pr2 quench_n pr3 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ with QN's fall, since M5 lets go as fast as M7 closes
+xpr2 pr2 quench_n pr3 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ the latch state, so PRE needs no level detector on QN
 xpr3 pr3 trip3_n VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
 xpr4 pre_n trip1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xpr5 pre_n quench_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
