@@ -2,33 +2,9 @@
 import argparse
 import os
 
+from dacq_channel import library
+
 KINDS = {"sg13_hv_nmos": "M", "sg13_hv_pmos": "M", "rppd": "R", "rhigh": "R", "rsil": "R", "cap_cmim": "C"}
-
-
-def library(folder):
-    """Every .subckt under folder, by name: its ports and the words of its lines."""
-    found = {}
-    for name in sorted(os.listdir(folder)):
-        if not name.endswith(".sp"):
-            continue
-        lines = []
-        for line in open(os.path.join(folder, name)):
-            line = line.split("$")[0].strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-        current = None
-        for line in lines:
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                current = words[1]
-                found[current] = ([word for word in words[2:] if "=" not in word], [])
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current:
-                found[current][1].append(words)
-    return found
 
 
 def used(cell, cells, order):
@@ -66,8 +42,7 @@ def main():
     parser.add_argument("cell")
     parser.add_argument("netlist")
     options = parser.parse_args()
-    folder = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
-    cells = library(folder)
+    cells = library()
     lines = []
     for cell in used(options.cell, cells, []):
         lines.append(f".subckt {cell} {' '.join(cells[cell][0])}")
