@@ -75,7 +75,9 @@ failure is on the pending list.
 - `make` builds the logic for ngspice and runs the whole circuit at typical (the top
   bench, then the channel bench), printing their figures.
 - `make layout` draws the channel into `build/layout/dacq_channel.gds`, which
-  `signoff/channel.toml` checks.
+  `signoff/channel.toml` checks. `make lvs-klayout` runs the kit's own KLayout LVS deck on
+  it once (outside CI; doc/layout.rst records its result). The sign-off's LVS is the one
+  that gates.
 - `make test` is the test command: it runs the Python tests, draws the layout and runs
   `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. CI
   calls it from `.ci/run`.
