@@ -283,6 +283,10 @@ def main(argv=None):
             print(f"timing: model dead time {dead_time:.3f} ns lies outside {low:g} to {high:g} ns", file=sys.stderr)
         return 1
     print("\n".join(describe(figures)))
+
+    # The verdict must be the last line of the combined output, which is what a caller
+    # that reads only the last line sees, so the figures are flushed before it.
+    sys.stdout.flush()
     if not low <= timing.dead_time <= high:
         print(f"timing: model dead time {timing.dead_time:.3f} ns lies outside {low:g} to {high:g} ns", file=sys.stderr)
         return 1

@@ -186,3 +186,33 @@ def test_broken_event_keeps_its_dead_time():
     with pytest.raises(TimingError) as caught:
         timing.read_event(TIMES, waveforms(**never))
     assert caught.value.dead_time is None
+
+
+def test_dead_time_verdict_is_the_last_line():
+    script = (
+        "import sys, types\n"
+        f"sys.path.insert(0, {str(ROOT / 'model')!r})\n"
+        "import timing\n"
+        "timing.extract = lambda template: (types.SimpleNamespace(dead_time=6.36), {'dead_time_ns': 6.36})\n"
+        "sys.exit(timing.main(['deck.sp', '--dead-time', '8', '12']))\n"
+    )
+    environment = {key: value for key, value in __import__("os").environ.items() if key != "PYTHONUNBUFFERED"}
+    done = subprocess.run([sys.executable, "-c", script], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, env=environment)
+    assert done.returncode == 1
+    lines = done.stdout.strip().splitlines()
+    assert lines[0] == "dead_time_ns = 6.36"
+    assert lines[-1] == "timing: model dead time 6.360 ns lies outside 8 to 12 ns"
+
+
+def test_dead_time_inside_passes():
+    script = (
+        "import sys, types\n"
+        f"sys.path.insert(0, {str(ROOT / 'model')!r})\n"
+        "import timing\n"
+        "timing.extract = lambda template: (types.SimpleNamespace(dead_time=9.7), {'dead_time_ns': 9.7})\n"
+        "sys.exit(timing.main(['deck.sp', '--dead-time', '8', '12']))\n"
+    )
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "lies outside" not in done.stderr
