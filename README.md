@@ -105,7 +105,23 @@ failure is on the pending list.
 
 ## Run times
 
-The clean-clone CI run of commit 0f1bc30 took 75 minutes on 8 cores (`.ci/run` from
-start to exit), against the 30-minute aim (pending). The four arrivals runs took 29 to
-38 minutes of ngspice each, the 24 top runs about 10 minutes each and the 120
-threshold samples about 40 seconds each.
+The clean-clone run of `.ci/run` on commit a9b5673 (the circuit of this landing) took
+30.1 minutes on 8 cores and 214 CPU minutes, against the 30-minute aim. The spec of
+`signoff/dacq.toml` took 27.6 minutes of it. Each run is one thread, so a bench's CPU
+minutes are the sum of its runs' times, measured under the load of the whole run:
+
+| Bench | Runs | CPU minutes | Wall minutes |
+|---|---|---|---|
+| top | 24 (4 corners, 20 mismatch samples) | 96.6 | 20.9 |
+| arrivals | 4 | 55.8 | 14.8 |
+| threshold | 120 (30 mismatch samples at 4 corners) | 29.5 | 3.9 |
+| recovery | 4 | 14.7 | 4.7 |
+| power | 1 | 3.7 | 3.7 |
+| channel, extracted (signoff/channel.toml) | 4 | 3.5 | 1.0 |
+| channel | 4 | 2.2 | 0.7 |
+| ber | 4 | 2.0 | 1.2 |
+| logic_flow | 1 | 0.9 | 0.9 |
+| rest, nobias, logic_bench, logic_reset, wiring | 4, 4, 1, 1, 4 | under 1 each | under 1 |
+
+The planted faults add their rows' runs on patched copies (under a minute of wall time
+in that run). The arrivals runs simulate 100 arrivals each and the top runs four bits.
