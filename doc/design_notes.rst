@@ -1710,3 +1710,15 @@ Found outside the repository
   its substrate or well, so it expects tap devices and well nets in the schematic. Our schematics
   put each bulk on its supply, and ``make lvs-klayout`` fails with 355 of 460 device pairs and 155
   of 184 nets mismatched.
+
+Fault verdict hidden by output buffering
+----------------------------------------
+
+In the clean-clone run of commit a9b5673 the planted fault ramp_cap_quarter_model
+failed, because its command's output did not end with "lies outside 8 to 12 ns",
+although the model's dead time with the quarter-size ramp capacitor read 6.36 ns and the
+timing script said so. The script wrote its figures to stdout and the verdict to stderr.
+Without PYTHONUNBUFFERED the figures were flushed at exit, after the verdict, and
+``signoff sim`` reports only the last line of a failed command. The script now flushes
+its figures before the verdict, and tests/test_timing.py runs it without
+PYTHONUNBUFFERED and checks that the verdict is the last line.
