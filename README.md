@@ -105,9 +105,11 @@ failure is on the pending list.
 
 ## Run times
 
-The clean-clone run of `.ci/run` on commit a9b5673 (the circuit of this landing) took
-30.1 minutes on 8 cores and 214 CPU minutes, against the 30-minute aim. The spec of
-`signoff/dacq.toml` took 27.6 minutes of it. Each run is one thread, so a bench's CPU
+The clean-clone run of `.ci/run` on commit babf45c took 29.4 minutes on 8 cores and 208 CPU
+minutes, and ended SIGNOFF OPEN for `signoff/channel.toml` and SIGNOFF PASS for
+`signoff/dacq.toml`. The table below is from the run before it, on commit a9b5673 (the same
+circuit, 30.1 minutes and 214 CPU minutes), in which the spec of `signoff/dacq.toml` took
+27.6 minutes. Each run is one thread, so a bench's CPU
 minutes are the sum of its runs' times, measured under the load of the whole run:
 
 | Bench | Runs | CPU minutes | Wall minutes |
