@@ -305,7 +305,9 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
      - A run-time table per bench, armed-state starts, fewer devices and edges, the
        arrival list split at its two longest gaps.
      - the timed clean-clone run, each bench's CPU minutes in the README
-     - open. The README gives the times of the clean-clone run of this landing
+     - met with the schematics: 29.4 minutes on 8 cores and 208 CPU minutes in the
+       clean-clone run of babf45c, with each bench's runs and CPU minutes in the README.
+       The extracted channel in signoff/dacq.toml (DC-3) is still to come
    * - DC-5
      - Quench delay extracted reads 2.53 to 3.90 ns, detection to DET 2.17 to 3.26 ns.
      - serious
