@@ -603,30 +603,20 @@ def height(lanes):
     return lane_centres(lanes, 0.0)[1]
 
 
-def drop(sheet, terminal, track_y, joined=None):
-    """Metal2 from a terminal straight to its Metal3 track. A stub that lands next to a via of its
-    own net at joined meets that via on Metal2 instead of taking one of its own."""
+def drop(sheet, terminal, track_y, joined=None, metal=2):
+    """A stub from a terminal straight to its Metal3 track, on Metal2, or on Metal4 where it would
+    meet another net's Metal2. A stub that lands next to a via of its own net at joined meets that
+    via on the stub's metal instead of taking one of its own."""
     half = (0.6 if terminal.net in WIDE else WIRE) / 2
-    if not terminal.on_metal2:
-        sheet.via(1, 2, terminal.x, terminal.y)
+    start = 2 if terminal.on_metal2 else 1
+    if start < metal:
+        sheet.via(start, metal, terminal.x, terminal.y)
     end = track_y + (-0.2 if terminal.up else 0.2)
-    sheet.rect(METAL[2], terminal.x - half, terminal.y, terminal.x + half, end)
+    sheet.rect(METAL[metal], terminal.x - half, terminal.y, terminal.x + half, end)
     if joined is not None:
-        sheet.rect(METAL[2], min(joined, terminal.x) - half, track_y - 0.2, max(joined, terminal.x) + half, track_y + 0.2)
+        sheet.rect(METAL[metal], min(joined, terminal.x) - half, track_y - 0.2, max(joined, terminal.x) + half, track_y + 0.2)
         return
-    sheet.via(2, 3, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
-
-
-def drop_over(sheet, terminal, track_y, joined=None):
-    """Metal4 from a terminal to its Metal3 track, for a stub that would meet another net's Metal2."""
-    half = (0.6 if terminal.net in WIDE else WIRE) / 2
-    sheet.via(2 if terminal.on_metal2 else 1, 4, terminal.x, terminal.y)
-    end = track_y + (-0.2 if terminal.up else 0.2)
-    sheet.rect(METAL[4], terminal.x - half, terminal.y, terminal.x + half, end)
-    if joined is not None:
-        sheet.rect(METAL[4], min(joined, terminal.x) - half, track_y - 0.2, max(joined, terminal.x) + half, track_y + 0.2)
-        return
-    sheet.via(3, 4, terminal.x, track_y, 2 if terminal.net in WIDE else 1)
+    sheet.via(min(metal, 3), max(metal, 3), terminal.x, track_y, 2 if terminal.net in WIDE else 1)
 
 
 def lanes_of(lower, upper, risers, ordered=True):
@@ -682,7 +672,7 @@ def channel(sheet, terminals, lanes, base, risers, over=()):
         layer = 4 if id(terminal) in over else 2
         first, previous = last.get((terminal.net, layer), (None, None))
         joined = first if previous is not None and terminal.x - previous < JOIN else None
-        (drop_over if layer == 4 else drop)(sheet, terminal, tracks[terminal.net][1], joined)
+        drop(sheet, terminal, tracks[terminal.net][1], joined, metal=layer)
         last[terminal.net, layer] = (terminal.x if joined is None else first, terminal.x)
     return tracks
 
@@ -972,7 +962,7 @@ def draw_midrail(sheet, string_width, length, cap_width, cap_length, vq, vmid, v
 # PLANS
 SEQUENCER = ["xhr", "xr1", "xr2", "xar", "xt3", "xa", "xf"] + [f"xl{index}" for index in range(1, 9)] \
     + [f"xq{index}" for index in range(1, 7)]
-OUTPUTS = ["xqn", "xlow", "xdon", "xrcn", "xrcp", "xpron", "xprop", "xpr", "xset", "xrc", "xms", "xrl", "xdl"]
+OUTPUTS = ["xqn", "xdon", "xrcn", "xrcp", "xpron", "xprop", "xpr", "xrc", "xms", "xrl", "xdl"]
 
 # Each trip comparator's gain stage first, over its NMOS, then its tail
 TRIP_P = ["xsnap", "xsource", "xpreset", "xop", "xenable", "xtail", "xwarm"]
@@ -1045,7 +1035,7 @@ PLANS = {
             ("n", "VSS", [], ["ladder"]),
             ("n", "VSS", [], SEQUENCER),
             ("~p", "VDD", [], SEQUENCER),
-            ("n", "VSS", [], OUTPUTS + ["mos", "cap_cmim:xstart", "cap_cmim:xset5", "cap_cmim:xms7"]),
+            ("n", "VSS", [], OUTPUTS + ["mos", "cap_cmim:xstart", "cap_cmim:xms7"]),
             ("~p", "VDD", [], OUTPUTS + ["mos"]),
             ("p", "VDDD", [], ["mos"]),
         ],
