@@ -34,6 +34,12 @@ xlimit_b db VDD kick_b VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xclamp_a VDD VDD kick_a VDD sg13_hv_pmos w=4u l=0.4u ng=1
 xclamp_b VDD VDD kick_b VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
+* The bleeder holds kick_b where xlimit_b just conducts. Left to the subthreshold
+* current of xlimit_b alone, the plate rose about 75 mV a decade of idle time, and a
+* photon after a long rest spent its kick bringing it back down. kick_a rests on da
+* at 0 V through xlimit_a and needs none.
+xbleed_b kick_b VDD VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ 3 to 7 uA
+
 * PULL-UP BRANCHES
 * Each switch is a NOR of an early and a late input, and each inner node is
 * kept at VDD by the matching pair of NMOS.

@@ -1722,3 +1722,43 @@ Without PYTHONUNBUFFERED the figures were flushed at exit, after the verdict, an
 ``signoff sim`` reports only the last line of a failed command. The script now flushes
 its figures before the verdict, and tests/test_timing.py runs it without
 PYTHONUNBUFFERED and checks that the verdict is the last line.
+
+Quench delay after a long rest
+------------------------------
+
+A photon on a channel that had rested for a while was quenched late. On the extracted
+channel at slow_hot the quench delay was 2.24 ns for a photon 300 ns after an event, 2.26 ns
+after 1 us of rest and 2.81 ns after a second, against 2.5 ns (1.90 ns at typical and 1.69 ns
+at fast_cold after a second). The falling edge of u1 reaches db in dacq_shift_dn through the
+plate kick_b and xlimit_b, an NMOS gated at VDD. Right after an event the plate sits near
+VDD - Vtn, where the kick acts at once. Between events nothing but the subthreshold current of
+xlimit_b set its level, and that current lifted the plate by about 75 mV a decade of rest, to
+2.92 V after a second at slow_hot. The first part of the next kick was then spent bringing the
+plate back down to where xlimit_b conducts, and detection to DET grew from 1.56 to 2.12 ns.
+The channel bench fires its photon 300 ns after the power-up, with the plate still at its
+post-event level, so no bench had shown it. The idle bench (benches/idle.sp) now fires one
+photon after a second at rest. The rest takes few steps, because nothing moves, and the run
+takes about 35 s on the extracted channel. Its 1 ms steps would merge the photon's breakpoints,
+so the deck sets minbreak.
+
+The fix is a bleeder from the plate to VSS (xbleed_b, 0.3u/20u, gate at VDD), which draws 3 to
+7 uA through xlimit_b and holds the plate where xlimit_b just conducts: 1.94 to 2.32 V over the
+corners after a second at rest. On the extracted channel the quench delay after a second at
+rest is now 1.60 to 2.23 ns, and 300 ns after the power-up 1.60 to 2.22 ns, against 1.60 to
+2.24 ns before. kick_a needs no bleeder, because at rest it sits on da at 0 V through xlimit_a,
+which is on (under 0.1 uV after 100 ms of rest on the extracted channel at slow_hot).
+
+Two other sizes were tried on the drawn channel. A 0.3u/40u bleeder (1.5 to 3.3 uA) made the
+down-shifter 99 um wide instead of 68 um, and a 0.3u/10u one (6 to 14 uA) 70 um. Both held the
+idle quench delay, but with the wiring that followed them the extracted recharge at typical
+went from 2.33 to 5.69 and 5.58 ns. After M2 turns off, the drawn channel's cathode dips to
+VQ - 50.0 mV at typical without a bleeder, VQ - 51.4 mV with the 40u one and VQ - 48.1 mV with
+the 20u one, and the recharge takes the last crossing of VQ - 50 mV, so the figure at typical
+turns on a few millivolts of that dip. The 0.3u/20u bleeder keeps 2.33 ns.
+
+The bleeder's gate and junction load the plate, so the rising kick at the end of an event lifts
+db about 60 mV less. In the arrivals bench at fast_cold this raises the drain-source voltage of
+xnb at the end of the power-up event (10.2 ns) from 3.89 to 3.96 V on the schematic, against
+4.0 V. In the first 20 ns of the same deck every bleeder tried read 3.95 to 3.99 V (gate at VDD
+with 10, 20 and 40 um, or diode-connected), and dropping xclamp_b to take back its load gained
+only 10 mV, so xclamp_b was kept.

@@ -4,7 +4,7 @@ Design review
 The plan in the architecture notes was reviewed before design work by reviewers who
 had only the requirements and the plan. A second reading added two cases (R2-1 and
 R2-2), the review of the first landing added FL-1 to FL-9, the review of the revised
-plan RV-1 to RV-5 and the review of the drawn channel DC-1 to DC-12. Each row names the failing case, its severity, the fix and the run
+plan RV-1 to RV-5 and the review of the drawn channel DC-1 to DC-12. ID-1 came from an extracted run of a photon after a long rest. Each row names the failing case, its severity, the fix and the run
 that covers it. Status is at this landing, from the schematic sign-off run at the four corners
 (``signoff run signoff/dacq.toml``) unless stated.
 
@@ -377,3 +377,9 @@ that covers it. Status is at this landing, from the schematic sign-off run at th
        starts; every circuit fault rebuilds the layout.
      - timed run; faults with the layout key
      - open, with DC-3
+   * - ID-1
+     - After a second at rest, quench delay 2.81 ns extracted at slow_hot.
+     - serious
+     - Bleeder holds kick_b where xlimit_b conducts.
+     - idle bench, row quench_delay_idle
+     - met: 1.60 to 2.23 ns extracted
