@@ -11,9 +11,10 @@ detections over a 20 ns bit and declares a one when k of the four channels fired
 
 Every figure below names its source: the schematic (transistors with junction areas,
 no wiring), the extracted layout, or the Python model. Figures from ``signoff sim``
-were taken on the circuit of commit cf5a2d0, one bench at a time at each corner, unless a
-row says otherwise. The limits are
-the specification's, and open items are listed in ``signoff/pending``.
+were taken one bench at a time at each corner, those of the channel, idle, power and
+arrivals benches on the circuit of commit a06fdfa and the others on commit cf5a2d0, before
+the down-shifter's bleeder, unless a row says otherwise. The limits are the
+specification's, and open items are listed in ``signoff/pending``.
 
 Pins
 ----
@@ -70,8 +71,8 @@ start. The power-up and power-down ramps at 1 and 10 us (``make powerup``) have 
 been run on this circuit.
 
 The upper domain returns its current into VDD, and the comparator's tail returns its
-current there too. In the power run at typical one channel and the bias block draw 30 uA
-from VDD at rest and 90 uA on average at 20 Mcounts/s, but VDD takes back spikes of up to
+current there too. In the power run at typical one channel and the bias block draw 35 uA
+from VDD at rest and 94 uA on average at 20 Mcounts/s, but VDD takes back spikes of up to
 12.9 mA for a few hundred picoseconds at the quench and recharge edges
 (``vdd_sink_peak_ma``), so VDD needs local decoupling next to the IP. At rest, four armed
 channels and the bias block return 231 uA into VDD at typical (``vdd_idle_ua`` of the top
@@ -116,23 +117,28 @@ Results
      - schematic, threshold bench, 120 samples
    * - Detection to quench onset
      - at most 2.5 ns
-     - 1.29 ns
-     - 1.18 ns (fast_cold) to 1.56 ns (slow_hot)
+     - 1.27 ns
+     - 1.16 ns (fast_cold) to 1.55 ns (slow_hot)
      - schematic, channel bench
    * - Detection to quench onset, extracted
      - at most 2.5 ns
-     - 1.80 ns
-     - 1.60 ns (fast_cold) to 2.24 ns (slow_hot)
+     - 1.79 ns
+     - 1.60 ns (fast_cold) to 2.22 ns (slow_hot)
      - extracted, channel bench of signoff/channel.toml
+   * - Detection to quench onset, photon after a second at rest
+     - at most 2.5 ns
+     - 1.79 ns
+     - 1.60 ns (fast_cold) to 2.23 ns (slow_hot), 1.16 to 1.54 ns on the schematic
+     - extracted, idle bench of signoff/channel.toml
    * - Dead time
      - 8 to 12 ns
-     - 9.71 ns
-     - 8.85 ns (fast_cold) to 10.30 ns (slow_hot)
+     - 9.70 ns
+     - 8.83 ns (fast_cold) to 10.29 ns (slow_hot)
      - schematic, channel bench
    * - Dead time, extracted
      - 8 to 12 ns
-     - 12.99 ns, missed
-     - 11.73 ns (fast_cold) to 14.10 ns (slow_hot), missed at three corners
+     - 13.00 ns, missed
+     - 11.75 ns (fast_cold) to 14.10 ns (slow_hot), missed at three corners
      - extracted, channel bench of signoff/channel.toml
    * - Recharge to within 50 mV of VQ
      - at most 3.0 ns
@@ -142,17 +148,17 @@ Results
    * - Recharge to within 50 mV of VQ, extracted
      - at most 3.0 ns
      - 2.33 ns
-     - 2.03 ns (fast_cold) to 7.76 ns (slow_hot), missed at the slow corners, where the cathode's dip after M2 opens is counted
+     - 2.03 ns (fast_cold) to 7.82 ns (slow_hot), missed at the slow corners, where the cathode's dip after M2 opens is counted
      - extracted, channel bench of signoff/channel.toml
    * - Keeper lead before QN
      - at least 0.1 ns
-     - 0.40 ns
-     - 0.37 to 0.49 ns
+     - 0.38 ns
+     - 0.35 to 0.48 ns
      - schematic, channel bench
    * - Keeper non-overlap before M2
      - at least 0.1 ns
      - 0.21 ns
-     - 0.19 to 0.26 ns (0.22 to 0.41 ns extracted)
+     - 0.19 to 0.26 ns (0.21 to 0.40 ns extracted)
      - schematic and extracted, channel bench
    * - Cathode at M2 closing
      - at least 1.5 V
@@ -161,13 +167,13 @@ Results
      - schematic, channel bench
    * - Cathode offset 5 ns after re-arm
      - within 20 mV
-     - +3.0 mV
-     - -10.8 to +10.9 mV (-43.7 to -15.6 mV extracted, missed)
+     - +3.4 mV
+     - -10.6 to +11.9 mV (-46.5 to -18.7 mV extracted, missed)
      - schematic and extracted, channel bench
    * - Power per channel at 20 Mcounts/s
      - at most 3.5 mW
-     - 3.06 mW
-     - typical only (3.70 mW extracted, missed)
+     - 3.08 mW
+     - typical only (3.72 mW extracted, missed)
      - schematic and extracted, power bench
    * - Four channels and logic, errors
      - 0
@@ -187,7 +193,7 @@ Results
    * - MOS drain-source voltage over 100 events
      - at most 4.0 V
      - 3.84 V
-     - 3.55 V (slow_hot) to 3.89 V (fast_cold)
+     - 3.55 V (slow_hot) to 3.96 V (fast_cold)
      - schematic, arrivals bench
    * - Nodes outside their domain at rest
      - 0
@@ -210,7 +216,7 @@ Results
      - 5 % derate, no route violation
      - routed logic, logic_flow
 
-The channel bench splits the dead time at typical into detection to DET (0.98 ns),
+The channel bench splits the dead time at typical into detection to DET (0.96 ns),
 the ramp from DET to the last trip (8.41 ns) and the last trip to re-arm (0.33 ns). The
 recharge at slow_hot splits into QN falling to M2 on (0.89 ns) and M2 on to the cathode
 within 50 mV of VQ (1.56 ns).
@@ -220,8 +226,8 @@ gives exactly two DOUT pulses and re-arms at the four corners, with no runt on Q
 RCH_B. The crossings of the supply, temperature and passive corners are in
 doc/crossings.rst.
 
-Stretch rows. A dead time under 9 ns for 100 Mbit/s is reached at fast_cold only (8.85 to
-10.30 ns, schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
+Stretch rows. A dead time under 9 ns for 100 Mbit/s is reached at fast_cold only (8.83 to
+10.29 ns, schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
 6.99 mean detected photons per channel per one at typical and 6.99 to 7.20 over the
 four corners, against at most 8 and a Poisson limit of 6.91 (model with the reference
 SPAD, ``ber`` bench, 60,000 bits, timing from the channel run at each corner,
@@ -245,27 +251,27 @@ current flows back into the supply.
    * - VQ at rest (159 uA schematic, 218 uA extracted)
      - 1.05 mW
      - 1.44 mW
-   * - VQ per event (13.0 pC schematic, 14.6 pC extracted)
+   * - VQ per event (13.0 pC schematic, 14.7 pC extracted)
      - 1.72 mW
-     - 1.93 mW
+     - 1.95 mW
    * - VDD at rest
-     - 0.10 mW
-     - -0.10 mW
-   * - VDD per event (3.0 pC schematic, 6.4 pC extracted)
-     - 0.20 mW
+     - 0.12 mW
+     - -0.08 mW
+   * - VDD per event (2.9 pC schematic, 6.3 pC extracted)
+     - 0.19 mW
      - 0.42 mW
    * - VDDD
      - 0.001 mW
      - 0.001 mW
    * - Total, against at most 3.5 mW
-     - 3.06 mW
-     - 3.70 mW
+     - 3.08 mW
+     - 3.72 mW
 
 The schematic figures are ``signoff sim signoff/dacq.toml power --corner typical`` on the
-circuit of commit cf5a2d0, and the extracted ones the same bench on the drawn channel and
+circuit of commit a06fdfa, and the extracted ones the same bench on the drawn channel and
 bias block (a configuration like signoff/channel.toml with the power bench added). The
 difference of 0.64 mW is the wiring's: about 3,000 fF, charged at each event, and the
-drawn channel's cathode resting 30 mV under VQ between events, which moves the
+drawn channel's cathode resting 34 mV under VQ between events, which moves the
 comparator's pair off its rest point and raises the idle current from VQ. The largest
 share is still the charge from VQ per event, about three times the cathode's own.
 
@@ -298,10 +304,10 @@ Layout
 
 .. image:: ../layout/dacq_channel.png
 
-One channel is drawn by ``layout/dacq_channel.py`` (350 by 280 um, 98,024 um2), each block
+One channel is drawn by ``layout/dacq_channel.py`` (350 by 280 um, 98,095 um2), each block
 a cell of its own placed around the loop, from the schematics. It has no DRC error in the
-kit's KLayout deck and matches its schematic in LVS (377 devices). It misses its own
-budgets of 45,000 um2 and 1,200 fF of wiring (2,996 fF), and its extracted dead time,
+kit's KLayout deck and matches its schematic in LVS (375 devices). It misses its own
+budgets of 45,000 um2 and 1,200 fF of wiring (3,020 fF), and its extracted dead time,
 recharge, cathode offset and power miss (doc/layout.rst has the wiring of each timing
 net). The kit's own KLayout LVS deck (``make lvs-klayout``) does not match, because it
 extracts every tap as a device and the schematics have none.
@@ -309,10 +315,10 @@ extracts every tap as a device and the schematics have none.
 Open items
 ----------
 
-- The extracted channel's dead time (12.99 ns at typical, 14.10 ns at slow_hot), its
+- The extracted channel's dead time (13.00 ns at typical, 14.10 ns at slow_hot), its
   recharge at the slow corners and its cathode offset, set by the first timer's trip
   comparators and by M2's turn-off compensation (signoff/channel.toml, doc/layout.rst).
 - The drawing's area and wiring budgets.
-- Power on the drawn channel, 3.70 mW.
+- Power on the drawn channel, 3.72 mW.
 - The sign-off still simulates the schematics in signoff/dacq.toml.
 - The power-up and power-down ramps at 1 and 10 us.

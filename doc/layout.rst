@@ -101,8 +101,8 @@ column on the divider, so the lower band is taller than before.
      - 15,217
    * - dacq_holdoff, sequencer column
      - ladder, sequencer NMOS and PMOS, output drivers NMOS and PMOS, VDDD well
-     - 132.2 x 121.3
-     - 16,040
+     - 131.1 x 123.3
+     - 16,164
    * - dacq_shift_up
      - VQ well, upper NMOS, quench path core NMOS and PMOS, recharge path core NMOS and PMOS
      - 112.5 x 97.6
@@ -116,13 +116,13 @@ column on the divider, so the lower band is taller than before.
      - 155.6 x 73.2
      - 11,393
    * - dacq_shift_dn
-     - VQ well, upper NMOS, core NMOS, VDD well
-     - 68.2 x 62.0
-     - 4,229
+     - VQ well, upper NMOS, core NMOS with the 20 um kick_b bleeder, VDD well
+     - 80.2 x 62.0
+     - 4,976
    * - dacq_channel
      - all of the above
-     - 350.3 x 279.9
-     - 98,024
+     - 350.3 x 280.1
+     - 98,095
    * - dacq_bias
      - mirror units, PMOS (not in the channel)
      - 68.3 x 22.5
@@ -239,9 +239,10 @@ What was run
 After ``make layout``, each change to the tables was tried with ``signoff run signoff/channel.toml
 --only drc,lvs,pex -j 2`` and ``signoff extract signoff/channel.toml dacq_channel``, and the
 channel bench was run on the extracted channel with ``signoff sim signoff/channel.toml channel
---corner CORNER``. The present drawing was checked with ``signoff run signoff/channel.toml --only
-drc,lvs,pex -j 2``, ``--only lvs,pex,spec -j 2`` (which ends with four spec rows open, as listed in
-signoff/pending) and ``--only faults``. The whole configuration was not run.
+--corner CORNER``. The present drawing (commit a06fdfa) was checked with ``signoff run
+signoff/channel.toml --only drc,lvs,pex`` and ``signoff sim signoff/channel.toml channel idle
+wiring`` at the four corners. The drawing before it passed ``--only lvs,pex,spec -j 2`` (which
+ended with four spec rows open, as listed in signoff/pending) and ``--only faults``.
 
 .. list-table::
    :header-rows: 1
@@ -251,16 +252,16 @@ signoff/pending) and ``--only faults``. The whole configuration was not run.
    * - drc
      - no violation in dacq_channel or dacq_bias (the kit's KLayout deck, one thread)
    * - lvs
-     - dacq_channel: 377 devices and 7 ports match; dacq_bias: 7 devices and 7 ports
+     - dacq_channel: 375 devices and 7 ports match; dacq_bias: 7 devices and 7 ports
    * - pex
-     - 2,996 fF of wiring in dacq_channel (3,103 fF on the drawing of d2b8c77) and 55 fF in
+     - 3,020 fF of wiring in dacq_channel (3,103 fF on the drawing of d2b8c77) and 55 fF in
        dacq_bias, capacitance only
    * - spec, area
-     - 98,024 um2 against 45,000 um2, missed (87,983 um2 on the comparator before)
+     - 98,095 um2 against 45,000 um2, missed (87,983 um2 on the comparator before)
    * - spec, wiring_sum
-     - 2,996 fF against 1,200 fF, missed
+     - 3,020 fF against 1,200 fF, missed
    * - spec, dead_time
-     - 11.73 ns (fast_cold, met) to 14.10 ns (slow_hot) against 8 to 12 ns, missed at three
+     - 11.75 ns (fast_cold, met) to 14.10 ns (slow_hot) against 8 to 12 ns, missed at three
        corners, on the present circuit
    * - faults
      - m5_half_fingers caught by LVS (xstack/xm5b W=18 in the schematic, W=9 in the layout)
@@ -274,7 +275,7 @@ Wiring of the timing nets
 
 Each figure is the sum of the extracted wiring capacitors on the net, to every other net, without
 the devices' own capacitance, read from ``build/extracted/dacq_channel.spice`` after ``signoff
-extract signoff/channel.toml dacq_channel``. Before is the drawing of commit d2b8c77. The budget is
+extract signoff/channel.toml dacq_channel``. Before is the drawing of commit d2b8c77 and now that of a06fdfa. The budget is
 10 fF for a net inside a block and 25 fF for a net between blocks.
 
 .. list-table::
@@ -354,48 +355,48 @@ extract signoff/channel.toml dacq_channel``. Before is the drawing of commit d2b
      - 10
    * - QN
      - 26.6
-     - 26.1
+     - 25.4
      - 25
    * - QH
      - 39.5
-     - 43.0
+     - 47.3
      - 25
    * - PRE
      - 30.8
-     - 29.8
+     - 32.1
      - 25
    * - DET
      - 54.9
-     - 53.2
+     - 49.0
      - 25
    * - DET_HI
      - 35.9
-     - 35.8
+     - 38.0
      - 25
    * - KEEP
      - 25.8
-     - 25.8
+     - 22.9
      - 25
    * - RCH
      - 54.7
-     - 53.5
+     - 54.1
      - 25
    * - RCH_B
      - 60.6
-     - 60.5
+     - 62.6
      - 25
    * - QP
      - 31.3
-     - 31.5
+     - 29.5
      - 25
    * - CATH
      - 35.8
-     - 34.8
+     - 37.5
      - 25
 
-Only the second trip comparator's d1 meets its budget. Of the 153 named nets inside blocks, 98
-carry more than 10 fF (102 before). The nets between blocks hardly moved, because most of their
-wiring lies inside the blocks. DET_HI runs 4 um in the corridor and still carries 36 fF on its way
+Only the second trip comparator's d1 meets its budget. Of the 151 named nets inside blocks, 97
+carry more than 10 fF (96 without the down-shifter's bleeder). The nets between blocks hardly moved, because most of their
+wiring lies inside the blocks. DET_HI runs 4 um in the corridor and still carries 38 fF on its way
 through the comparator and the down-shifter. The corridor spans the whole channel, so a net such as
 QP or RCH runs 125 to 130 um there, at about 0.1 fF/um, before its risers and tracks inside each
 block.
@@ -517,9 +518,9 @@ On the present circuit
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The table above was taken on the circuit of commit d2b8c77. With the faster detection
-path and the recharge path started from the quench latch, the present drawing gives, from
-``signoff sim signoff/channel.toml channel`` (extracted) and ``signoff sim
-signoff/dacq.toml channel`` (schematic) at each corner:
+path, the recharge path started from the quench latch and the down-shifter's bleeder, the
+present drawing (commit a06fdfa) gives, from ``signoff sim signoff/channel.toml channel idle``
+(extracted) and ``signoff sim signoff/dacq.toml channel idle`` (schematic) at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -531,40 +532,46 @@ signoff/dacq.toml channel`` (schematic) at each corner:
      - fast_cold
      - Limit
    * - quench_delay_ns, extracted (schematic)
-     - 1.80 (1.29)
-     - 2.24 (1.56)
-     - 1.93 (1.44)
-     - 1.60 (1.18)
+     - 1.79 (1.27)
+     - 2.22 (1.55)
+     - 1.93 (1.43)
+     - 1.60 (1.16)
+     - at most 2.5
+   * - quench_delay_ns after a second at rest, extracted (schematic)
+     - 1.79 (1.27)
+     - 2.23 (1.54)
+     - 1.93 (1.43)
+     - 1.60 (1.16)
      - at most 2.5
    * - dead_time_ns, extracted (schematic)
-     - 12.99 (9.71)
-     - 14.10 (10.30)
-     - 13.09 (9.78)
-     - 11.73 (8.85)
+     - 13.00 (9.70)
+     - 14.10 (10.29)
+     - 13.10 (9.78)
+     - 11.75 (8.83)
      - 8 to 12
    * - recharge_ns, extracted (schematic)
      - 2.33 (1.92)
-     - 7.76 (2.45)
-     - 6.59 (2.13)
+     - 7.82 (2.45)
+     - 6.77 (2.13)
      - 2.03 (1.60)
      - at most 3.0
    * - cath_offset_mv, extracted (schematic)
-     - -30.7 (3.0)
-     - -43.6 (-7.5)
-     - -43.7 (-10.8)
-     - -15.6 (10.9)
+     - -34.1 (3.4)
+     - -43.9 (-7.5)
+     - -46.5 (-10.6)
+     - -18.7 (11.9)
      - within 20
    * - nonoverlap_ns, extracted (schematic)
-     - 0.34 (0.21)
-     - 0.28 (0.26)
-     - 0.22 (0.21)
-     - 0.41 (0.19)
+     - 0.33 (0.21)
+     - 0.27 (0.26)
+     - 0.21 (0.21)
+     - 0.40 (0.19)
      - at least 0.1
    * - trip1_delay_ns, extracted (schematic)
-     - 3.70 (2.50)
-     - 4.63 (3.01)
+     - 3.69 (2.50)
+     - 4.63 (3.00)
      - 4.07 (2.66)
-     - 3.17 (2.23)
+     - 3.17 (2.22)
      -
 
 Quench delay and the keeper non-overlap are met on the drawn channel at every corner.

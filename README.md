@@ -25,27 +25,29 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives every figure with its source and run. The
-figures below come from `signoff sim` runs of each bench at each corner on the circuit of
-commit cf5a2d0, on the schematics unless a row says extracted (the channel bench of
-`signoff/channel.toml` on the drawn channel). `signoff/dacq.toml` still judges the
-schematics. The drawn channel passes DRC and LVS, but its extracted dead time and
-recharge miss, and it misses its area and wiring budgets; those rows are open in
+figures below come from `signoff sim` runs of each bench at each corner, on the schematics
+unless a row says extracted (the benches of `signoff/channel.toml` on the drawn channel).
+The channel, idle, power and arrivals rows were run on the circuit of commit a06fdfa, the
+others on commit cf5a2d0, before the down-shifter's bleeder. `signoff/dacq.toml` still
+judges the schematics. The drawn channel passes DRC and LVS, but its extracted dead time
+and recharge miss, and it misses its area and wiring budgets; those rows are open in
 `signoff/pending`.
 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
 | Detection threshold below VQ | 140 to 260 mV | 178 to 210 mV | 157 to 232 mV, 120 mismatch samples | schematic |
-| Detection to quench onset | at most 2.5 ns | 1.29 ns | 1.18 to 1.56 ns | schematic |
-| Detection to quench onset | at most 2.5 ns | 1.80 ns | 1.60 to 2.24 ns | extracted |
-| Dead time | 8 to 12 ns | 9.71 ns | 8.85 to 10.30 ns | schematic |
-| Dead time | 8 to 12 ns | 12.99 ns | 11.73 to 14.10 ns (missed) | extracted |
+| Detection to quench onset | at most 2.5 ns | 1.27 ns | 1.16 to 1.55 ns | schematic |
+| Detection to quench onset | at most 2.5 ns | 1.79 ns | 1.60 to 2.22 ns | extracted |
+| Detection to quench onset, photon after a second at rest | at most 2.5 ns | 1.79 ns | 1.60 to 2.23 ns | extracted |
+| Dead time | 8 to 12 ns | 9.70 ns | 8.83 to 10.29 ns | schematic |
+| Dead time | 8 to 12 ns | 13.00 ns | 11.75 to 14.10 ns (missed) | extracted |
 | Recharge to within 50 mV | at most 3.0 ns | 1.92 ns | 1.60 to 2.45 ns | schematic |
-| Recharge to within 50 mV | at most 3.0 ns | 2.33 ns | 2.03 to 7.76 ns (missed at the slow corners) | extracted |
-| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.06 mW | typical only | schematic |
-| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.70 mW (missed) | typical only | extracted |
+| Recharge to within 50 mV | at most 3.0 ns | 2.33 ns | 2.03 to 7.82 ns (missed at the slow corners) | extracted |
+| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.08 mW | typical only | schematic |
+| Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.72 mW (missed) | typical only | extracted |
 | Four channels and logic | 0 errors | 0 | 0 at four corners and 20 mismatch samples | schematic and RTL |
 | MOS gate voltage over 100 events | at most 3.6 V | 3.59 V | 3.28 to 3.59 V | schematic |
-| MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.55 to 3.89 V | schematic |
+| MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.55 to 3.96 V | schematic |
 | Model against channel, counted rate | within 5 % | -2.17 % | -2.17 to 0 % | model and schematic |
 | Logic bench, reset test, flow slack | 0 failures, 0 unknown, slack at least 0 | 0 of 1278, 0, +0.12 ns setup and hold | flow at slow and fast | RTL and routed logic, clean-clone CI run of 0f1bc30 (the RTL is unchanged since) |
 
