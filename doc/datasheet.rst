@@ -63,10 +63,9 @@ Supplies and start-up
 VQ must stay at most 2 VDD + 0.3 V at all times, so VDD comes up first and goes down
 last. Every bench powers the circuit up from 0 V without an operating point (VDD in
 4 ns, VQ from 1 to 5 ns) and checks that every channel is armed at its first photon.
-A channel that finds its cathode low at power-up quenches once and re-arms through its
-hold-off (18 ns after the start in the threshold run of fast_cold sample 18, on the
-hold-off of commit a901c6d). The
-channel bench and the top bench place their first photon 300 ns and 100 ns after the
+While VQ ramps, a channel fires repeatedly, because its cathode lags VQ by more than the
+threshold, and it is armed once VQ has settled. DOUT and the decision are valid only after
+that. The channel bench and the top bench place their first photon 300 ns and 100 ns after the
 start. The power-up and power-down ramps at 1 and 10 us (``make powerup``) have not
 been run on this circuit.
 
@@ -90,7 +89,9 @@ the ramp's first trip QN falls, PRE lifts the cathode to about VMID - Vtn throug
 NMOS cascode, the keepers of the inner nodes release and the recharge switch closes.
 RCH_B opens the recharge switch once DET has fallen, and the channel re-arms at the
 ramp's last trip. A photon that arrives while the cathode is still recharging is
-counted with a fresh DOUT pulse.
+counted with a fresh DOUT pulse. Its quench waits for the re-arm, so its avalanche lasts
+until then and its DOUT comes later, and a further photon in that time is not counted
+separately.
 
 .. image:: event.png
 
@@ -147,8 +148,8 @@ Results
      - schematic, channel bench
    * - Recharge to within 50 mV of VQ, extracted
      - at most 3.0 ns
-     - 2.33 ns
-     - 2.03 ns (fast_cold) to 7.82 ns (slow_hot), missed at the slow corners, where the cathode's dip after M2 opens is counted
+     - missed
+     - missed at every corner (M2's turn-off lifts the cathode above VQ + 50 mV; the figures count only VQ - 50 mV)
      - extracted, channel bench of signoff/channel.toml
    * - Keeper lead before QN
      - at least 0.1 ns
@@ -188,12 +189,12 @@ Results
    * - MOS gate voltage over 100 events
      - at most 3.6 V
      - 3.59 V
-     - 3.28 V (slow_cold) to 3.59 V (typical)
+     - 3.28 V (slow_cold) to 3.59 V (typical). The extracted channel misses the row at typical and fast_cold: m2_safe in the hold-off rises above VDD, so xar3 sees more than 3.6 V gate to source and xms5 and xms6 gate to drain
      - schematic, arrivals bench
    * - MOS drain-source voltage over 100 events
      - at most 4.0 V
      - 3.84 V
-     - 3.55 V (slow_hot) to 3.96 V (fast_cold)
+     - 3.55 V (slow_hot) to 3.96 V (fast_cold). The extracted channel misses the row at typical and fast_cold: the PMOS cascodes xpa and xpb of xrch and xqn in dacq_shift_up see more than 4.0 V
      - schematic, arrivals bench
    * - Nodes outside their domain at rest
      - 0
@@ -308,7 +309,7 @@ One channel is drawn by ``layout/dacq_channel.py`` (350 by 280 um, 98,095 um2), 
 a cell of its own placed around the loop, from the schematics. It has no DRC error in the
 kit's KLayout deck and matches its schematic in LVS (375 devices). It misses its own
 budgets of 45,000 um2 and 1,200 fF of wiring (3,020 fF), and its extracted dead time,
-recharge, cathode offset and power miss (doc/layout.rst has the wiring of each timing
+recharge, cathode offset, stress and power miss (doc/layout.rst has the wiring of each timing
 net). The kit's own KLayout LVS deck (``make lvs-klayout``) does not match, because it
 extracts every tap as a device and the schematics have none.
 
@@ -316,9 +317,11 @@ Open items
 ----------
 
 - The extracted channel's dead time (13.00 ns at typical, 14.10 ns at slow_hot), its
-  recharge at the slow corners and its cathode offset, set by the first timer's trip
+  recharge at every corner and its cathode offset, set by the first timer's trip
   comparators and by M2's turn-off compensation (signoff/channel.toml, doc/layout.rst).
+- The extracted channel's stress rows, missed at typical and fast_cold.
 - The drawing's area and wiring budgets.
 - Power on the drawn channel, 3.72 mW.
 - The sign-off still simulates the schematics in signoff/dacq.toml.
-- The power-up and power-down ramps at 1 and 10 us.
+- The power-up and power-down ramps at 1 and 10 us. On 1 and 10 us VQ ramps the channel
+  fires repeatedly while VQ rises and ends armed.

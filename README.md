@@ -29,8 +29,8 @@ figures below come from `signoff sim` runs of each bench at each corner, on the 
 unless a row says extracted (the benches of `signoff/channel.toml` on the drawn channel).
 The channel, idle, power and arrivals rows were run on the circuit of commit a06fdfa, the
 others on commit cf5a2d0, before the down-shifter's bleeder. `signoff/dacq.toml` still
-judges the schematics. The drawn channel passes DRC and LVS, but its extracted dead time
-and recharge miss, and it misses its area and wiring budgets; those rows are open in
+judges the schematics. The drawn channel passes DRC and LVS, but its extracted dead time,
+recharge and stress rows miss, and it misses its area and wiring budgets; those rows are open in
 `signoff/pending`.
 
 | Row | Limit | Typical | Four corners | Source |
@@ -42,12 +42,14 @@ and recharge miss, and it misses its area and wiring budgets; those rows are ope
 | Dead time | 8 to 12 ns | 9.70 ns | 8.83 to 10.29 ns | schematic |
 | Dead time | 8 to 12 ns | 13.00 ns | 11.75 to 14.10 ns (missed) | extracted |
 | Recharge to within 50 mV | at most 3.0 ns | 1.92 ns | 1.60 to 2.45 ns | schematic |
-| Recharge to within 50 mV | at most 3.0 ns | 2.33 ns | 2.03 to 7.82 ns (missed at the slow corners) | extracted |
+| Recharge to within 50 mV | at most 3.0 ns | missed | missed at every corner (M2's turn-off lifts the cathode above VQ + 50 mV; the figures count only VQ - 50 mV) | extracted |
 | Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.08 mW | typical only | schematic |
 | Power per channel at 20 Mcounts/s | at most 3.5 mW | 3.72 mW (missed) | typical only | extracted |
 | Four channels and logic | 0 errors | 0 | 0 at four corners and 20 mismatch samples | schematic and RTL |
 | MOS gate voltage over 100 events | at most 3.6 V | 3.59 V | 3.28 to 3.59 V | schematic |
+| MOS gate voltage over 100 events | at most 3.6 V | missed | missed at typical and fast_cold: m2_safe in the hold-off rises above VDD, so xar3 sees more than 3.6 V gate to source and xms5 and xms6 gate to drain | extracted |
 | MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.55 to 3.96 V | schematic |
+| MOS drain-source voltage over 100 events | at most 4.0 V | missed | missed at typical and fast_cold: the PMOS cascodes xpa and xpb of xrch and xqn in dacq_shift_up see more than 4.0 V | extracted |
 | Model against channel, counted rate | within 5 % | -2.17 % | -2.17 to 0 % | model and schematic |
 | Logic bench, reset test, flow slack | 0 failures, 0 unknown, slack at least 0 | 0 of 1278, 0, +0.12 ns setup and hold | flow at slow and fast | RTL and routed logic, clean-clone CI run of 0f1bc30 (the RTL is unchanged since) |
 
