@@ -19,7 +19,11 @@ save cath vq vdd xdut.det_hi xdut.qn xdut.rch_b
 * every corner, since the quench that follows fights the source and costs more
 * time than the ramp itself.
 stop when time > 305n when v(xdut.det_hi) > 5.2
-tran 0.5n 367n
+
+* Steps of at most 0.2 ns, as in the channel bench. With 0.5 ns steps two mismatch
+* samples found no step at all where the hold-off's first trip comparator snaps
+* during the power-up.
+tran 0.2n 367n
 meas tran vq_v find v(vq) at=299n
 meas tran vdd_v find v(vdd) at=299n
 

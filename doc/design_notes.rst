@@ -1762,3 +1762,19 @@ xnb at the end of the power-up event (10.2 ns) from 3.89 to 3.96 V on the schema
 4.0 V. In the first 20 ns of the same deck every bleeder tried read 3.95 to 3.99 V (gate at VDD
 with 10, 20 and 40 um, or diode-connected), and dropping xclamp_b to take back its load gained
 only 10 mV, so xclamp_b was kept.
+
+Threshold samples that stopped in the power-up
+----------------------------------------------
+
+With the down-shifter's bleeder in place, threshold sample 5 at typical stopped at
+11.7 ns ("timestep too small", trouble at node ibias) in the clean-clone run of commit
+5569caf. Every stop of this kind fell where the hold-off's first trip comparator snaps
+during the power-up (out2 falling about 0.4 V/ns), on a step of 0.5 ns, the bench's
+largest. From there no step of any size converged, with KLU or with Sparse and with 100
+iterations a step in place of 10, and every device read NaN afterwards. The bleeder
+itself is not the cause: the same sample completed with a 19 um or 40 um bleeder or with
+its gate at VSS, and under Sparse sample 11 stopped instead, at 15.4 ns, the same way.
+The threshold bench was the only channel bench that crossed the power-up with steps of
+0.5 ns. It now takes at most 0.2 ns, as the channel bench does, and all 120 samples
+complete at the four corners (157.5 to 232.4 mV, as before). The cause inside the
+Newton iteration has not been found.
