@@ -1770,10 +1770,11 @@ With the down-shifter's bleeder in place, threshold sample 5 at typical stopped 
 11.7 ns ("timestep too small", trouble at node ibias) in the clean-clone run of commit
 5569caf. Every stop of this kind fell where the hold-off's first trip comparator snaps
 during the power-up (out2 falling about 0.4 V/ns), on a step of 0.5 ns, the bench's
-largest. From there no step of any size converged, with KLU or with Sparse and with 100
-iterations a step in place of 10, and every device read NaN afterwards. The bleeder
-itself is not the cause: the same sample completed with a 19 um or 40 um bleeder or with
-its gate at VSS, and under Sparse sample 11 stopped instead, at 15.4 ns, the same way.
+largest. From there no smaller step converged, not even with 100 iterations a step in
+place of 10, and every device read NaN afterwards. The bleeder itself is not the cause:
+the same sample completed with a 19 um or 40 um bleeder, with its gate at VSS, or under
+Sparse in place of KLU, and under Sparse sample 11 stopped instead, at 15.4 ns, the same
+way.
 The threshold bench was the only channel bench that crossed the power-up with steps of
 0.5 ns. It now takes at most 0.2 ns, as the channel bench does, and all 120 samples
 complete at the four corners (157.5 to 232.4 mV, as before). The cause inside the
