@@ -10,11 +10,12 @@ cathode and re-arms within 8 to 12 ns. The decision logic latches each channel's
 detections over a 20 ns bit and declares a one when k of the four channels fired.
 
 Every figure below names its source: the schematic (transistors with junction areas,
-no wiring), the extracted layout, or the Python model. Figures from ``signoff sim``
-were taken one bench at a time at each corner, those of the channel, idle, power and
-arrivals benches on the circuit of commit a06fdfa and the others on commit cf5a2d0, before
-the down-shifter's bleeder, unless a row says otherwise. The limits are the
-specification's, and open items are listed in ``signoff/pending``.
+no wiring), the extracted layout, or the Python model. Schematic figures come from the
+clean-clone CI run of commit 0616897 (``signoff/dacq.toml`` at the four corners), and
+extracted ones from ``signoff sim`` runs of the benches of ``signoff/channel.toml`` at each
+corner on commit a06fdfa, whose circuit and drawing are the same, unless a row says
+otherwise. The limits are the specification's, and open items are listed in
+``signoff/pending``.
 
 Pins
 ----
@@ -74,7 +75,7 @@ current there too. In the power run at typical one channel and the bias block dr
 from VDD at rest and 94 uA on average at 20 Mcounts/s, but VDD takes back spikes of up to
 12.9 mA for a few hundred picoseconds at the quench and recharge edges
 (``vdd_sink_peak_ma``), so VDD needs local decoupling next to the IP. At rest, four armed
-channels and the bias block return 231 uA into VDD at typical (``vdd_idle_ua`` of the top
+channels and the bias block return 211 uA into VDD at typical (``vdd_idle_ua`` of the top
 bench). VDD's regulator must therefore be able to sink current, or VDD must be loaded by
 other circuits on the chip.
 
@@ -113,8 +114,8 @@ Results
      - Source
    * - Detection threshold below VQ
      - 140 to 260 mV
-     - 178 to 210 mV
-     - 157 mV (fast_cold) to 232 mV (slow_hot), 30 mismatch samples at each of the four corners, all completed
+     - 179 to 211 mV
+     - 158 mV (fast_cold) to 232 mV (slow_hot), 30 mismatch samples at each of the four corners, all completed
      - schematic, threshold bench, 120 samples
    * - Detection to quench onset
      - at most 2.5 ns
@@ -229,11 +230,9 @@ doc/crossings.rst.
 
 Stretch rows. A dead time under 9 ns for 100 Mbit/s is reached at fast_cold only (8.83 to
 10.29 ns, schematic). A bit-error ratio of 2e-3 at 50 Mbit/s return-to-zero with k = 4 needs
-6.99 mean detected photons per channel per one at typical and 6.99 to 7.20 over the
+6.99 mean detected photons per channel per one at typical and 6.97 to 6.99 over the
 four corners, against at most 8 and a Poisson limit of 6.91 (model with the reference
-SPAD, ``ber`` bench, 60,000 bits, timing from the channel run at each corner,
-clean-clone CI run of commit 0f1bc30, on the circuit before this landing's detection and
-recharge paths; not run again here).
+SPAD, ``ber`` bench, 60,000 bits, timing from the channel run at each corner).
 
 Power
 -----

@@ -241,8 +241,9 @@ After ``make layout``, each change to the tables was tried with ``signoff run si
 channel bench was run on the extracted channel with ``signoff sim signoff/channel.toml channel
 --corner CORNER``. The present drawing (commit a06fdfa) was checked with ``signoff run
 signoff/channel.toml --only drc,lvs,pex`` and ``signoff sim signoff/channel.toml channel idle
-wiring`` at the four corners. The drawing before it passed ``--only lvs,pex,spec -j 2`` (which
-ended with four spec rows open, as listed in signoff/pending) and ``--only faults``.
+wiring`` at the four corners, and the whole configuration ran in the clean-clone CI run of
+commit 0616897, which ended SIGNOFF OPEN with four spec rows open, as listed in
+signoff/pending, and the layout fault caught.
 
 .. list-table::
    :header-rows: 1

@@ -25,17 +25,17 @@ one when k of the four channels fired (k = 4 - KSEL, four with the pins open).
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives every figure with its source and run. The
-figures below come from `signoff sim` runs of each bench at each corner, on the schematics
-unless a row says extracted (the benches of `signoff/channel.toml` on the drawn channel).
-The channel, idle, power and arrivals rows were run on the circuit of commit a06fdfa, the
-others on commit cf5a2d0, before the down-shifter's bleeder. `signoff/dacq.toml` still
-judges the schematics. The drawn channel passes DRC and LVS, but its extracted dead time,
-recharge and stress rows miss, and it misses its area and wiring budgets; those rows are open in
-`signoff/pending`.
+schematic figures below come from the clean-clone CI run of commit 0616897
+(`signoff/dacq.toml` at the four corners). The extracted ones come from `signoff sim` runs of
+the benches of `signoff/channel.toml` at each corner on commit a06fdfa, whose circuit and
+drawing are the same, and the extracted power from the power bench on that drawing.
+`signoff/dacq.toml` still judges the schematics. The drawn channel passes DRC and LVS, but
+its extracted dead time, recharge and stress rows miss, and it misses its area and wiring
+budgets; those rows are open in `signoff/pending`.
 
 | Row | Limit | Typical | Four corners | Source |
 |---|---|---|---|---|
-| Detection threshold below VQ | 140 to 260 mV | 178 to 210 mV | 157 to 232 mV, 120 mismatch samples | schematic |
+| Detection threshold below VQ | 140 to 260 mV | 179 to 211 mV | 158 to 232 mV, 120 mismatch samples | schematic |
 | Detection to quench onset | at most 2.5 ns | 1.27 ns | 1.16 to 1.55 ns | schematic |
 | Detection to quench onset | at most 2.5 ns | 1.79 ns | 1.60 to 2.22 ns | extracted |
 | Detection to quench onset, photon after a second at rest | at most 2.5 ns | 1.79 ns | 1.60 to 2.23 ns | extracted |
@@ -51,7 +51,7 @@ recharge and stress rows miss, and it misses its area and wiring budgets; those 
 | MOS drain-source voltage over 100 events | at most 4.0 V | 3.84 V | 3.55 to 3.96 V | schematic |
 | MOS drain-source voltage over 100 events | at most 4.0 V | missed | missed at typical and fast_cold: the PMOS cascodes xpa and xpb of xrch and xqn in dacq_shift_up see more than 4.0 V | extracted |
 | Model against channel, counted rate | within 5 % | -2.17 % | -2.17 to 0 % | model and schematic |
-| Logic bench, reset test, flow slack | 0 failures, 0 unknown, slack at least 0 | 0 of 1278, 0, +0.12 ns setup and hold | flow at slow and fast | RTL and routed logic, clean-clone CI run of 0f1bc30 (the RTL is unchanged since) |
+| Logic bench, reset test, flow slack | 0 failures, 0 unknown, slack at least 0 | 0 of 1278, 0, +0.12 ns setup and hold | flow at slow and fast | RTL and routed logic |
 
 Power counts VDD as zero whenever its mean current flows back into the supply. VDD takes
 back spikes of up to 12.9 mA at the quench and recharge edges and needs local
@@ -109,25 +109,27 @@ failure is on the pending list.
 
 ## Run times
 
-The clean-clone run of `.ci/run` on commit babf45c took 29.4 minutes on 8 cores and 208 CPU
+The clean-clone run of `.ci/run` on commit 0616897 took 30.0 minutes on 8 cores and 217 CPU
 minutes, and ended SIGNOFF OPEN for `signoff/channel.toml` and SIGNOFF PASS for
-`signoff/dacq.toml`. The table below is from the run before it, on commit a9b5673 (the same
-circuit, 30.1 minutes and 214 CPU minutes), in which the spec of `signoff/dacq.toml` took
-27.6 minutes. Each run is one thread, so a bench's CPU
+`signoff/dacq.toml`, whose spec took 27.8 minutes. Each run is one thread, so a bench's CPU
 minutes are the sum of its runs' times, measured under the load of the whole run:
 
 | Bench | Runs | CPU minutes | Wall minutes |
 |---|---|---|---|
-| top | 24 (4 corners, 20 mismatch samples) | 96.6 | 20.9 |
-| arrivals | 4 | 55.8 | 14.8 |
-| threshold | 120 (30 mismatch samples at 4 corners) | 29.5 | 3.9 |
-| recovery | 4 | 14.7 | 4.7 |
-| power | 1 | 3.7 | 3.7 |
-| channel, extracted (signoff/channel.toml) | 4 | 3.5 | 1.0 |
-| channel | 4 | 2.2 | 0.7 |
-| ber | 4 | 2.0 | 1.2 |
+| top | 24 (4 corners, 20 mismatch samples) | 97.6 | 20.8 |
+| arrivals | 4 | 53.9 | 14.4 |
+| threshold | 120 (30 mismatch samples at 4 corners) | 31.3 | 4.0 |
+| recovery | 4 | 15.2 | 4.4 |
+| power | 1 | 3.5 | 3.5 |
+| channel, extracted (signoff/channel.toml) | 4 | 3.0 | 0.8 |
+| idle, extracted (signoff/channel.toml) | 4 | 2.8 | 0.8 |
+| ber | 4 | 2.0 | 1.4 |
+| channel | 4 | 1.5 | 0.4 |
+| idle | 4 | 1.3 | 0.7 |
 | logic_flow | 1 | 0.9 | 0.9 |
 | rest, nobias, logic_bench, logic_reset, wiring | 4, 4, 1, 1, 4 | under 1 each | under 1 |
 
 The planted faults add their rows' runs on patched copies (under a minute of wall time
 in that run). The arrivals runs simulate 100 arrivals each and the top runs four bits.
+The idle runs cross a second of rest in large steps, which costs little, because nothing
+moves.
