@@ -13,7 +13,7 @@ vphoton photon 0 pwl(0 0 {t_photon} 0 {t_photon+20p} 1 {t_photon+120p} 1 {t_phot
 
 .control
 set num_threads=1
-save cath dout vq vdd vddd xdut.qn xdut.det xdut.rch_b xdut.xholdoff.ready xdut.xshift_dn.kick_b
+save cath vq vdd xdut.qn xdut.det xdut.rch_b xdut.xholdoff.ready xdut.xshift_dn.kick_b
 
 * ONE SECOND AT REST
 * Steps of up to 1 ms cross the rest. ngspice merges breakpoints closer than
